@@ -1,0 +1,416 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# gen_benches.tcl  types out the whole-macro testbenches
+# ==============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# ------------------------------------------------------------------------------
+# Cycle timing
+# ------------------------------------------------------------------------------
+# CLK rises at first_edge + n * period. Inputs for the next cycle change at
+# change_after past the rising edge, just past the macro's hold time, as a
+# chip's own registers would drive them.
+set period       10e-9
+set first_edge   2e-9
+set change_after 0.5e-9
+set edge         80e-12
+set sample_after 4.5e-9
+set bits         16
+
+proc option {dictionary key default} {
+    return [expr {[dict exists $dictionary $key] ? [dict get $dictionary $key] : $default}]
+}
+
+proc ff {length} { return [format "%.2ff" [expr {$length * 0.2}]] }
+
+proc ns {seconds} { return [format "%.6gn" [expr {$seconds * 1e9}]] }
+
+proc rise_time {n} {
+    global period first_edge
+    return [expr {$first_edge + $n * $period}]
+}
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+# A cycle is a dict with ce we addr data tm mc mpol. Returns the PWL list of one
+# pin, given a script that maps a cycle to 0 or 1.
+proc pin_pwl {cycles value_of} {
+    global change_after edge
+    set points [list 0 [expr {[apply $value_of [lindex $cycles 0]] ? "{vdd}" : 0}]]
+    set previous [apply $value_of [lindex $cycles 0]]
+    for {set n 1} {$n < [llength $cycles]} {incr n} {
+        set value [apply $value_of [lindex $cycles $n]]
+        if {$value == $previous} { continue }
+        set start [expr {[rise_time [expr {$n - 1}]] + $change_after}]
+        lappend points [ns $start] [expr {$previous ? "{vdd}" : 0}]
+        lappend points [ns [expr {$start + $edge}]] [expr {$value ? "{vdd}" : 0}]
+        set previous $value
+    }
+    return $points
+}
+
+# CLK as a PWL, so that cycles can be left without an edge (run 0)
+proc clock_pwl {cycles} {
+    global period edge
+    set points {0 0}
+    set n 0
+    foreach cycle $cycles {
+        set level [expr {[option $cycle clock 1] ? "{vdd*clock_on}" : 0}]
+        if {[option $cycle stop 0]} { set level "{vdd*(1-stopped)}" }
+        set rise [rise_time $n]
+        lappend points [ns $rise] 0 [ns [expr {$rise + $edge}]] $level
+        lappend points [ns [expr {$rise + $period / 2}]] $level [ns [expr {$rise + $period / 2 + $edge}]] 0
+        incr n
+    }
+    return $points
+}
+
+proc source_line {name node points} {
+    set text "v$name ${node}_src 0 pwl("
+    set line $text
+    set out ""
+    foreach {time value} $points {
+        set item "$time $value "
+        if {[string length $line] + [string length $item] > 100} {
+            append out "$line\n"
+            set line "+ "
+        }
+        append line $item
+    }
+    append out "[string trimright $line])\n"
+    return $out
+}
+
+proc cycle {args} {
+    return [dict merge {ce 0 we 0 addr 0 data 0 tm 0 mc 0 mpol 0} $args]
+}
+
+proc checker {word inverse} {
+    set pattern [expr {$word % 2 ? 0xAAAA : 0x5555}]
+    return [expr {$inverse ? $pattern ^ 0xFFFF : $pattern}]
+}
+
+# ------------------------------------------------------------------------------
+# Common bench text
+# ------------------------------------------------------------------------------
+proc dut_text {cycles {fixed {}}} {
+    global bits
+    set text "\n* supplies: the macro's own, and the bench's rail for pins and bias\n"
+    append text "vdd  vdd  0 {vdd}\n"
+    append text "vpre vpre 0 {vpre}\n"
+    append text "vdrv vdrv 0 {vdd}\n"
+    append text "vbr  vbr  0 {vdd}\n"
+
+    append text "\n* IBIAS from the bench rail through a PMOS mirror, 1:1\n"
+    append text "iref mref 0 {ibias}\n"
+    append text "xmref mref mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
+    append text "xmout ibias mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
+
+    append text "\n* clock through a kit buffer with real edges\n"
+    append text [source_line clk clk [clock_pwl $cycles]]
+    append text "xclkbuf clk clk_src vdrv 0 sg13g2_buf_4\n"
+
+    append text "\n* pins through 1k from the bench's drivers\n"
+    set pins {
+        ce   {{c} {dict get $c ce}}
+        we   {{c} {dict get $c we}}
+        tm   {{c} {dict get $c tm}}
+        mpol {{c} {dict get $c mpol}}
+        mc0  {{c} {expr {[dict get $c mc] & 1}}}
+        mc1  {{c} {expr {[dict get $c mc] >> 1 & 1}}}
+    }
+    for {set a 0} {$a < 4} {incr a} {
+        lappend pins a$a [list {c} "expr {\[dict get \$c addr\] >> $a & 1}"]
+    }
+    for {set b 0} {$b < $bits} {incr b} {
+        lappend pins d$b [list {c} "expr {\[dict get \$c data\] >> $b & 1}"]
+    }
+    foreach {pin script} $pins {
+        if {[dict exists $fixed $pin]} {
+            append text "v$pin ${pin}_src 0 [dict get $fixed $pin]\n"
+        } else {
+            append text [source_line $pin $pin [pin_pwl $cycles $script]]
+        }
+        append text "r$pin ${pin}_src $pin 1k\n"
+    }
+
+    append text "\n* macro\n"
+    set data {}
+    set outs {}
+    for {set b 0} {$b < $bits} {incr b} { lappend data d$b ; lappend outs q$b }
+    append text "xdut vdd 0 vpre ibias clk ce we a0 a1 a2 a3 [join $data] pd tm mc0 mc1 mpol [join $outs] lugcellmargin\n"
+
+    append text "\n* each Q loaded by a kit buffer and 10 fF\n"
+    for {set b 0} {$b < $bits} {incr b} {
+        append text "xqload$b qload$b q$b vdrv 0 sg13g2_buf_1\n"
+        append text "cq$b q$b 0 10f\n"
+        append text "cqo$b qload$b 0 2f\n"
+    }
+    return $text
+}
+
+proc q_vectors {} {
+    global bits
+    set names {}
+    for {set b 0} {$b < $bits} {incr b} { lappend names v(q$b) }
+    return [join $names]
+}
+
+# Returns the expectation lines for the reads among cycles
+proc expectations {cycles {first 0} {last end}} {
+    global period sample_after
+    set lines {}
+    set n 0
+    set store [dict create]
+    foreach c $cycles {
+        if {[dict get $c ce] && [dict get $c we]} {
+            dict set store [dict get $c addr] [dict get $c data]
+        } elseif {[dict get $c ce] && [dict exists $c expect]} {
+            set time [expr {[rise_time $n] + $period / 2 + $sample_after}]
+            lappend lines [format "%.4e %04X" $time [dict get $c expect]]
+        }
+        incr n
+    }
+    return $lines
+}
+
+proc write_file {name text} {
+    global root
+    set handle [open [file join $root benches $name] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc header {name title} {
+    set rule "* [string repeat = 78]"
+    return "$title\n$rule\n* $name  [lindex [split $title :] 1]\n$rule\n* Generated by scripts/gen_benches.tcl; edit the generator, not this file.\n"
+}
+
+proc common_params {} {
+    return "\n.include ../macro/lugcellmargin.spice\n.param vdd=1.2 vpre=0.8 ibias=10u clock_on=1 stopped=0 tpd_fall=1n upper=0\n"
+}
+
+proc pd_source {} {
+    return "vpd pd_src 0 pwl(0 {vdd} {tpd_fall} {vdd} {tpd_fall+80p} 0)\nrpd pd_src pd 1k\n"
+}
+
+proc save_and_write {file stop} {
+    return "tran 50p [ns $stop]\nwrdata $file [q_vectors]\n"
+}
+
+# ------------------------------------------------------------------------------
+# rw: checkerboard and its inverse, written and read at 100 MHz
+# ------------------------------------------------------------------------------
+# PD is pulsed at the start so the power-down flip-flop starts known, and the
+# idle cycles cover the wake time of the bias line.
+set idle 6
+set cycles {}
+for {set n 0} {$n < $idle} {incr n} { lappend cycles [cycle] }
+foreach inverse {0 1} {
+    for {set w 0} {$w < 16} {incr w} { lappend cycles [cycle ce 1 we 1 addr $w data [checker $w $inverse]] }
+    for {set w 0} {$w < 16} {incr w} {
+        lappend cycles [cycle ce 1 we 0 addr $w data [expr {[checker $w $inverse] ^ 0xFFFF}] expect [checker $w $inverse]]
+    }
+}
+lappend cycles [cycle]
+set stop [expr {[rise_time [llength $cycles]] + 1e-9}]
+
+set text [header rw.sp "* rw: checkerboard written and read at 100 MHz"]
+append text [common_params]
+append text [dut_text $cycles]
+append text "\n* power-on: PD pulsed once\n"
+append text [pd_source]
+append text "\n.control\n"
+append text "set wr_singlescale\nset wr_vecnames\n"
+append text "save [q_vectors]\n"
+append text [save_and_write rw_q.txt $stop]
+append text ".endc\n.end\n"
+write_file rw.sp $text
+write_file rw.expect "# time word, one line a read; generated by scripts/gen_benches.tcl\n[join [expectations $cycles] \n]\n"
+
+# ------------------------------------------------------------------------------
+# supply: alternating writes and reads at 100 MHz, current over whole cycles
+# ------------------------------------------------------------------------------
+set warm 4
+set measured 8
+set cycles {}
+for {set n 0} {$n < $idle} {incr n} { lappend cycles [cycle] }
+for {set n 0} {$n < $warm + $measured} {incr n} {
+    set word [expr {$n % 16}]
+    if {$n % 2} {
+        lappend cycles [cycle ce 1 we 0 addr [expr {($word + 15) % 16}] data 0]
+    } else {
+        lappend cycles [cycle ce 1 we 1 addr $word data [checker [expr {$n / 2}] 0]]
+    }
+}
+lappend cycles [cycle]
+set from [rise_time [expr {$idle + $warm}]]
+set to [rise_time [expr {$idle + $warm + $measured}]]
+
+set text [header supply.sp "* supply: alternating writes and reads at 100 MHz"]
+append text [common_params]
+append text [dut_text $cycles]
+append text "\n* power-on: PD pulsed once\n"
+append text [pd_source]
+append text "\n.control\n"
+append text "save i(vdd) i(vpre)\n"
+append text "tran 50p [ns [expr {$to + 1e-9}]]\n"
+append text "meas tran ivdd avg i(vdd) from=[ns $from] to=[ns $to]\n"
+append text "meas tran ivpre avg i(vpre) from=[ns $from] to=[ns $to]\n"
+append text "let idd_vdd_ma = -ivdd * 1e3\n"
+append text "let idd_vpre_ma = -ivpre * 1e3\n"
+append text "let idd_ma = idd_vdd_ma + idd_vpre_ma\n"
+append text "print idd_vdd_ma idd_vpre_ma idd_ma\n"
+append text ".endc\n.end\n"
+write_file supply.sp $text
+
+# ------------------------------------------------------------------------------
+# pd: a held pattern through power-down and three kinds of wake
+# ------------------------------------------------------------------------------
+# Every run starts in power-down with the pattern and the bitlines at VSS set
+# by .ic, so the bitlines need no microseconds of leakage to decay at -40 C.
+# Run a: PD falls in a high phase, words 0 to 7 are read. Run b: PD falls late
+# in a low phase, words 8 to 15 are read (A3 held high). Run c: CLK is stopped
+# low around PD falling, so release waits for the restart; words 0 to 7.
+set asleep 8
+set wake_cycles 6
+set stopped_from [expr {$asleep - 3}]
+set stopped_to [expr {$asleep + 1}]
+set release [expr {$asleep + 2}]
+set first_read [expr {$release + 1 + $wake_cycles}]
+
+proc pd_cycles {words} {
+    global asleep first_read stopped_from stopped_to
+    set cycles {}
+    for {set n 0} {$n < $first_read} {incr n} {
+        set c [cycle]
+        if {$n >= $stopped_from && $n <= $stopped_to} { dict set c stop 1 }
+        lappend cycles $c
+    }
+    foreach w $words {
+        lappend cycles [cycle ce 1 addr $w data [expr {[checker $w 0] ^ 0xFFFF}] expect [checker $w 0]]
+    }
+    lappend cycles [cycle]
+    return $cycles
+}
+
+set low_words {0 1 2 3 4 5 6 7}
+set high_words {8 9 10 11 12 13 14 15}
+set cycles [pd_cycles $low_words]
+set stop [expr {[rise_time [llength $cycles]] + 1e-9}]
+set leak_from [rise_time [expr {$asleep - 2}]]
+set leak_to [rise_time $asleep]
+
+set text [header pd.sp "* pd: held pattern through power-down and wake"]
+append text [common_params]
+append text [dut_text $cycles {a3 "{vdd*upper}"}]
+append text "\n* power-down from the start, released by alterparam tpd_fall\n"
+append text [pd_source]
+append text "\n* held pattern, bitlines and periphery supply discharged\n"
+for {set b 0} {$b < $bits} {incr b} {
+    set line ".ic v(xdut.xs$b.bl)=0 v(xdut.xs$b.blb)=0"
+    for {set w 0} {$w < 16} {incr w} {
+        set one [expr {[checker $w 0] >> $b & 1}]
+        append line " v(xdut.xs$b.xcell$w.q)=[expr {$one ? "{vdd}" : 0}] v(xdut.xs$b.xcell$w.qb)=[expr {$one ? 0 : "{vdd}"}]"
+    }
+    append text "$line\n"
+}
+append text ".ic v(xdut.vddp)=0\n"
+
+set release_a [expr {[rise_time $asleep] + $period / 2}]
+append text "\n.control\n"
+append text "set wr_singlescale\nset wr_vecnames\n"
+append text "save [q_vectors] i(vdd) i(vpre) v(xdut.vbn) v(xdut.preb)\n"
+append text "\n* run a: PD falls in a high phase\n"
+append text "alterparam tpd_fall=[ns [expr {[rise_time $asleep] + 2.5e-9}]]\nreset\n"
+append text [save_and_write pd_qa.txt $stop]
+append text "meas tran ileak avg i(vdd) from=[ns $leak_from] to=[ns $leak_to]\n"
+append text "meas tran ivpre avg i(vpre) from=[ns $leak_from] to=[ns $leak_to]\n"
+append text "meas tran preb_pd_v find v(xdut.preb) at=[ns $leak_to]\n"
+append text "meas tran vbn_end find v(xdut.vbn) at=[ns [expr {$stop - 1e-9}]]\n"
+append text "let vbn_near = 0.98 * vbn_end\n"
+append text "meas tran vbn_settled when v(xdut.vbn)=vbn_near rise=last\n"
+append text "let leak_ua = -ileak * 1e6\n"
+append text "let vpre_leak_ua = -ivpre * 1e6\n"
+append text "let wake_ns = (vbn_settled - [format %.6g $release_a]) * 1e9\n"
+append text "print leak_ua vpre_leak_ua preb_pd_v wake_ns\n"
+append text "\n* run b: PD falls late in a low phase\n"
+append text "alterparam tpd_fall=[ns [expr {[rise_time $asleep] - 0.7e-9}]]\nalterparam upper=1\nreset\n"
+append text [save_and_write pd_qb.txt $stop]
+append text "\n* run c: CLK stopped low while PD falls\n"
+append text "alterparam stopped=1\nalterparam upper=0\nreset\n"
+append text [save_and_write pd_qc.txt $stop]
+append text ".endc\n.end\n"
+write_file pd.sp $text
+write_file pd_low.expect "# time word, one line a read; generated by scripts/gen_benches.tcl\n[join [expectations $cycles] \n]\n"
+write_file pd_high.expect "# time word, one line a read; generated by scripts/gen_benches.tcl\n[join [expectations [pd_cycles $high_words]] \n]\n"
+
+# ------------------------------------------------------------------------------
+# access: one column with the rest of the array as loads
+# ------------------------------------------------------------------------------
+# Column 0 is whole. The other 15 columns are present as their precharge,
+# comparator and io, with the bitlines held at VPRE, so every control line
+# carries its real gate load. The two wordlines that are read carry 15 more
+# bitcells each. Word 4 holds a 1 and word 3 a 0 in column 0, set by .ic.
+set skew "e1a e1b e1c e2a e2b e2c"
+set wls {}
+for {set w 0} {$w < 16} {incr w} { lappend wls wl$w }
+
+set text "* access: shortest high phase that reads, plus falling edge to Q\n"
+append text "* [string repeat = 78]\n* access.sp  one column, one row path, one flip-flop\n* [string repeat = 78]\n"
+append text "* Generated by scripts/gen_benches.tcl; edit the generator, not this file.\n"
+append text "\n.include ../macro/lcm_colslice.spice\n"
+append text ".param vdd=1.2 vpre=0.8 ibias=10u th=5n\n"
+append text "\n* supplies\nvdd  vdd  0 {vdd}\nvpre vpre 0 {vpre}\nvdrv vdrv 0 {vdd}\nvbr  vbr  0 {vdd}\n"
+append text "\n* IBIAS from the bench rail through a PMOS mirror, 1:1\n"
+append text "iref mref 0 {ibias}\n"
+append text "xmref mref mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
+append text "xmout ibias mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
+append text "\n* clock: warm-up read with 5 ns high, then two reads with th high\n"
+append text "vclk clk_src 0 pwl(0 0 2n 0 2.08n {vdd} 7n {vdd} 7.08n 0 12n 0 12.08n {vdd} {12n+th} {vdd}\n"
+append text "+ {12.08n+th} 0 {17n+th} 0 {17.08n+th} {vdd} {17n+2*th} {vdd} {17.08n+2*th} 0)\n"
+append text "xclkbuf clk clk_src vdrv 0 sg13g2_buf_4\n"
+append text "\n* reads of word 4, 3, 4; inputs change 0.5 ns after CLK rises\n"
+append text "va0 a0_src 0 pwl(0 0 2.5n 0 2.58n {vdd} {12.5n} {vdd} {12.58n} 0)\n"
+append text "va1 a1_src 0 pwl(0 0 2.5n 0 2.58n {vdd} {12.5n} {vdd} {12.58n} 0)\n"
+append text "va2 a2_src 0 pwl(0 {vdd} 2.5n {vdd} 2.58n 0 {12.5n} 0 {12.58n} {vdd})\n"
+foreach pin {a0 a1 a2} { append text "r$pin ${pin}_src $pin 1k\n" }
+append text "va3 a3 0 0\nvce ce_src 0 {vdd}\nrce ce_src ce 1k\n"
+foreach pin {we tm mc0 mc1 mpol pd d0} { append text "v$pin $pin 0 0\n" }
+append text "\n* control, decoder, bias\n"
+append text "xctrl clk ce we a0 a1 a2 a3 tm mc0 mc1 mpol pd wlr al0 al1 al2 al3 wlenb preb bal balb wen se capclk lopen $skew pds pdsn vdd vddp 0 lcm_ctrl\n"
+append text "xrow al0 al1 al2 al3 wlenb pds [join $wls] wlr vddp 0 lcm_rowdec\n"
+append text "xbias ibias vbn pds pdsn 0 lcm_bias\n"
+append text "\n* column 0 and its io, Q loaded by a kit buffer and 10 fF\n"
+append text "xs0 [join $wls] preb wen dl0 dlb0 bal balb vbn pdsn $skew cout0 vdd vddp 0 vpre lcm_colslice\n"
+append text "xio0 d0 lopen dl0 dlb0 cout0 se capclk pds q0 vddp 0 lcm_io\n"
+append text "xqload qload q0 vdrv 0 sg13g2_buf_1\ncq0 q0 0 10f\ncqo qload 0 2f\n"
+append text "\n* the other 15 columns as loads\n"
+for {set b 1} {$b < 16} {incr b} {
+    append text "xpre$b vpre vpre preb vpre lcm_precharge\n"
+    append text "xwd$b vpre vpre wen dl$b dlb$b 0 lcm_wdrv\n"
+    append text "xcmp$b vpre vpre cout$b bal balb vbn pdsn $skew vddp 0 lcm_comp\n"
+    append text "xio$b 0 lopen dl$b dlb$b cout$b se capclk pds q$b vddp 0 lcm_io\n"
+    append text "cq$b q$b 0 10f\n"
+    foreach w {3 4} { append text "xload${w}_$b vpre vpre wl$w vdd 0 lcm_bitcell\n" }
+}
+append text "\n* wire of the other 15 slices on every line\n"
+foreach net [list {*}$wls preb wen bal balb vbn pdsn {*}$skew] {
+    append text [format "cw_%-5s %-5s 0 %s ; 15 slices of 8 um, 0.2 fF/um\n" $net $net [ff 120]]
+}
+append text "\n* column 0: word 4 holds 1, word 3 holds 0, the rest a checkerboard\n"
+set line ".ic"
+for {set w 0} {$w < 16} {incr w} {
+    set one [expr {$w == 4 || ($w != 3 && $w % 2)}]
+    append line " v(xs0.xcell$w.q)=[expr {$one ? "{vdd}" : 0}] v(xs0.xcell$w.qb)=[expr {$one ? 0 : "{vdd}"}]"
+    if {$w % 4 == 3} { append text "$line\n" ; set line ".ic" }
+}
+append text ".ic v(pds)=0 v(pdsn)={vdd}\n"
+append text "\n.control\nsave v(clk) v(q0) v(vdd) v(cout0) v(bal)\n.endc\n"
+append text "\n.include access_search.inc\n"
+append text "\n* comparator output at the end of the low phase before the timed 0 read\n"
+append text "* (the first 12 ns are alike in every trial, so the last one serves)\n"
+append text ".control\nmeas tran cout_low_v find v(cout0) at=11.9n\n.endc\n.end\n"
+write_file access.sp $text
