@@ -22,7 +22,7 @@ while trials < 10
   let stop = 19.5e-9 + 2 * th_try
   let at2 = 14e-9 + th_try
   let at3 = 19e-9 + 2 * th_try
-  tran 10p $&stop
+  tran 50p $&stop
   let half = v(vdd)[0] / 2
   let q1 = 0
   let q2 = 1

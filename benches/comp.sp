@@ -1,0 +1,180 @@
+comp: comparator offset, skew thresholds, polarity and common-mode range
+* ==============================================================================
+* comp.sp  comparator trip points, thresholds and cmr
+* ==============================================================================
+.include benches/comp_tb.inc
+
+.control
+
+* ------------------------------------------------------------------------------
+* Levels
+* ------------------------------------------------------------------------------
+alter @vbalctl[pulse] = [ 0 0 0.2n 50p 50p 20n 40n ]
+op
+let level = v(vdd)/2
+set vhalf = "$&level"
+let level = v(pre)
+set vpreval = "$&level"
+let level = v(vdd)
+set vddval = "$&level"
+
+* ------------------------------------------------------------------------------
+* Polarity, INP 20 mV above and below INN at code 0
+* ------------------------------------------------------------------------------
+set polarity = 1
+let level = $vpreval + 0.02
+set vhigh = "$&level"
+alter vinp dc = $vhigh
+op
+if v(out) < $vhalf
+  set polarity = 0
+end
+alter vinp dc = $vpreval
+alter vinn dc = $vhigh
+op
+if v(out) > $vhalf
+  set polarity = 0
+end
+alter vinn dc = $vpreval
+
+* ------------------------------------------------------------------------------
+* Trip-point sweeps
+* ------------------------------------------------------------------------------
+* Each case sweeps one source downwards through the other, which stays at
+* VPRE: 1 mV steps, then 20 uV steps over 3 mV around the first crossing.
+* trip is the swept source minus VPRE at the crossing of VDD/2. A failed
+* crossing leaves trip at -1 V, which reads as an unmistakable figure.
+*
+*   case  figure        swept  enables off   from, to (mV)
+*   1     offset_mv     vinp   none          +50, -50
+*   2     plant_p10_mv  vinp   none          +50, -50, plant +10 mV
+*   3     plant_m10_mv  vinp   none          +50, -50, plant -10 mV
+*   4     thr1_pol0_mv  vinp   E1A           +40, -140
+*   5     thr2_pol0_mv  vinp   E1A-B         +40, -140
+*   6     thr3_pol0_mv  vinp   E1A-C         +40, -140
+*   7     thr1_pol1_mv  vinn   E2A           +40, -140
+*   8     thr2_pol1_mv  vinn   E2A-B         +40, -140
+*   9     thr3_pol1_mv  vinn   E2A-C         +40, -140
+*
+* Thresholds are the differential needed against the expected data: INN - INP
+* for OUT low (polarity 0), INP - INN for OUT high (polarity 1). The plant
+* figures are the shift of the trip point from offset_mv.
+set figures = ( offset_mv plant_p10_mv plant_m10_mv thr1_pol0_mv thr2_pol0_mv thr3_pol0_mv thr1_pol1_mv thr2_pol1_mv thr3_pol1_mv )
+set trip_off = 0
+foreach case 1 2 3 4 5 6 7 8 9
+  set swept = vinp
+  set top = 0.04
+  set bottom = -0.14
+  set plant = 0
+  set offp0 = 0
+  set offp1 = 0
+  if $case < 4
+    set top = 0.05
+    set bottom = -0.05
+  end
+  if $case = 2
+    set plant = 0.01
+  end
+  if $case = 3
+    set plant = -0.01
+  end
+  if $case > 3
+    let level = $case - 3
+    set offp0 = "$&level"
+  end
+  if $case > 6
+    set swept = vinn
+    set offp0 = 0
+    let level = $case - 6
+    set offp1 = "$&level"
+  end
+
+  * Enables and plant
+  alter vplant dc = $plant
+  alter ve1a dc = 0
+  alter ve1b dc = 0
+  alter ve1c dc = 0
+  alter ve2a dc = 0
+  alter ve2b dc = 0
+  alter ve2c dc = 0
+  if $offp0 > 0
+    alter ve1a dc = $vddval
+  end
+  if $offp0 > 1
+    alter ve1b dc = $vddval
+  end
+  if $offp0 > 2
+    alter ve1c dc = $vddval
+  end
+  if $offp1 > 0
+    alter ve2a dc = $vddval
+  end
+  if $offp1 > 1
+    alter ve2b dc = $vddval
+  end
+  if $offp1 > 2
+    alter ve2c dc = $vddval
+  end
+
+  * Coarse sweep
+  let level = $vpreval + $top
+  set start = "$&level"
+  let level = $vpreval + $bottom
+  set stop = "$&level"
+  dc $swept $start $stop -1m
+  let trip = -1
+  let crossing = -1
+  meas dc crossing when v(out)=$vhalf cross=1
+  if crossing > 0
+    let level = crossing + 1.5m
+    set start = "$&level"
+    let level = crossing - 1.5m
+    set stop = "$&level"
+
+    * Fine sweep
+    dc $swept $start $stop -20u
+    let crossing = -1
+    meas dc crossing when v(out)=$vhalf cross=1
+    if crossing > 0
+      let trip = crossing - $vpreval
+    end
+  end
+  let figure = 1000 * trip
+  if $case = 1
+    set trip_off = "$&trip"
+  end
+  if $case > 1
+    let figure = 1000 * (trip - $trip_off)
+  end
+  if $case > 3
+    let figure = -1000 * trip
+  end
+  echo "$figures[$case] = $&figure"
+end
+
+alter vplant dc = 0
+alter ve1a dc = 0
+alter ve1b dc = 0
+alter ve1c dc = 0
+alter ve2a dc = 0
+alter ve2b dc = 0
+alter ve2c dc = 0
+
+* ------------------------------------------------------------------------------
+* Common-mode range, low end
+* ------------------------------------------------------------------------------
+alter @vbalctl[pulse] = [ $vddval 0 0.2n 50p 50p 20n 40n ]
+alter vinp dc = $vpreval
+alter vinn dc = $vpreval
+set cmr_good = 80
+set cmr_bad = 30
+set cmr_none = 1.0
+.include benches/cmr_search.inc
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+echo "polarity_ok = $polarity"
+echo "cmr_low_v = $cmr_found"
+.endc
+.end
