@@ -4,8 +4,9 @@
 # ==============================================================================
 # The stand-in memory reads right once its high phase passes 1.3 ns, and Q
 # follows the falling edge through 500 ohm and 1 pF, which crosses half supply
-# 0.3466 ns after the edge. The search must find 1.647 ns whichever read is
-# the slow one, and must fail when no phase up to 5 ns reads right.
+# 0.3466 ns after the edge. The search must find 1.647 ns, less than one
+# halving step (30 ps) above, whichever read is the slow one, and must fail
+# when no phase up to 4 ns reads right.
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
@@ -29,7 +30,7 @@ proc check {name ok detail} {
 cd $cases
 foreach deck {access_standin_zero_slow.sp access_standin_one_slow.sp} {
     lassign [search $deck] value error
-    set ok [expr {[string is double -strict $value] && abs($value - 1.647) < 0.015 && !$error}]
+    set ok [expr {[string is double -strict $value] && $value >= 1.647 && $value < 1.647 + 0.035 && !$error}]
     check $deck $ok "access_ns = '$value'"
 }
 

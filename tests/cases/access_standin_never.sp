@@ -1,4 +1,4 @@
-* access stand-in: no high phase up to 5 ns reads the 0 right
+* access stand-in: no high phase up to 4 ns reads the 0 right
 .param th=5n vdd=1.2 need0=6n need1=0.9n
 .include standin_memory.inc
 .include ../../benches/access_search.inc
