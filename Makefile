@@ -8,7 +8,8 @@ JOBS    ?= $(shell nproc)
 
 GENERATED := macro/lcm_colslice.spice macro/lugcellmargin.spice \
              benches/rw.sp benches/rw.expect benches/supply.sp \
-             benches/pd.sp benches/pd_low.expect benches/pd_high.expect
+             benches/pd.sp benches/pd_low.expect benches/pd_high.expect \
+             benches/access.sp benches/leak.sp benches/hold.sp
 
 .PHONY: all netlists check-generated unit sim test signoff pending clean
 
@@ -20,6 +21,7 @@ all: netlists
 netlists:
 	tclsh scripts/gen_macro.tcl
 	tclsh scripts/gen_benches.tcl
+	tclsh scripts/gen_retention.tcl
 
 # The committed copies must equal what the generators write.
 check-generated: netlists

@@ -3,12 +3,16 @@ lugcellmargin bitcell bench
 * cell.sp  bitcell static margins, read current and leakage
 * ==============================================================================
 
-xc bl blb wl vdd 0 lcm_bitcell
+xc bl blb wl vdd vsa 0 lcm_bitcell
 
 * ------------------------------------------------------------------------------
 * Supplies and stimulus
 * ------------------------------------------------------------------------------
+* VSA sits on VSS for the locked rows. A run with --at vsa=0.03 raises it by
+* the footer's peak read bounce to show its effect on the margins.
+.param vsa=0
 vdd  vdd 0 {vdd}
+vvsa vsa 0 {vsa}
 vwl  wl  0 pwl(0 {vdd}  450n {vdd}  450.1n 0)
 vbl  bl  0 pwl(0 {vpre} 10n {vpre}  410n 0  420n 0  430n {vpre}  450n {vpre}  451n 0)
 vblb blb 0 pwl(0 {vpre} 450n {vpre} 451n 0)

@@ -13,25 +13,27 @@ vvss  vss  0 0
 * ------------------------------------------------------------------------------
 * Column
 * ------------------------------------------------------------------------------
+* The cells' VSA is tied to VSS here. The footer's bounce in a write is a few
+* mV (bench leak), too little to move the write time.
 xpre bl blb preb vpre lcm_precharge
 xwd  bl blb wen dl dlb vss lcm_wdrv
 
-xc0  bl blb wl0  vdd vss lcm_bitcell
-xc1  bl blb vss  vdd vss lcm_bitcell
-xc2  bl blb vss  vdd vss lcm_bitcell
-xc3  bl blb vss  vdd vss lcm_bitcell
-xc4  bl blb vss  vdd vss lcm_bitcell
-xc5  bl blb vss  vdd vss lcm_bitcell
-xc6  bl blb vss  vdd vss lcm_bitcell
-xc7  bl blb vss  vdd vss lcm_bitcell
-xc8  bl blb vss  vdd vss lcm_bitcell
-xc9  bl blb vss  vdd vss lcm_bitcell
-xc10 bl blb vss  vdd vss lcm_bitcell
-xc11 bl blb vss  vdd vss lcm_bitcell
-xc12 bl blb vss  vdd vss lcm_bitcell
-xc13 bl blb vss  vdd vss lcm_bitcell
-xc14 bl blb vss  vdd vss lcm_bitcell
-xc15 bl blb vss  vdd vss lcm_bitcell
+xc0  bl blb wl0  vdd vss vss lcm_bitcell
+xc1  bl blb vss  vdd vss vss lcm_bitcell
+xc2  bl blb vss  vdd vss vss lcm_bitcell
+xc3  bl blb vss  vdd vss vss lcm_bitcell
+xc4  bl blb vss  vdd vss vss lcm_bitcell
+xc5  bl blb vss  vdd vss vss lcm_bitcell
+xc6  bl blb vss  vdd vss vss lcm_bitcell
+xc7  bl blb vss  vdd vss vss lcm_bitcell
+xc8  bl blb vss  vdd vss vss lcm_bitcell
+xc9  bl blb vss  vdd vss vss lcm_bitcell
+xc10 bl blb vss  vdd vss vss lcm_bitcell
+xc11 bl blb vss  vdd vss vss lcm_bitcell
+xc12 bl blb vss  vdd vss vss lcm_bitcell
+xc13 bl blb vss  vdd vss vss lcm_bitcell
+xc14 bl blb vss  vdd vss vss lcm_bitcell
+xc15 bl blb vss  vdd vss vss lcm_bitcell
 
 * bitline wire, 40 um of metal 2 at 0.2 fF/um
 cw_bl  bl  0 8f

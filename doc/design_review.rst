@@ -69,7 +69,8 @@ The findings of the first review are listed below.
      - The bitline is budgeted item by item at 60 fF and units are switched
        off, never added, so the load does not depend on the code.
      - prechg bench figure bl_cap_ff; the item-by-item table in the design
-       notes (schematic; the extracted figure waits for the slice layout).
+       notes, section "Bitline capacitance" (schematic; the extracted figure
+       waits for the slice layout, pending).
    * - R6
      - high
      - PD falling in a high phase fired a wordline onto unprecharged
@@ -103,8 +104,12 @@ The findings of the first review are listed below.
      - high
      - Drivers and an unstacked header leaked 1.45 uA at ff_hot.
      - Every driver is behind the periphery header, NMOS clamps hold the
-       wordlines and Q low, the PREB driver is always on.
-     - pd bench figure leak_ua, locked row powerdown_leakage at ff_hot.
+       wordlines and Q low, and the PREB driver is always on. The array alone
+       still leaked 1.27 uA at ff_hot, so its ground VSA is raised by a footer
+       with a retention diode in power-down.
+     - pd bench figure leak_ua, locked row powerdown_leakage at ff_hot; leak
+       bench, own rows retention_array_leak and retention_held; hold bench,
+       own row retention_hold_snm; each part's leakage in the design notes.
    * - R11
      - high
      - Wordline, kickback and a slow D edge put the worst-corner access at 3.9
@@ -117,7 +122,8 @@ The findings of the first review are listed below.
      - 26 whole-macro transients needed over 40 minutes of CI.
      - access runs on one column with the rest of the array as loads; rw, pd
        and supply keep the whole macro.
-     - CPU time per bench and corner in the design notes; CI time.
+     - CPU time per bench and corner in the design notes, section "CPU
+       time", from the CI run.
    * - R13
      - high
      - Sized for 0.7 V at ss_cold, M1 left saturation at 0.8 V at fs_hot.

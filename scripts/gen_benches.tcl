@@ -199,6 +199,23 @@ proc common_params {} {
     return $text
 }
 
+# Cells start resolved to a pattern. Without it the operating point leaves
+# every cell at its metastable point, and 256 cells resolving at once when
+# the array ground switches on stall the transient.
+proc cell_ic {inverse bitlines} {
+    set text ""
+    for {set b 0} {$b < 16} {incr b} {
+        set line ".ic"
+        if {$bitlines} { append line " v(xdut.xs$b.bl)=0 v(xdut.xs$b.blb)=0" }
+        for {set w 0} {$w < 16} {incr w} {
+            set one [expr {[checker $w $inverse] >> $b & 1}]
+            append line " v(xdut.xs$b.xcell$w.q)=[expr {$one ? "{vdd}" : 0}] v(xdut.xs$b.xcell$w.qb)=[expr {$one ? 0 : "{vdd}"}]"
+        }
+        append text "$line\n"
+    }
+    return $text
+}
+
 proc pd_source {} {
     return "vpd pd_src 0 pwl(0 {vdd} {tpd_fall} {vdd} {tpd_fall+80p} 0)\nrpd pd_src pd 1k\n"
 }
@@ -227,8 +244,9 @@ set stop [expr {[rise_time [llength $cycles]] + 1e-9}]
 set text [header rw.sp "* rw: checkerboard written and read at 100 MHz"]
 append text [common_params]
 append text [dut_text $cycles]
-append text "\n* power-on: PD pulsed once\n"
+append text "\n* power-on: PD pulsed once, array holding the inverse pattern\n"
 append text [pd_source]
+append text [cell_ic 1 0]
 append text "\n.control\n"
 append text "set wr_singlescale\nset wr_vecnames\n"
 append text "save [q_vectors]\n"
@@ -259,8 +277,9 @@ set to [rise_time [expr {$idle + $warm + $measured}]]
 set text [header supply.sp "* supply: alternating writes and reads at 100 MHz"]
 append text [common_params]
 append text [dut_text $cycles]
-append text "\n* power-on: PD pulsed once\n"
+append text "\n* power-on: PD pulsed once, array holding a pattern\n"
 append text [pd_source]
+append text [cell_ic 0 0]
 append text "\n.control\n"
 append text "save i(vdd) i(vpre)\n"
 append text "tran 0.5n [ns [expr {$to + 1e-9}]]\n"
@@ -281,6 +300,9 @@ write_file supply.sp $text
 # Run a: PD falls in a high phase, words 0 to 7 are read. Run b: PD falls late
 # in a low phase, words 8 to 15 are read (A3 held high). Run c: CLK is stopped
 # low around PD falling, so release waits for the restart; words 0 to 7.
+# Leakage is taken in run c while the clock is stopped, because a running
+# clock also charges the always-on flip-flop's inputs. The clocked figure of
+# run a is printed beside it.
 set asleep 8
 set wake_cycles 6
 set stopped_from [expr {$asleep - 3}]
@@ -309,6 +331,8 @@ set cycles [pd_cycles $low_words]
 set stop [expr {[rise_time [llength $cycles]] + 1e-9}]
 set leak_from [rise_time [expr {$asleep - 2}]]
 set leak_to [rise_time $asleep]
+set quiet_from [rise_time [expr {$stopped_from + 1}]]
+set quiet_to [expr {[rise_time $asleep] - 1e-9}]
 
 set text [header pd.sp "* pd: held pattern through power-down and wake"]
 append text [common_params]
@@ -316,14 +340,7 @@ append text [dut_text $cycles {a3 "{vdd*upper}"}]
 append text "\n* power-down from the start, released by alterparam tpd_fall\n"
 append text [pd_source]
 append text "\n* held pattern, bitlines and periphery supply discharged\n"
-for {set b 0} {$b < $bits} {incr b} {
-    set line ".ic v(xdut.xs$b.bl)=0 v(xdut.xs$b.blb)=0"
-    for {set w 0} {$w < 16} {incr w} {
-        set one [expr {[checker $w 0] >> $b & 1}]
-        append line " v(xdut.xs$b.xcell$w.q)=[expr {$one ? "{vdd}" : 0}] v(xdut.xs$b.xcell$w.qb)=[expr {$one ? 0 : "{vdd}"}]"
-    }
-    append text "$line\n"
-}
+append text [cell_ic 0 1]
 append text ".ic v(xdut.vddp)=0\n"
 
 set release_a [expr {[rise_time $asleep] + $period / 2}]
@@ -333,22 +350,28 @@ append text "save [q_vectors] i(vdd) i(vpre) v(xdut.vbn) v(xdut.preb)\n"
 append text "\n* run a: PD falls in a high phase\n"
 append text "alterparam tpd_fall=[ns [expr {[rise_time $asleep] + 2.5e-9}]]\nreset\n"
 append text [save_and_write pd_qa.txt $stop]
-append text "meas tran ileak avg i(vdd) from=[ns $leak_from] to=[ns $leak_to]\n"
+append text "meas tran iclocked avg i(vdd) from=[ns $leak_from] to=[ns $leak_to]\n"
 append text "meas tran ivpre avg i(vpre) from=[ns $leak_from] to=[ns $leak_to]\n"
 append text "meas tran preb_pd_v find v(xdut.preb) at=[ns $leak_to]\n"
 append text "meas tran vbn_end find v(xdut.vbn) at=[ns [expr {$stop - 1e-9}]]\n"
 append text "let vbn_near = 0.98 * vbn_end\n"
-append text "meas tran vbn_settled when v(xdut.vbn)=vbn_near rise=last\n"
-append text "let leak_ua = -ileak * 1e6\n"
+append text "meas tran vbn_settled when v(xdut.vbn)=vbn_near rise=1 from=[ns $release_a]\n"
+append text "meas tran vbn_top max v(xdut.vbn) from=[ns [expr {$stop - 31e-9}]] to=[ns [expr {$stop - 1e-9}]]\n"
+append text "meas tran vbn_bottom min v(xdut.vbn) from=[ns [expr {$stop - 31e-9}]] to=[ns [expr {$stop - 1e-9}]]\n"
+append text "let vbn_ripple_mv = (vbn_top - vbn_bottom) * 1e3\n"
+append text "let leak_clocked_ua = -iclocked * 1e6\n"
 append text "let vpre_leak_ua = -ivpre * 1e6\n"
 append text "let wake_ns = (vbn_settled - [format %.6g $release_a]) * 1e9\n"
-append text "print leak_ua vpre_leak_ua preb_pd_v wake_ns\n"
+append text "print leak_clocked_ua vpre_leak_ua preb_pd_v wake_ns vbn_ripple_mv\n"
 append text "\n* run b: PD falls late in a low phase\n"
 append text "alterparam tpd_fall=[ns [expr {[rise_time $asleep] - 0.7e-9}]]\nalterparam upper=1\nreset\n"
 append text [save_and_write pd_qb.txt $stop]
 append text "\n* run c: CLK stopped low while PD falls\n"
 append text "alterparam stopped=1\nalterparam upper=0\nreset\n"
 append text [save_and_write pd_qc.txt $stop]
+append text "meas tran ileak avg i(vdd) from=[ns $quiet_from] to=[ns $quiet_to]\n"
+append text "let leak_ua = -ileak * 1e6\n"
+append text "print leak_ua\n"
 append text ".endc\n.end\n"
 write_file pd.sp $text
 write_file pd_low.expect "# time word, one line a read; generated by scripts/gen_benches.tcl\n[join [expectations $cycles] \n]\n"
@@ -390,8 +413,9 @@ append text "\n* control, decoder, bias\n"
 append text "xctrl clk ce we a0 a1 a2 a3 tm mc0 mc1 mpol pd wlr al0 al1 al2 al3 wlenb preb bal balb wen se capclk lopen $skew pds pdsn vdd vddp 0 lcm_ctrl\n"
 append text "xrow al0 al1 al2 al3 wlenb pds [join $wls] wlr vddp 0 lcm_rowdec\n"
 append text "xbias ibias vbn pds pdsn 0 lcm_bias\n"
+append text "xfoot vsa pds pdsn 0 lcm_arraysw\n"
 append text "\n* column 0 and its io, Q loaded by a kit buffer and 10 fF\n"
-append text "xs0 [join $wls] preb wen dl0 dlb0 bal balb vbn pdsn $skew cout0 vdd vddp 0 vpre lcm_colslice\n"
+append text "xs0 [join $wls] preb wen dl0 dlb0 bal balb vbn pdsn $skew cout0 vdd vddp vsa 0 vpre lcm_colslice\n"
 append text "xio0 d0 lopen dl0 dlb0 cout0 se capclk pds q0 vddp 0 lcm_io\n"
 append text "xqload qload q0 vdrv 0 sg13g2_buf_1\ncq0 q0 0 10f\ncqo qload 0 2f\n"
 append text "\n* the other 15 columns as loads\n"
@@ -401,10 +425,10 @@ for {set b 1} {$b < 16} {incr b} {
     append text "xcmp$b vpre vpre cout$b bal balb vbn pdsn $skew vddp 0 lcm_comp\n"
     append text "xio$b 0 lopen dl$b dlb$b cout$b se capclk pds q$b vddp 0 lcm_io\n"
     append text "cq$b q$b 0 10f\n"
-    foreach w {3 4} { append text "xload${w}_$b vpre vpre wl$w vdd 0 lcm_bitcell\n" }
+    foreach w {3 4} { append text "xload${w}_$b vpre vpre wl$w vdd vsa 0 lcm_bitcell\n" }
 }
 append text "\n* wire of the other 15 slices on every line\n"
-foreach net [list {*}$wls preb wen bal balb vbn pdsn {*}$skew] {
+foreach net [list {*}$wls preb wen bal balb vbn pdsn vsa {*}$skew] {
     append text [format "cw_%-5s %-5s 0 %s ; 15 slices of 8 um, 0.2 fF/um\n" $net $net [ff 120]]
 }
 append text "\n* column 0: word 4 holds 1, word 3 holds 0, the rest a checkerboard\n"

@@ -37,14 +37,14 @@ proc wordlines {prefix} {
 # Column slice
 # ------------------------------------------------------------------------------
 set skew  "E1A E1B E1C E2A E2B E2C"
-set slice_ports "[wordlines WL] PREB WEN DL DLB BAL BALB VBN PDN $skew COUT VDD VDDP VSS VPRE"
+set slice_ports "[wordlines WL] PREB WEN DL DLB BAL BALB VBN PDN $skew COUT VDD VDDP VSA VSS VPRE"
 
 set out [banner lcm_colslice.spice "one column: cells, precharge, write, comparator"]
 append out "\n.subckt lcm_colslice $slice_ports\n"
 
 append out "\n* bitcells\n"
 for {set w 0} {$w < $words} {incr w} {
-    append out "xcell$w bl blb WL$w VDD VSS lcm_bitcell\n"
+    append out "xcell$w bl blb WL$w VDD VSA VSS lcm_bitcell\n"
 }
 
 append out "\n* precharge, write driver, comparator\n"
@@ -86,14 +86,15 @@ set out [banner lugcellmargin.spice "16x16 SRAM macro with margin screen"]
 append out "\n.include lcm_colslice.spice\n"
 append out "\n.subckt lugcellmargin $pins\n"
 
-append out "\n* control, decoder, bias\n"
+append out "\n* control, decoder, bias, array footer\n"
 append out "xctrl CLK CE WE A0 A1 A2 A3 TM MC0 MC1 MPOL PD wlr AL0 AL1 AL2 AL3 wlenb preb bal balb wen se capclk lopen $skew pds pdsn VDD vddp VSS lcm_ctrl\n"
 append out "xrow AL0 AL1 AL2 AL3 wlenb pds [wordlines wl] wlr vddp VSS lcm_rowdec\n"
 append out "xbias IBIAS vbn pds pdsn VSS lcm_bias\n"
+append out "xfoot vsa pds pdsn VSS lcm_arraysw\n"
 
 append out "\n* columns\n"
 for {set b 0} {$b < $bits} {incr b} {
-    append out "xs$b [wordlines wl] preb wen dl$b dlb$b bal balb vbn pdsn $skew cout$b VDD vddp VSS VPRE lcm_colslice\n"
+    append out "xs$b [wordlines wl] preb wen dl$b dlb$b bal balb vbn pdsn $skew cout$b VDD vddp vsa VSS VPRE lcm_colslice\n"
 }
 
 append out "\n* data path\n"
@@ -103,6 +104,7 @@ for {set b 0} {$b < $bits} {incr b} {
 
 set span_um [expr {$bits * $slice_um}]
 append out "\n* wire loads outside the slices\n"
+append out [format "cw_vsa    vsa    VSS %-7s ; %.0f um array ground grid to the footer\n" [ff [expr {2 * $span_um}]] [expr {2 * $span_um}]]
 foreach net {se capclk lopen pds} {
     append out [format "cw_%-6s %-6s VSS %-7s ; %.0f um across the io row\n" $net $net [ff $span_um] $span_um]
 }

@@ -1,0 +1,786 @@
+==========================
+lugcellmargin design notes
+==========================
+
+1 Design
+========
+
+lugcellmargin is a 16-word by 16-bit 6T SRAM hard macro on IHP SG13G2 built
+from sg13_lv devices only. Sensing is timed. The wordline is on for the
+clock's high phase, a two-stage continuous-time comparator follows each
+bitline pair, and a static flip-flop captures it at the falling edge. The low
+phase precharges the bitlines to the 0.8 V rail VPRE and balances the
+comparators. In test mode a margin code switches off input-pair units on the
+side of the expected data, so a cell must build 0, 20, 40 or 60 mV of extra
+differential within the tester's high phase.
+
+Every block is a hand-written SPICE subcircuit in cells/, with the reason for
+each size beside the device. The column slice (16 bitcells, precharge, write
+driver and comparator) and the macro are typed out by scripts/gen_macro.tcl
+into macro/. Every device carries junction areas and perimeters, and the wire
+loads are capacitors named cw_* with their length at 0.2 fF/um. The slice
+pitch is taken as 8 um and the row pitch as 2.4 um until the slice is drawn.
+
+The blocks and their transistor counts are listed below.
+
+=============  ===========  ====================================================
+Block          Transistors  Contents
+=============  ===========  ====================================================
+lcm_bitcell    6            6T cell, pull-down sources on the array ground VSA
+lcm_precharge  3            two PMOS to VPRE and a PMOS equaliser
+lcm_wdrv       4            two-high NMOS pull-down on each bitline
+lcm_comp       24           two-stage comparator, 16 pair units a side in four
+                            groups, drain switches, balance gate
+lcm_bias       3            IBIAS diode and its power-down switches
+lcm_arraysw    17           array ground footer with retention diode
+lcm_rowdec     228          NAND predecoders, 17 NOR3 rows with drivers and
+                            clamps, replica row
+lcm_ctrl       239          input latches, cycle timing, skew decode,
+                            power-down flip-flop, header, decaps
+lcm_io         41           D latch, sense gate, capture flip-flop, Q driver
+                            and clamp (16 instances)
+=============  ===========  ====================================================
+
+The macro holds no feedback amplifier and no self-biased block. The
+comparator is an open-loop comparator, balanced by a switch in every low
+phase, and the bias line VBN is a plain mirror from the IBIAS pin. Stability
+and start-up checks therefore do not apply. The wake of VBN after power-down
+is the nearest case and is held by the pd_wake row (section 5.5).
+
+IBIAS is 10 uA, fed by every bench from its own rail through a 1:1 PMOS
+mirror. Each comparator draws 30 uA nominal from VDD (20 uA tail and 10 uA
+sink).
+
+2 Array column
+==============
+
+2.1 Design
+----------
+
+Each column holds 16 lcm_bitcell instances on one bitline pair, one
+lcm_precharge and one lcm_wdrv. The bitlines idle at VPRE. During the low
+phase PREB holds both lines at VPRE and the equaliser balances them. During
+the high phase of a write, WEN and one data line turn on a two-high NMOS stack
+that pulls BL (writing 0) or BLB (writing 1) to VSS while the wordline is on.
+
+The device sizes are listed below.
+
+=============  ========  ==========  ==========  ========================================
+Block          Device    W (um)      L (um)      Sizing driver
+=============  ========  ==========  ==========  ========================================
+lcm_bitcell    xpd1/2    0.50        0.13        read SNM at ff_hot 125 C
+lcm_bitcell    xpu1/2    0.15        0.28        write margin at -40 C, high node at ff_hot
+lcm_bitcell    xpg1/2    0.20        0.13        read current, least off current
+lcm_precharge  xpre1/2   0.80        0.13        restore of 60 fF at ss_cold
+lcm_precharge  xeq       0.40        0.13        balance of the pair
+lcm_wdrv       xen0/1    0.70        0.13        flip within 1 ns with 60 fF
+lcm_wdrv       xdat0/1   0.70        0.13        as xen0/1
+=============  ========  ==========  ==========  ========================================
+
+The precharge n-wells are tied to VPRE. The enable devices of the write driver
+sit on the bitlines and the data devices on VSS, so the stack's middle node
+never loads a bitline during a read. The pull-down sources of every cell are
+on the array ground VSA, and every NMOS body is on VSS (section 5).
+
+2.2 Bitcell sizing
+------------------
+
+The kit gives a threshold mismatch of 3.9 mV um for lv NMOS and 2.2 mV um for
+lv PMOS, so the sizes above give the sigmas below.
+
+========  ===============  =================
+Device    Area (um2)       sigma(VT) (mV)
+========  ===============  =================
+xpd       0.065            15.3
+xpu       0.042            10.7
+xpg       0.026            24.2
+========  ===============  =================
+
+The read SNM is set by the pull-down to access ratio (2.5) and by the
+pull-up's hold on the high node. Because the bitlines sit at 0.8 V, the access
+device pulls the high node towards VPRE with a gate drive of VDD - 0.8 V,
+which is largest at ff_hot (1.32 V, 125 C). The binding SNM corner is
+therefore ff_hot at 125 C and not fs_hot as the plan expected. The write
+margin is set by the access device against the pull-up and is worst at -40 C,
+at sf_hot and ss_cold alike. The pull-up length trades the two: 0.13 um fails
+the write margin, 0.5 um fails the read SNM at ff_hot, and 0.28 um meets both.
+
+The lv NMOS shows a strong reverse short-channel effect. At ff_hot 125 C its
+off current rises from 7.1 nA/um at L = 0.13 um to 41 nA/um at 0.35 um, and at
+L = 0.13 um it is least near W = 0.2 um (1.7 nA for the device). Every NMOS in
+the cell is therefore at minimum length.
+
+The read SNM is the side of the largest square in the smaller lobe of the
+butterfly, taken by benches/cell_post.tcl in the 45 degree rotated frame. The
+write margin is the BL level at which q and qb cross while BL falls from VPRE
+at 2 mV/ns with BLB at VPRE and WL at VDD. A ramp four times slower moves it
+by 2 mV. The read current flows from BL at VPRE into the cell with q = 0 and
+WL at VDD. The figures at every corner and both temperatures, with 40 seeds,
+are in section 6.
+
+2.3 Precharge and write driver
+------------------------------
+
+The precharge restores a bitline that the write driver has taken to VSS. The
+write time runs from WL at 50 % to the crossing of q and qb, with WL and WEN
+rising together 0.65 ns after CLK, so the bitline starts to fall only as the
+wordline rises. Both figures are the worse of a write 0 and a write 1 (bench
+prechg, own rows precharge_restore and write_time). PREB, WL, WEN and the data
+lines come from kit inverters with 80 ps input edges. The bench carries a
+28 fF stand-in for the comparator, the budget value, so that the line holds
+the whole 60 fF budget less the drains it has. The restore limit of 4.0 ns is
+the 5 ns low phase less 1 ns for the precharge start after CLK falling, and
+the write limit is 1 ns. The figures at every corner are in section 6.
+
+2.4 Bitline capacitance
+-----------------------
+
+The bitline capacitance is the charge that VPRE delivers while a discharged
+bitline recovers, divided by its swing (bench prechg, figure bl_cap_ff). The
+cell and driver items come from the same deck with parts removed, at tt. The
+wire and the comparator are the deck's own capacitors, and the comparator's
+input capacitance was measured separately by an AC run at balance (section
+3.3, step 5). The table compares each item with the plan's budget.
+
+=============================================  ==========  ================
+Item on one bitline                            Budget      Schematic
+=============================================  ==========  ================
+16 access drains                               (20 fF)     2.9 fF
+wire, cw_bl, 40 um at 0.2 fF/um                (20 fF)     8.0 fF
+16 access drains and wire                      20 fF       10.9 fF
+comparator input units, prechg stand-in        28 fF       28.0 fF
+comparator input units, lcm_comp at balance    28 fF       16 to 17 fF
+precharge, equaliser and write-driver drains   12 fF       4.1 fF
+total with the stand-in (bl_cap_ff at tt)      60 fF       43.4 fF
+total with lcm_comp                            60 fF       about 32 fF
+=============================================  ==========  ================
+
+The charge includes the PREB overlap charge of the three precharge devices,
+so the drain items read slightly high. The extracted figure waits for the
+slice layout (pending, slice_layout).
+
+3 Sense comparator and bias
+===========================
+
+3.1 Design
+----------
+
+lcm_comp is the uncompensated two-stage comparator. M1 and M2 are the NMOS
+pair, M3 (diode) and M4 the PMOS mirror, M5 the tail, M6 the PMOS
+common-source stage driven from the first-stage output X, and M7 its sink.
+BL drives M2 (INP) and BLB drives M1 (INN), so OUT is high when BL is above
+BLB. lcm_bias holds the diode M8, which takes IBIAS through an NMOS switch and
+drives the VBN line to the M5 and M7 gates of all 16 columns.
+
+Each side of the pair is 16 equal units (W/L 0.25/0.55 um) whose gates all sit
+on the bitline. The units are drawn as four multi-finger groups a side: A
+(4 units, ng = 4), B (3), C (1) and a fixed group of 8. Each group has its own
+series NMOS switch in its drain. Groups A, B and C have switched gates E1x on
+the M1 side and E2x on the M2 side, and the fixed group's switch gate is tied
+to VDD. The bitline load therefore does not depend on the code, and the
+switches cost no tail headroom.
+
+During the low phase a transmission gate (BAL, BALB) ties X to the diode node
+D, so every read starts from balance. PDN low turns on a small PMOS that pulls
+X to VDD and holds M6 off.
+
+The following table lists the devices.
+
+========  ==================  =========  ======================================
+Device    Size (um)           Current    Set by
+========  ==================  =========  ======================================
+M1, M2    16 x 0.25/0.55      10 uA      offset area, CMR at both ends
+switches  0.25/0.13 a unit    0.6 uA     unit width, drop below 1 mV
+M3, M4    6/0.3               10 uA      VDS1 at fs_hot with inputs at 0.8 V
+M5        4 x 1.1/0.5         20 uA      VDS5(sat) at ss_cold, wake time
+M6        2 x 3/0.3           10 uA      S6/S4 = 2 S7/S5 = 1
+M7        2 x 1.1/0.5         10 uA      output slew into the sense gate
+M8        2 x 1.1/0.5         10 uA      IBIAS = 10 uA, 5 uA a bias unit
+BAL gate  1/0.13 N and P      none       balance within 5 ns at ss_cold
+PDN PMOS  0.3/0.13            none       holds X only
+========  ==================  =========  ======================================
+
+3.2 Kit figures
+---------------
+
+The square-law figures below come from benches/kit.sp and
+scripts/kitparams.tcl (bench kit, schematic, at tt, ss_cold and fs_hot). The
+threshold and K' are fitted to sqrt(Id) against VGS at VDS = 0.6 V between 30
+and 70 % of its largest value over a 0 to 1 V sweep, which is why the
+thresholds read lower than a constant-current threshold. Lambda is taken with
+a gate drive of 0.6 V over drain voltages from 0.5 to 1 V.
+
+==========  =========================  =========  ============  ============
+Corner      Device                     Vth (V)    K' (uA/V2)    Lambda (1/V)
+==========  =========================  =========  ============  ============
+tt          NMOS 0.25/0.55 (pair)      0.256      237           0.25
+tt          NMOS 1.1/0.5 (bias)        0.271      243           0.26
+tt          PMOS 6/0.3 (mirror)        -0.357     62            0.16
+ss_cold     NMOS 0.25/0.55             0.372      286           0.30
+ss_cold     NMOS 1.1/0.5               0.367      304           0.33
+ss_cold     PMOS 6/0.3                 -0.438     74            0.21
+fs_hot      NMOS 0.25/0.55             0.131      148           0.24
+fs_hot      NMOS 1.1/0.5               0.158      148           0.23
+fs_hot      PMOS 6/0.3                 -0.304     46            0.14
+==========  =========================  =========  ============  ============
+
+The threshold mismatch coefficients are the kit's own, the same at every
+corner: 3.9 mV um for lv NMOS and 2.2 mV um for lv PMOS, with 0.5 % um and
+0.33 % um of current-factor mismatch.
+
+3.3 Sizing
+----------
+
+The steps follow the course notes "Comparator" (translated title), section
+"Design of a comparator with NMOS inputs", in their order.
+
+1. Sink current. The output drives one sg13g2_nand2_1 input and 5 fF of wire,
+   about 12 fF with the M6 and M7 drains. 10 uA slews this at 0.8 V/ns, so
+   half a swing takes about 0.6 ns, inside the 1.1 ns allowed for 100 mV.
+2. M6 and M7. M7 is two bias units (1.1/0.5), in moderate inversion, so that
+   the M7 to M8 ratio holds to a few percent. Bias units in weak inversion
+   (4/1) were tried first and drifted by up to 14 % through DIBL.
+3. Gain. With gm/Id near 15 /V and the lambdas of section 3.2 the second
+   stage gives about 35 and the first stage about 30 (measured 31 at ff_hot),
+   so 0.1 mV of input moves the output by tens of millivolts and the DC
+   sweeps resolve the trip point to 0.1 mV.
+4. Tail current. 20 uA (four bias units) leaves 10 uA a side, and the
+   comparator draws 20 + 10 uA nominal, 27 to 34 uA over the corners with
+   channel-length modulation, inside the 35 uA budget.
+5. M1. Gain does not set the pair, offset and the common-mode range do. 16
+   units of 0.25/0.55 um give 2.2 um2 a side, so the pair alone has
+   sqrt(2) x 3.9 / sqrt(2.2) = 3.7 mV of offset sigma. The input capacitance
+   from an AC run at balance is 16 to 17 fF, against 28 fF budgeted.
+6. M5 and the 0.7 V check. At ss_cold VGS1 is 0.50 V with the body effect, so
+   at a 0.7 V common mode the tail sits near 0.2 V and M5, with VBN at 0.48 V
+   and Vth at 0.37 V, stays in saturation. The transient cmr search reads its
+   low end at 0.53 V at ss_cold.
+7. M3 and the 0.8 V check. At fs_hot with both inputs at 0.8 V, VGS1 is
+   0.34 V and VSG3 must leave VDS1 above 4kT/q = 137 mV. M3 at 6/0.3 gives
+   VSG3 of about 0.49 V and VDS1 = 0.17 V. M3 and M4 add sqrt(2) x 2.2 /
+   sqrt(1.8) = 2.3 mV times gm3/gm1 (about 0.6) to the offset, about 4 mV in
+   all with the pair.
+8. M6 from the offset rule. S7/S5 = 2/4, so S6/S4 = 2 S7/S5 = 1 and M6 is
+   two halves of M4. The systematic offset from a nominal comp run is below
+   0.2 mV.
+9. M8. Two bias units carry IBIAS = 10 uA. The PDSN switch is 8/0.13 um
+   because its VGS is only VDD - VBN, about 0.6 V at ss_cold.
+
+3.4 Skew units
+--------------
+
+The threshold of code k comes from the width ratio of the two sides at equal
+current. It follows the absolute temperature closely, and the ratio between
+ss_cold and fs_hot stayed at 1.7 for every pair geometry tried (0.22/0.5 to
+0.15/1.2), so the code-3 ratio was centred on the corner spread. The group
+sizes give side ratios of 16/12, 16/9 and 16/8. A side ratio of 16/7 gave
+88 mV at fs_hot, and 16/8 is the nearest step below it. The thresholds at
+every corner, as the mean of 40 seeds, are in section 6.
+
+3.5 Bias and wake
+-----------------
+
+Each comparator puts six bias units (3.3 um2 of gate) on VBN, and the line
+carries cw_vbn = 32 fF for 160 um. After power-down VBN is recharged from 0 V
+by IBIAS. The pd bench measures the wake from the releasing CLK falling edge
+to VBN within 2 % of its final level (own row pd_wake, section 6).
+
+3.6 Benches
+-----------
+
+comp.sp and cmr.sp share the netlist benches/comp_tb.inc and the search
+benches/cmr_search.inc. Control signals reach the comparator through kit
+inverters, the inputs through 1 kOhm, and IBIAS through a PMOS mirror from the
+bench rail. The trip point is found by a 1 mV sweep through VPRE followed by
+a 20 uV sweep over 3 mV around the crossing. The cmr search bisects between a
+passing and a failing common mode, which assumes one boundary in the range.
+
+The output sits near VDD/2 at balance, below it at tt and ss_cold and above
+it at ff_hot, so a step of one sign passes without a crossing. For that reason
+the cmr search judges a sign by the side of VDD/2 that OUT is on 1.5 ns after
+the release.
+
+4 Periphery logic
+=================
+
+4.1 Design
+----------
+
+The periphery is three hand-written transistor-level subcircuits on sg13_lv
+devices, with kit standard cells only in the benches. All of them run from the
+switched supply VDDP, except the power-down flip-flop, the PDS and PDSN
+drivers, the PREB driver and the header, which sit on VDD in lcm_ctrl.
+
+The row decoder turns the address complements into two 2-to-4 NAND
+predecoders with active-low lines. Each row gate is a NOR3 of one line from
+each predecoder and WLENB, followed by a skewed inverter and a 4 um PMOS
+wordline driver. WLENB drives the PMOS next to the row gate output, because it
+is the last input to arrive. A 0.3 um NMOS clamp with gate PDS holds each
+wordline low while VDDP is off. The replica row WLR is the same row circuit
+with both predecoded inputs tied low, loaded like a real wordline (32 access
+gates of 0.2 um and 26 fF for 130 um of wire). The replica load follows the
+access width of lcm_bitcell and must be changed with it.
+
+The ten input latches (CE, WE, A0 to A3, TM, MC0, MC1, MPOL) are transparent
+while LOPEN is high. Their input stage is a clocked inverter, so a pin drives
+gates only. A transmission gate would connect the pin to p+ diffusions in the
+VDDP n-well, which are forward biased from a high pin in power-down. CE and WE
+are combined with PDS after the latch, so both read as 0 while PDS is high.
+The cycle signals are built as follows.
+
+=========  ===============================  ===================================
+Signal     Logic                            Note
+=========  ===============================  ===================================
+LOPEN      not(CLK + WLR)                   latches open only after the
+                                            replica wordline has fallen
+WLENB      not(CLK . cel)                   one gate from the CLK pin
+WEN        not(clkb + not(cel . wel))       falls two gates after CLK falling
+SE         (CLK + WLR) . rd                 ends when the replica row is off
+CAPCLK     not(CLK + not SE)                one gate from the CLK pin
+preq       not(CLK + WLR)                   VDDP-domain precharge request
+PREB       not(preq . PDSN), on VDD         held at VDD in power-down
+BAL, BALB  not(CLK + WLR) and its inverse   own gate, off with PREB
+=========  ===============================  ===================================
+
+The end of the read (SE, CAPCLK), the start of precharge and balance, and the
+reopening of the latches are keyed to the falling edge of WLR. The hold delay
+after CLK falling therefore tracks the real wordline turn-off at every corner,
+and no fixed delay chain is used. The skew enables are decoded from the
+latched pins: with t1 = TM.MPOL and t0 = TM.not(MPOL), E2A = not((MC0 +
+MC1).t1), E2B = not(MC1.t1), E2C = not(MC0.MC1.t1), and E1x likewise with t0.
+
+The D latch in lcm_io has the same clocked-inverter input as the control
+latches and drives DL and, through one inverter, DLB. The sense gate is
+AND(COUT, SE). The capture flip-flop is a static master-slave pair of
+transmission-gate latches clocked by CAPCLK and a local inverter. The slave
+node holds not(Q), so the Q driver is a single inverter (2 um PMOS, 2 um
+NMOS). A 0.3 um NMOS with gate PDS clamps Q low in power-down.
+
+4.2 Cycle timing
+----------------
+
+The figures below come from benches/seq.sp (lcm_ctrl, lcm_rowdec and two
+lcm_io on the schematic, bench seq). Times are from CLK at 50 % at the
+control's pin. Edges marked "start" and "off" are taken at 10 % or 90 % of the
+supply, the others at 50 %. The rows wordline_delay, clock_to_q, edge_order,
+latch_reopen and skew_held hold the figures that gate CI.
+
+=====================================  =====  =======  ======  ======  ======
+Figure (ns)                            tt     ss_cold  ff_hot  sf_hot  fs_hot
+=====================================  =====  =======  ======  ======  ======
+CLK rising to PREB off (90%)           0.14   0.21     0.10    0.17    0.18
+CLK rising to BAL and BALB off         0.20   0.31     0.14    0.24    0.27
+CLK rising to wordline start (10%)     0.24   0.40     0.17    0.29    0.31
+CLK rising to wordline 50% (wl_ns)     0.28   0.46     0.20    0.34    0.36
+CLK falling to WEN 50%                 0.16   0.26     0.12    0.21    0.21
+CLK falling to wordline off (10%)      0.32   0.52     0.23    0.40    0.42
+CLK falling to balance start           0.36   0.59     0.25    0.44    0.48
+CLK falling to precharge start (90%)   0.52   0.86     0.37    0.64    0.68
+CLK falling to LOPEN 50%               0.51   0.82     0.37    0.60    0.70
+CLK falling to SE 50%                  0.64   1.05     0.46    0.80    0.83
+CLK falling to Q at the pin (q_ns)     0.29   0.49     0.19    0.34    0.37
+=====================================  =====  =======  ======  ======  ======
+
+At every corner PREB, BAL and BALB are off before the wordline starts, and
+the wordline is off before balance and precharge start (edges_ok = 1). The
+highest level reached by an unselected wordline in the four access cycles is
+below 0.2 mV (glitch_mv). DL and DLB stay constant while WL3 is high, with A
+and D changed 0.35 ns after CLK rising (dl_hold_ok = 1). The skew enables stay
+constant through the read in which TM, MC and MPOL change 0.35 ns after CLK
+rising, and take the new code before the next cycle (e_hold_ok = 1).
+
+4.3 Setup and hold
+------------------
+
+Hold is measured from CLK rising to LOPEN below 20 % and both LOPENB nodes
+above 80 %. Setup is the delay from a pin edge in the low phase to its effect
+(predecoded lines, DL and DLB, wel, cel), less the delay from CLK rising to
+the gate where that effect is used (WLENB falling, WEN rising, clkb falling).
+The test pins are given separately, as the delay from TM to the last skew
+enable.
+
+=====================================  =====  =======  ======  ======  ======
+Figure (ns)                            tt     ss_cold  ff_hot  sf_hot  fs_hot
+=====================================  =====  =======  ======  ======  ======
+hold_ns                                0.18   0.27     0.13    0.22    0.23
+setup_ns (CE, WE, A, D)                0.26   0.42     0.19    0.33    0.35
+setup_tm_ns (TM, MC0, MC1, MPOL)       0.52   0.85     0.39    0.70    0.67
+=====================================  =====  =======  ======  ======  ======
+
+The datasheet states a hold of 0.35 ns for every input, a setup of 0.5 ns for
+CE, WE, A and D, and 1.0 ns for TM, MC and MPOL. The seq bench changes A, D,
+WE, TM, MC and MPOL 0.35 ns after CLK rising at every corner without effect,
+and rw changes every input 0.5 ns after CLK rising.
+
+4.4 Power-down sequencing
+-------------------------
+
+The power-down flip-flop on VDD is a master (mst) and a slave (pst), each an
+AOI gate with its own inverter. PD sets both at once. While CLK is high and PD
+is low the master clears, and at the next falling edge the slave takes the
+master's 0, so PDS falls. PD falling in a low phase therefore waits for a full
+rising and falling edge, and PD falling in a high phase releases at that
+phase's falling edge. pst drives PDSN through a 3 um, L = 0.3 um PMOS and PDS
+through a two-high stack of 4 um NMOS, both sized for leakage first.
+
+PDS high turns the header off and turns on a 1 um NMOS that empties VDDP, so
+every VDDP node is at 0 V in power-down and the header sees the full supply.
+PREB is held at VDD by the PREB NAND on VDD. The seq bench enters power-down
+in a low phase three times and leaves it once with PD falling in a high phase
+(132 ns), once late in a low phase (219.5 ns) and once with CLK stopped low
+(PD falls at 290 ns, the clock restarts at 310 ns). PDS fell after the
+intended falling edge and within 2 ns of it in every case (pd_release_ok = 1).
+
+=====================================  =====  =======  ======  ======  ======
+Figure                                 tt     ss_cold  ff_hot  sf_hot  fs_hot
+=====================================  =====  =======  ======  ======  ======
+CLK falling to PDS 50% (ns)            0.66   0.96     0.55    0.89    0.86
+CLK falling to VDDP at 90% (ns)        2.45   2.99     2.27    3.16    3.51
+PREB in power-down (V)                 1.20   1.08     1.32    1.08    1.08
+VDDP in power-down (mV)                0.2    0.1      0.3     0.2     0.3
+Always-on leakage, less header (nA)    0.8    0.07     49      17      19
+=====================================  =====  =======  ======  ======  ======
+
+The always-on leakage is taken from an operating point in the power-down
+state (PD high, CLK low). It includes the PD flip-flop, the PDS, PDSN and
+PREB drivers, and the gate leakage of every PDS and PREB load in the bench.
+At ff_hot the main parts are the PDS stack (8.3 nA), the PDSN PMOS (5.7 nA),
+the PREB stack (about 4 nA) and four minimum gates of the flip-flop (about
+2 nA each).
+
+4.5 Header
+----------
+
+The header is one PMOS of W = 80 um (ng = 8) and L = 0.3 um. Across L from
+0.3 to 1 um the ratio of on-current at 50 mV (fs_hot, the weakest corner) to
+off-current at ff_hot is nearly constant, about 4.4 uA per nA, while a stack
+of two L = 0.13 um devices reaches only 2.6. The shortest of those lengths
+gives the smallest device, and 80 um keeps the off-current at ff_hot below the
+0.15 uA budget. Ten 0.65 pF MOS capacitors (W = 10 um, L = 5 um) on VDDP
+carry the edge currents. The seq bench loads VDDP with the periphery and a
+2.1 kOhm resistor that stands in for 16 comparators at 35 uA.
+
+=====================================  =====  =======  ======  ======  ======
+Figure                                 tt     ss_cold  ff_hot  sf_hot  fs_hot
+=====================================  =====  =======  ======  ======  ======
+Header leakage in power-down (nA)      0.38   0.0004   137     74      22
+Average VDDP droop, 20 to 60 ns (mV)   39     37       42      44      48
+Peak VDDP droop (vddp_droop_mv)        73     61       92      74      84
+=====================================  =====  =======  ======  ======  ======
+
+The header leakage is the device's channel current with VDDP held at 0 V.
+
+5 Array retention in power-down
+===============================
+
+5.1 Design
+----------
+
+The array keeps its data in power-down with its own ground VSA raised above
+VSS. The pull-down sources of every bitcell are on VSA, while every NMOS body
+stays on VSS (the substrate) and the pull-ups stay on VDD. The footer
+lcm_arraysw joins VSA to VSS. In normal operation its NMOS switch (gate PDSN)
+holds VSA within a few mV of VSS. In power-down PDSN is low and a long
+diode-connected NMOS in parallel carries the array's leakage, so VSA settles
+where the diode and switch currents equal the array current. A raised VSA
+gives the access devices a negative gate-source voltage (WL is clamped to
+VSS) and the off pull-downs a reverse body bias, which lowers the lv NMOS off
+current far more than a lowered supply would.
+
+The ports of lcm_arraysw are listed below.
+
+======  =========  ================================================
+Port    Direction  Function
+======  =========  ================================================
+VSA     inout      array ground, to the VSA port of every bitcell
+PDS     input      internal power-down, high in power-down (unused)
+PDSN    input      complement of PDS, gate of the footer switch
+VSS     supply     ground
+======  =========  ================================================
+
+PDS is kept in the port list, so that a PDS-gated part can be added without
+a change to the macro wiring. No device uses it at present.
+
+======  ==============  =========  ==========================================================
+Device  W (um)          L (um)     Sizing driver
+======  ==============  =========  ==========================================================
+xsw     16 x 2.5 = 40   0.13       read bounce of 16 cells below 20 mV at ff_hot (19 ohm)
+xret    0.15            8          VSA near 0.40 V at ff_hot, array below 0.55 uA
+======  ==============  =========  ==========================================================
+
+The switch is one 2.5 um finger under each column. Its on resistance is
+560 to 1100 ohm um over the corners and temperatures (lv NMOS, VGS = VDD).
+Its off current at VGS = 0 is about 3.5 nA per um at ff_hot, so in power-down
+it sinks about 0.14 uA in parallel with the diode. The diode length was chosen
+from a DC sweep of the array current against VSA and of the footer's current,
+from which VSA follows as the crossing. A diode of L = 4 um gives 0.34 V and
+0.49 uA at ff_hot, L = 8 um gives 0.42 V and 0.43 uA, and L = 12 um gives
+0.47 V and 0.40 uA. L = 8 um leaves about 0.1 uA to the array budget with the
+cells' supply still above 0.9 V.
+
+No decoupling capacitor is placed on VSA. The read charge of 16 columns is
+about 0.8 pC in the first nanosecond of the high phase, which a capacitor
+could only hold down with tens of pF, so the switch's resistance sets the
+bounce. The macro carries 51 fF of wire on VSA (cw_vsa, 256 um of grid).
+
+5.2 VSA in operation
+--------------------
+
+The leak bench (benches/leak.sp, typed out by scripts/gen_retention.tcl)
+holds 256 bitcells in a checkerboard on VSA through lcm_arraysw, with one
+lcm_precharge and one lcm_wdrv a column and 28 fF for the comparator on each
+bitline. Four cycles on row 0 (read, write inverse, write back, read) precede
+the power-down. In a hand run of that bench at the five corners (schematic,
+nominal) the average VSA over the four cycles stayed below 1 mV and its peak
+in a read reached 19.6 mV at ff_hot, with the write peak close to the read
+peak. The read current flows only while the bitline discharges, which keeps
+the average low. A write flips the cell, after which the bitline still at
+VPRE discharges through the new low node like a read. VSA is back below
+20 mV 0.3 ns after PDS falls at every corner.
+
+The locked margins are judged with VSA on VSS, as the cell bench holds it.
+
+5.3 Leakage
+-----------
+
+In power-down the footer switch is off, the wordline clamps hold every
+wordline at VSS, PREB is held at VDD by its always-on driver, and the row,
+write and data drivers lose their periphery supply, so the bitlines float.
+The leak bench runs a 100 ms power-down and takes the average VDD current
+over its last 20 ms (figures leak_array_ua, vsa_pd_v, vpre_pd_ua and
+held_ok). The whole macro's figure, which the powerdown_leakage row holds, is
+taken by the pd bench (section 6).
+
+The leakage budget at ff_hot is compared with the parts measured below.
+
+==============================================  ==========  =====================================
+Part                                            Budget      Schematic, ff_hot
+==============================================  ==========  =====================================
+array on the footer                             0.60 uA     LEAK_ARRAY
+header switch                                   0.15 uA     0.137 uA (seq)
+clamps, PD flip-flop, PDS, PDSN, PREB drivers   0.10 uA     0.049 uA (seq)
+whole macro (pd bench, leak_ua)                 1.0 uA      LEAK_MACRO
+==============================================  ==========  =====================================
+
+5.4 Hold margin in retention
+----------------------------
+
+The hold SNM is taken from the butterfly of one bitcell with WL and both
+bitlines at VSS, its VDD port at VDD and its VSA port at the VSA that an
+operating point of the whole power-down array gives for the same corner
+(bench hold, typed out by scripts/gen_retention.tcl). The cell under test has
+its own VSA source, so the forcing current of the butterfly sweep cannot move
+the array's VSA. The square is measured by benches/cell_post.tcl, the same
+measurement as the read SNM.
+
+HOLD_TABLE
+
+5.5 Wake
+--------
+
+PDS falls at the releasing CLK falling edge, the header restores VDDP within
+3.5 ns and the footer pulls VSA to VSS within 0.3 ns. The bias line VBN is the
+slowest node. t_wake is counted from the first CLK falling edge after PD falls
+(section 6 and the datasheet).
+
+6 Results
+=========
+
+RESULTS_SECTION
+
+7 Integration
+=============
+
+7.1 Whole-macro benches
+-----------------------
+
+rw, pd and supply simulate the whole macro (about 3600 devices). They are
+typed out by scripts/gen_benches.tcl with the macro's pins driven from kit
+inverters through 1 kOhm and 80 ps edges, each Q loaded by a sg13g2_buf_1
+input and 10 fF, and IBIAS fed by a PMOS mirror from the bench's own rail.
+Every input changes 0.5 ns after CLK rises, so a latch that opened early
+would show. rw writes the checkerboard to all 16 words, reads it back, writes
+the inverse and reads it, and each write is followed by reads of other words.
+benches/qcheck.tcl counts the right bits at the middle of each low phase.
+
+These decks set reltol = 1e-3 and a 0.5 ns print step in their own .options,
+which overrides the configuration's 1e-4 for them. At 1e-4 an rw run took
+more than 40 minutes at tt. The pd bench, whose leakage is a difference of
+small currents, takes its leakage window from a stretch with no switching.
+
+7.2 Access path
+---------------
+
+access runs one column on the schematic with the other 15 columns' loads on
+the wordline, one row path, one lcm_io and the Q load. benches/access_search.inc
+bisects the high phase between 0.2 and 4 ns in eight trials (16 ps
+resolution) for the shortest phase that reads a 0 and then a 1 at code 0, and
+adds the delay from the falling edge to Q. The bench prints the comparator
+output at the end of the low phase (cout_low_v) for R3. The segments of the
+access time at the worst corner are listed in section 6 against the plan's
+budget.
+
+7.3 Deviations from the plan
+----------------------------
+
+The following points differ from the plan as it was reviewed.
+
+=======================================  ===================================================
+Plan                                     As built, and why
+=======================================  ===================================================
+bitcell ports BL BLB WL VDD VSS          BL BLB WL VDD VSA VSS. The array alone leaked
+                                         1.27 uA at ff_hot on VSS, so its ground is raised
+                                         in power-down (section 5).
+the array stays on VDD and VSS           the array stays on VDD, and its ground VSA is
+in power-down                            footed by lcm_arraysw
+input latches open while CLK is low      open while CLK and the replica wordline are both
+                                         low, so a new address or data cannot reach a row
+                                         or write driver that is still on (C1)
+TM, MC and MPOL used as they come        latched with the address (C2)
+t_wake from PD falling                   t_wake from the first CLK falling edge after PD
+                                         falls, CE low until then (C3)
+PREB driver behind the header            PREB from an always-on NAND on VDD (C4)
+precharge after a fixed hold delay       precharge, balance, SE and latch reopening keyed
+                                         to the replica wordline falling
+binding read SNM corner fs_hot           ff_hot at 125 C, where VDD - VPRE is largest
+=======================================  ===================================================
+
+8 Design failures
+=================
+
+The failures below were met while sizing and integrating. Each is fixed in
+the cells as they stand, except where the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Write margin 160 mV at mean - 3 sigma (sf_hot, -40 C) with the first
+       cell sizes
+     - Pull-up 0.15/0.13 too strong against a 0.20 um access device
+     - Pull-up lengthened to 0.28 um
+   * - Read SNM 87 mV nominal at ff_hot 125 C with a 0.15/0.5 pull-up
+     - At 1.32 V the access device pulls the high node towards VPRE, and a
+       weak pull-up lets the inverter gain collapse
+     - Pull-up L 0.28 um and pull-down W 0.50 um
+   * - Longer NMOS raised leakage instead of lowering it
+     - Reverse short-channel effect of the lv NMOS
+     - Every cell NMOS at L = 0.13 um
+   * - Precharge and write driver oversized about 2.5 times
+     - First cut sized by hand for the 60 fF line
+     - Widths reduced to 0.8, 0.4 and 0.7 um
+   * - Cell leakage 6.15 nA at ff_hot against the 2.3 nA budget, array
+       1.27 uA in power-down
+     - Off current of lv NMOS at ff_hot, 125 C (pull-down 3.3 nA, access
+       1.7 nA, pull-up 1.0 nA); sizing within the margins saves 0.5 nA only
+     - Array source bias in power-down (section 5, attempts in section 9)
+   * - VDS1 = 0.11 V at fs_hot with 0.8 V inputs, pair W/L 12 a side and M3
+       at 2.7/0.3
+     - VGS1 too low, VSG3 too high
+     - Pair W/L 7.3 a side, M3 and M4 at 6/0.3, VDS1 = 0.17 V
+   * - The comparator drew 38 uA at tt
+     - Bias units of 4/1 in weak inversion let M7 run 14 % above M8 through
+       DIBL and put 4.5 pF of gate on VBN
+     - Bias units of 1.1/0.5 in moderate inversion, sink of two units
+   * - Code 3 at 88 mV at fs_hot with 9 of 16 units off
+     - Side ratio too high for the corner spread
+     - 8 of 16 units off
+   * - Code 3 at 40.5 mV at ss_cold in the comp bench
+     - The 2 um PDSN switch of lcm_bias dropped 0.5 V and pushed the bench
+       mirror into triode
+     - PDSN switch widened to 8 um
+   * - Transient started unbalanced
+     - ngspice took the balance source's dc value for the transient
+       operating point
+     - No dc value on the source, the pulse is flattened by alter for the DC
+       analyses
+   * - Offsets of tens of mV in an early sweep
+     - An alter with $&vector failed after the plot had changed and left
+       BALB low
+     - Levels kept in control variables, set right after the analysis that
+       makes them
+   * - VDDP at 85 mV in power-down, 150 uA drawn from the A2 pin
+     - Internal nodes a2 and a3 of the skew decode were the ports A2 and A3,
+       since SPICE names ignore case
+     - Nodes renamed
+   * - Q 0.51 ns after CLK falling at ss_cold
+     - CAPCLK three gates from CLK, and two inverters after the slave
+     - CAPCLK as one NOR of CLK and not(SE), AND sense gate so that the
+       slave drives Q through one inverter
+   * - Precharge started 1.1 ns after CLK falling at ss_cold, with the
+       wordline off at 0.78 ns
+     - Fixed long-L delay chain for the hold delay, slow row turn-off
+     - Precharge, balance, SE and LOPEN keyed to WLR falling, chain removed
+   * - BALB off 0.06 ns after the wordline started (tt)
+     - BAL and BALB two and three gates behind preq
+     - BAL from its own NOR of CLK and WLR, 6 um BALB PMOS
+   * - Skew enables settled 2.5 ns after CLK falling at ss_cold
+     - Small decode gates on 50 fF lines
+     - Decode gates widened, TM setup given as its own figure
+   * - Leakage from a 0 V source in series with VDD varied by 50 nA between
+       samples of the seq bench
+     - Capacitive currents at reltol = 1e-4 are far above 1 nA in a long
+       transient
+     - Header leakage from the device's channel current, always-on leakage
+       from an operating point
+   * - The wake figure of the pd bench read 160 ns at tt
+     - The crossing was taken on the first pass of VBN through 98 %, before
+       the release, from the start of the transient
+     - Crossing taken rising and only after the releasing edge
+   * - The sweep deck for the footer read 1.52 uA at ff_hot with VSA on VSS
+       instead of 1.27 uA
+     - A candidate retention device with its gate on VDD drew about 16 nA of
+       gate current from VDD each, counted 16 times
+     - Diode-connected retention device
+   * - The hold bench took 55 s a run with 2 mV steps
+     - Every point of the sweep solves the whole 256-cell array
+     - 20 mV steps (13 s a run), which read the hold SNM 0.5 mV low at
+       ff_hot
+
+9 Power-down leakage attempts
+=============================
+
+The powerdown_leakage row (1.0 uA at ff_hot) missed with the cells on VSS,
+because the array alone leaked 1.27 uA. The attempts are recorded below.
+
+=======  ==========================================  =====================================  ==========
+Attempt  Change                                      Figure at ff_hot (schematic)           Kept
+=======  ==========================================  =====================================  ==========
+0        array on VDD and VSS, periphery behind      array 1.272 uA (sweep deck, cells on   reference
+         the header                                  VSS); macro above 1.4 uA with the
+                                                     header and always-on logic
+1        PMOS header on an array supply VDDA, with   array 1.088 uA                          no
+         a 0.5/0.13 diode PMOS in power-down
+2        array ground VSA raised by a footer with a  array LEAK_ARRAY, macro LEAK_MACRO      yes
+         0.15/8 diode NMOS, bodies on VSS            (pd bench, leak_ua)
+=======  ==========================================  =====================================  ==========
+
+The lv devices' off current barely depends on their drain voltage, so a
+lower supply (attempt 1) saved only 14 %. A DC sweep of one column gave
+1.10 uA at 1.02 V and still 0.71 uA at 0.32 V. Raising the NMOS sources with
+the bodies on VSS gave 0.69 uA at 0.18 V and 0.53 uA at 0.30 V at ff_hot,
+which led to attempt 2. The scratch decks of attempts 0 and 1 are not kept.
+
+10 CPU time
+===========
+
+CPU_SECTION
+
+11 Open items
+=============
+
+The parts below are not built yet and stand in signoff/pending: the timed
+SystemVerilog model and its agreement row, the March C- controller with its
+three benches, the drawn slice with its own configuration and the two kit
+rules, the screen bench, the four planted faults, the access search on 10
+mismatch seeds at ss_cold (R3) and the crossing runs. Besides these:
+
+- The Q delay has 8 ps of margin at ss_cold in the seq bench.
+- The peak VDDP droop reaches 92 mV at ff_hot. The comparators' sensitivity
+  to VDDP has not been checked against it.
+- The seq bench has two io bits. The other 14 are gate loads on LOPEN, SE,
+  CAPCLK and PDS without their switching current on VDDP. The whole-macro
+  benches carry all 16.
