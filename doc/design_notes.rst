@@ -603,22 +603,34 @@ would show. rw writes the checkerboard to all 16 words, reads it back, writes
 the inverse and reads it, and each write is followed by reads of other words.
 benches/qcheck.tcl counts the right bits at the middle of each low phase.
 
-These decks set reltol = 1e-3 and a 0.5 ns print step in their own .options,
-which overrides the configuration's 1e-4 for them. At 1e-4 an rw run took
-more than 40 minutes at tt. The pd bench, whose leakage is a difference of
-small currents, takes its leakage window from a stretch with no switching.
+These decks, and access, keep the configuration's reltol of 1e-4, print
+every 0.5 ns and select ngspice's KLU solver in their own .options. With the
+default solver an rw run at tt took more than 40 minutes at 1e-4; with KLU it
+took 20 minutes by hand, with six other runs on the machine. An earlier
+setting of reltol = 1e-3 stopped with 'timestep too small' (section 8). The
+pd bench, whose leakage is a difference of small currents, takes its leakage
+window from a stretch with no switching.
 
 7.2 Access path
 ---------------
 
 access runs one column on the schematic with the other 15 columns' loads on
 the wordline, one row path, one lcm_io and the Q load. benches/access_search.inc
-bisects the high phase between 0.2 and 4 ns in eight trials (16 ps
+bisects the high phase between 0.2 and 4 ns in eight trials (30 ps
 resolution) for the shortest phase that reads a 0 and then a 1 at code 0, and
 adds the delay from the falling edge to Q. The bench prints the comparator
-output at the end of the low phase (cout_low_v) for R3. The segments of the
-access time at the worst corner are listed in section 6 against the plan's
-budget.
+output at the end of the low phase (cout_low_v) for R3.
+
+After the search the bench runs the shortest phase once more and splits the
+0 read into segments: CLK rising to the wordline at 50 % (seg_wl_ns), the
+wordline to 100 mV of bitline differential (seg_bl_ns), the wordline to the
+comparator output's last fall through 20 % of VDD (seg_cmp_ns), and the rest
+of the high phase (seg_rest_ns), which holds the sense gate, the capture
+setup and whatever the 30 ps search step leaves. The comparator decides well
+before the differential reaches 100 mV, so the plan's second and third
+segments overlap and are compared with the budget as one. The output sits
+near VDD/2 at balance, which is why its decision is taken at 20 % of VDD. The
+segments are listed in section 6 against the plan's budget.
 
 7.3 Deviations from the plan
 ----------------------------
@@ -739,6 +751,25 @@ the cells as they stand, except where the table says otherwise.
      - Every point of the sweep solves the whole 256-cell array
      - 20 mV steps (13 s a run), which read the hold SNM 0.5 mV low at
        ff_hot
+   * - rw at tt and ss_cold, pd at tt and access at ss_cold and sf_hot,
+       -40 C, stopped with 'timestep too small' in the first CI run with the
+       footed array (rw_typical gave no value)
+     - The whole-macro decks ran at reltol = 1e-3. The stops came about 1 ns
+       after a CLK rising edge of a read, at 25 and -40 C only, at a
+       different cycle in each attempt. By hand at tt: abstol = 1e-10,
+       rshunt = 1e12, a resistor in place of the bench's reference current
+       source, and the KLU solver, each at 1e-3, all stopped the same way;
+       reltol = 3e-4 ran through with 512 bits in 18 minutes
+     - reltol back to the configuration's 1e-4 with the KLU solver: rw at tt
+       512 bits in 20 minutes by hand
+   * - access at tt (25 C), fs_hot at -40 C and sf_hot at 125 C found no high
+       phase that reads right
+     - The power-down flip-flop's master and slave were free at the
+       operating point; at those corners they settled to power-down, so the
+       warm-up read ran with the periphery off and Q was still rising when
+       it was sampled
+     - The deck sets the flip-flop's run state by .ic, as after a power-on PD
+       pulse
 
 9 Power-down leakage attempts
 =============================

@@ -66,9 +66,9 @@ failed stands in `signoff/pending`.
 
 | Folder     | Contents |
 |------------|----------|
-| cells/     | one hand-written SPICE subcircuit a leaf block |
+| cells/     | one hand-written SPICE subcircuit a leaf block, with `lcm_arraysw` the array source footer and its retention diode |
 | macro/     | the column slice and the macro, typed out by `scripts/gen_macro.tcl` |
-| benches/   | ngspice testbenches; rw, pd, supply and access are typed out by `scripts/gen_benches.tcl` |
+| benches/   | ngspice testbenches; rw, pd, supply and access are typed out by `scripts/gen_benches.tcl`, leak and hold by `scripts/gen_retention.tcl` |
 | scripts/   | generators and the kit-figure extractor |
 | tests/     | tests of the project's own measurements; inputs in tests/cases/ |
 | signoff/   | the configuration, the locked limits and the pending list |
