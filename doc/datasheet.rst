@@ -112,20 +112,28 @@ Parameter                                   Min      Max      Unit
 ==========================================  =======  =======  ======
 t_cyc, CLK period                           10                ns
 t_low, CLK low phase                        5.0               ns
-t_high, CLK high phase                      ACCESS_HIGH       ns
+t_high, CLK high phase                      1.5               ns
 t_setup, CE WE A D                          0.5               ns
 t_setup, TM MC MPOL                         1.0               ns
 t_hold, every input                         0.35              ns
 t_cq, CLK falling to Q valid                         0.5      ns
-t_access, t_high minimum plus t_cq                   ACCESS_MAX   ns
-t_wake, releasing CLK falling edge to                WAKE_MAX ns
+t_access, shortest high phase plus its Q             2.0      ns
+t_wake, releasing CLK falling edge to                20       ns
 first access
 PD setup to the releasing CLK falling edge  2.5               ns
 ==========================================  =======  =======  ======
 
 The access time is the shortest high phase that reads a 0 and a 1 right at
-code 0 plus the delay from CLK falling to Q. The figures at each corner are in
-section 7.
+code 0 plus the delay from CLK falling to Q at that phase. Its worst figure
+is 1.93 ns at slow process, 1.08 V and 125 C, with a shortest high phase of
+1.45 ns at -40 C (access bench, CI run of 25 December 2026). t_high and
+t_access above are those figures rounded up. At the shortest high phase the
+capture flip-flop resolves an input that is still slewing, so Q then comes up
+to 0.69 ns after CLK falling, which t_access includes. t_cq is the seq
+bench's figure with a 5 ns high phase, 0.49 ns at its worst (ss_cold); the
+Q delay at high phases between the shortest and 5 ns has not been measured.
+t_wake covers the bias line, which is within 2 % of its final level
+at most 18.0 ns after the releasing edge (pd bench, sf_hot).
 
 6 Margin-screen test mode
 =========================
@@ -147,11 +155,20 @@ TM    MPOL  Units switched off             The read returns the expected data if
 1     0     on the BLB side, code MC       BLB - BL exceeds the code's threshold
 ====  ====  =============================  ====================================
 
-The thresholds below are the mean of 40 mismatch seeds at each corner (bench
-comp, schematic, CI run), as the two polarities' average. The specification
+The thresholds below are the mean of 40 mismatch seeds at each corner, for
+each polarity (bench comp, schematic, CI run of 25 December 2026). The specification
 sets 0, 20, 40 and 60 mV, and code 3 is held to 60 +/- 20 mV at every corner.
 
-CODE_TABLE
+==============  ====  =======  ======  ======  ======
+Threshold (mV)  tt    ss_cold  ff_hot  sf_hot  fs_hot
+==============  ====  =======  ======  ======  ======
+code 1, MPOL 0  20.1  17.2     26.1    29.1    31.2
+code 1, MPOL 1  19.5  16.7     25.2    28.4    30.4
+code 2, MPOL 0  42.3  36.3     54.7    59.8    63.0
+code 2, MPOL 1  41.3  35.5     53.4    58.7    62.1
+code 3, MPOL 0  52.3  44.9     67.4    73.2    76.8
+code 3, MPOL 1  50.7  43.5     65.6    71.6    75.4
+==============  ====  =======  ======  ======  ======
 
 The threshold grows with temperature, so a code screens harder when hot.
 
@@ -193,10 +210,36 @@ must pass at which high phase) is the product's test programme's choice.
 7 Characteristics
 =================
 
-The figures below are the worst over the five corners unless a corner is
-named (CI run of signoff, schematic).
+The figures below come from the CI run of 25 December 2026 (schematic). Min
+and Max are the extremes over the five corners, and over -40 and 125 C
+where the bench runs both, with the corner where they occur. Min and Max of
+the margins are the mean less three sigma of 40 seeds (10 for the hold SNM),
+the offset is the sigma of 40 seeds and the thresholds the mean of 40 seeds.
+Typ is the figure at tt and 25 C: the nominal run with no mismatch for the
+read SNM and write margin, and the same statistic as Min and Max for the
+offset, the thresholds and the hold SNM.
 
-RESULTS_DS
+======================================  ===================  ========  ==================  ====
+Characteristic                          Min (where)          Typ (tt)  Max (where)         Unit
+======================================  ===================  ========  ==================  ====
+access time, code 0                                          1.13      1.93 (ss_cold 125)  ns
+shortest high phase, code 0                                  0.82      1.45 (ss_cold -40)  ns
+read SNM, mean - 3 sigma                123.3 (ff_hot 125)   256.9                         mV
+write margin, mean - 3 sigma            229.2 (ss_cold -40)  439.5                         mV
+cell read current, nominal              33.5 (ss_cold)       59.8                          uA
+comparator offset, sigma                                     4.95      5.54 (fs_hot)       mV
+code-3 threshold, MPOL 0                44.9 (ss_cold)       52.3      76.8 (fs_hot)       mV
+code-3 threshold, MPOL 1                43.5 (ss_cold)       50.7      75.4 (fs_hot)       mV
+lowest common mode (cmr_low_v)                               0.45      0.52 (ss_cold)      V
+highest common mode (cmr_high_v)        0.92 (fs_hot)        0.95                          V
+clock to Q (seq)                                             0.288     0.492 (ss_cold)     ns
+CLK to wordline (seq)                                        0.276     0.455 (ss_cold)     ns
+supply current, 100 MHz                                      0.585     0.585 (tt)          mA
+power-down leakage on VDD                                    0.00573   0.807 (ff_hot)      uA
+wake, VBN within 2 %                                         15.2      18.0 (sf_hot)       ns
+hold SNM in power-down, mean - 3 sigma  267.8 (sf_hot)       400.8                         mV
+bitline capacitance (prechg)                                 43.4      45.1 (ff_hot)       fF
+======================================  ===================  ========  ==================  ====
 
 8 Area
 ======

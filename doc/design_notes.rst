@@ -14,6 +14,12 @@ comparators. In test mode a margin code switches off input-pair units on the
 side of the expected data, so a cell must build 0, 20, 40 or 60 mV of extra
 differential within the tester's high phase.
 
+Every figure in these notes comes from the schematic; no block is drawn. A
+table that names a bench but no run was compared, figure by figure, with
+the CI run of 25 December 2026 (section 6) and agrees with it to the digits
+shown. Figures from hand runs (`signoff sim` of one bench, or a scratch deck)
+say so where they stand.
+
 Every block is a hand-written SPICE subcircuit in cells/, with the reason for
 each size beside the device. The column slice (16 bitcells, precharge, write
 driver and comparator) and the macro are typed out by scripts/gen_macro.tcl
@@ -140,7 +146,8 @@ bitline recovers, divided by its swing (bench prechg, figure bl_cap_ff). The
 cell and driver items come from the same deck with parts removed, at tt. The
 wire and the comparator are the deck's own capacitors, and the comparator's
 input capacitance was measured separately by an AC run at balance (section
-3.3, step 5). The table compares each item with the plan's budget.
+3.3, step 5). The item figures are hand runs of the prechg deck with parts
+removed; the totals at tt are the CI run's bl_cap_ff. The table compares each item with the plan's budget.
 
 =============================================  ==========  ================
 Item on one bitline                            Budget      Schematic
@@ -204,7 +211,9 @@ PDN PMOS  0.3/0.13            none       holds X only
 ---------------
 
 The square-law figures below come from benches/kit.sp and
-scripts/kitparams.tcl (bench kit, schematic, at tt, ss_cold and fs_hot). The
+scripts/kitparams.tcl (bench kit, schematic, at tt, ss_cold and fs_hot, hand
+runs of `signoff sim`; the CI run does not run the kit bench, as no row uses
+it). The
 threshold and K' are fitted to sqrt(Id) against VGS at VDS = 0.6 V between 30
 and 70 % of its largest value over a 0 to 1 V sweep, which is why the
 thresholds read lower than a constant-current threshold. Lambda is taken with
@@ -547,19 +556,20 @@ In power-down the footer switch is off, the wordline clamps hold every
 wordline at VSS, PREB is held at VDD by its always-on driver, and the row,
 write and data drivers lose their periphery supply, so the bitlines float.
 The leak bench runs a 100 ms power-down and takes the average VDD current
-over its last 20 ms (figures leak_array_ua, vsa_pd_v, vpre_pd_ua and
+over its last 20 ms (figures array_leak_ua, vsa_v, vpre_leak_ua and
 held_ok). The whole macro's figure, which the powerdown_leakage row holds, is
 taken by the pd bench (section 6).
 
-The leakage budget at ff_hot is compared with the parts measured below.
+The leakage budget at ff_hot is compared with the parts measured below
+(CI run of 25 December 2026, schematic).
 
 ==============================================  ==========  =====================================
 Part                                            Budget      Schematic, ff_hot
 ==============================================  ==========  =====================================
-array on the footer                             0.60 uA     LEAK_ARRAY
+array on the footer (leak bench)                0.60 uA     0.446 uA
 header switch                                   0.15 uA     0.137 uA (seq)
 clamps, PD flip-flop, PDS, PDSN, PREB drivers   0.10 uA     0.049 uA (seq)
-whole macro (pd bench, leak_ua)                 1.0 uA      LEAK_MACRO
+whole macro (pd bench, leak_ua)                 1.0 uA      0.807 uA
 ==============================================  ==========  =====================================
 
 5.4 Hold margin in retention
@@ -573,7 +583,22 @@ its own VSA source, so the forcing current of the butterfly sweep cannot move
 the array's VSA. The square is measured by benches/cell_post.tcl, the same
 measurement as the read SNM.
 
-HOLD_TABLE
+The table gives the hold SNM over 10 seeds at every corner (CI run of 25
+December 2026, bench hold, schematic; row retention_hold_snm, at least
+100 mV as mean less three sigma).
+
+============================  =====  =======  ======  ======  ======
+Figure (10 seeds)             tt     ss_cold  ff_hot  sf_hot  fs_hot
+============================  =====  =======  ======  ======  ======
+VSA in power-down (V)         0.152  0.195    0.407   0.348   0.254
+hold SNM mean (mV)            424.2  397.0    330.9   284.0   305.9
+hold SNM sigma (mV)           7.8    3.6      7.4     5.4     8.1
+hold SNM mean - 3 sigma (mV)  400.8  386.3    308.7   267.8   281.7
+============================  =====  =======  ======  ======  ======
+
+The hold margin falls as VSA rises, and is least at sf_hot, where the weak
+NMOS pull-downs leave the most of the array's leakage on the footer's
+diode.
 
 5.5 Wake
 --------
@@ -586,7 +611,167 @@ slowest node. t_wake is counted from the first CLK falling edge after PD falls
 6 Results
 =========
 
-RESULTS_SECTION
+Every figure in this section was copied from the report and the run folders
+of the CI run of 25 December 2026 on a clean clone of the repository
+(`.ci/run`, which calls `make test` and with it `signoff run
+signoff/lugcellmargin.toml`), unless a table names another run. All of them
+come from the schematic: no block is drawn yet. Mismatch figures use the
+configuration's seeds, the same in every run.
+
+6.1 Locked rows
+---------------
+
+The table gives each locked row's figure at every corner it ran at. The
+read SNM and write margin are the mean less three sigma of 40 seeds at each
+corner and temperature, the offset is the sigma of 40 seeds, and the code-3
+thresholds are the mean of 40 seeds. The other rows are nominal runs.
+Corners with no figure are not among the row's corners.
+
+=======================================  =======  =======  ======  ======  ======
+Figure                                   tt       ss_cold  ff_hot  sf_hot  fs_hot
+=======================================  =======  =======  ======  ======  ======
+rw bits_ok (of 512)                      512      512      512     512     512
+access_ns, -40 C                         1.11     1.91     0.77    1.39    1.62
+access_ns, 125 C                         1.16     1.93     0.90    1.39    1.44
+read SNM mean - 3 sigma (mV), -40 C      237.4    237.5    221.9   234.1   197.4
+read SNM mean - 3 sigma (mV), 125 C      171.7    190.7    123.3   182.9   133.5
+write margin mean - 3 sigma (mV), -40 C  340.0    229.2    458.3   230.5   313.5
+write margin mean - 3 sigma (mV), 125 C  421.4    306.7    532.4   306.6   394.6
+offset sigma (mV)                        4.95     5.03     4.98    5.42    5.54
+thr3, MPOL 0, mean (mV)                  52.3     44.9     67.4    73.2    76.8
+thr3, MPOL 1, mean (mV)                  50.7     43.5     65.6    71.6    75.4
+cmr_low_v (V)                            0.45     0.52     0.39    0.49    0.44
+pd leak_ua (uA)                          0.00573  0.00105  0.807   0.176   0.305
+pd held_bits (of 256)                    256      256      256     256     256
+supply idd_ma (mA)                       0.585    --       --      --      --
+=======================================  =======  =======  ======  ======  ======
+
+The worst read SNM is at ff_hot and 125 C, where VDD - VPRE is largest
+(section 2.2), and the worst write margin at ss_cold and -40 C. The stretch
+row read_snm_stretch (130 mV at ss_cold, sf_hot and fs_hot) is met, with
+133.5 mV at fs_hot and 125 C.
+
+6.2 Own rows
+------------
+
+The project's own rows (signoff/lugcellmargin.toml) at every corner:
+
+===============================  =======  ========  =======  ======  ======
+Figure                           tt       ss_cold   ff_hot   sf_hot  fs_hot
+===============================  =======  ========  =======  ======  ======
+comp.polarity_ok                 1        1         1        1       1
+comp.plant_p10_mv                10.00    10.00     10.00    10.00   10.00
+comp.plant_m10_mv                -10.00   -10.00    -10.00   -10.00  -10.00
+cmr.cmr_high_v                   0.95     0.95      0.95     0.95    0.92
+cell.read_ua                     59.8     33.5      77.8     36.2    45.7
+prechg.restore_ns                1.16     1.88      0.73     0.92    1.24
+prechg.write_ns                  0.26     0.50      0.18     0.44    0.34
+prechg.bl_cap_ff                 43.4     42.7      45.1     43.2    43.2
+seq.wl_ns                        0.276    0.455     0.196    0.336   0.362
+seq.q_ns                         0.288    0.492     0.192    0.340   0.371
+seq.edges_ok                     1        1         1        1       1
+seq.dl_hold_ok                   1        1         1        1       1
+seq.e_hold_ok                    1        1         1        1       1
+seq.pd_release_ok                1        1         1        1       1
+pd.wake_ns                       15.2     15.1      15.2     18.0    16.9
+pd.stopped_bits                  128      128       128      128     128
+pd.preb_pd_v                     1.20     1.08      1.32     1.08    1.08
+pd.vpre_leak_ua                  0.0002   0.0002    -0.0006  0.0034  0.0005
+leak.array_leak_ua               0.00332  0.000114  0.446    0.104   0.146
+leak.held_ok                     1        1         1        1       1
+leak.vsa_v                       0.151    0.195     0.401    0.345   0.250
+hold.hold_snm_mv mean - 3 sigma  400.8    386.3     308.7    267.8   281.7
+===============================  =======  ========  =======  ======  ======
+
+6.3 Access time against the budget
+----------------------------------
+
+The access bench's segments of the 0 read at the shortest high phase
+(section 7.2):
+
+==================  ====  =======  ======  ======  ======
+Segment (ns)        tt    ss_cold  ff_hot  sf_hot  fs_hot
+==================  ====  =======  ======  ======  ======
+seg_wl_ns, -40 C    0.27  0.45     0.18    0.34    0.37
+seg_bl_ns, -40 C    0.08  0.16     0.05    0.13    0.12
+seg_cmp_ns, -40 C   0.39  0.07     0.36    0.37    0.38
+seg_rest_ns, -40 C  0.16  0.92     0.04    0.29    0.25
+phase_ns, -40 C     0.82  1.45     0.59    1.00    1.00
+q_ns, -40 C         0.29  0.46     0.19    0.39    0.62
+access_ns, -40 C    1.11  1.91     0.77    1.39    1.62
+seg_wl_ns, 125 C    0.28  0.45     0.20    0.34    0.36
+seg_bl_ns, 125 C    0.09  0.17     0.06    0.14    0.12
+seg_cmp_ns, 125 C   0.36  0.11     0.07    0.46    0.42
+seg_rest_ns, 125 C  0.18  0.68     0.44    0.20    0.28
+phase_ns, 125 C     0.82  1.24     0.70    1.00    1.06
+q_ns, 125 C         0.33  0.69     0.19    0.39    0.38
+access_ns, 125 C    1.16  1.93     0.90    1.39    1.44
+==================  ====  =======  ======  ======  ======
+
+The plan's budget at the worst corner is 0.65 ns to the wordline, 0.70 ns
+to 100 mV of differential, 1.10 ns for the comparator, 0.30 ns for the sense
+gate and capture setup and 0.50 ns from the falling edge to Q, 3.25 ns in
+all against the 4.0 ns limit. At the worst corner, ss_cold at 125 C, the access time is
+1.93 ns: 0.45 ns to the wordline (budget 0.65 ns), 0.11 ns from the
+wordline to the comparator's first 100 mV of output swing and 0.17 ns to
+100 mV of bitline differential (budget 1.80 ns for the two together),
+0.68 ns for the rest of the high phase, which holds the output's slew to the
+sense gate's threshold and the capture setup (budget 0.30 ns for the
+latter), and 0.69 ns from CLK falling to Q. The total is inside the 3.25 ns
+budget and the 4.0 ns limit, but the last segment exceeds its 0.50 ns
+budget at the shortest high phase: there the flip-flop captures an input
+that is still slewing, and Q comes later than the 0.49 ns that the seq bench
+measures with a full high phase at ss_cold (-40 C). The row clock_to_q holds
+the seq figure; the access time holds the sum.
+
+6.4 Comparator codes
+--------------------
+
+The thresholds of every code and polarity, as the mean of 40 seeds (bench
+comp):
+
+==============  ====  =======  ======  ======  ======
+Threshold (mV)  tt    ss_cold  ff_hot  sf_hot  fs_hot
+==============  ====  =======  ======  ======  ======
+code 1, MPOL 0  20.1  17.2     26.1    29.1    31.2
+code 1, MPOL 1  19.5  16.7     25.2    28.4    30.4
+code 2, MPOL 0  42.3  36.3     54.7    59.8    63.0
+code 2, MPOL 1  41.3  35.5     53.4    58.7    62.1
+code 3, MPOL 0  52.3  44.9     67.4    73.2    76.8
+code 3, MPOL 1  50.7  43.5     65.6    71.6    75.4
+==============  ====  =======  ======  ======  ======
+
+The step delays below were measured by hand on the cmr netlist at 0.8 V
+common mode, from the release of the balance switch to OUT crossing VDD/2,
+for the sign that starts on the wrong side of VDD/2 (schematic, nominal, a
+hand run before the first CI run; the comparator has not changed since).
+
+==========  ===========  ===========
+Corner      20 mV step   100 mV step
+==========  ===========  ===========
+tt          0.69 ns      0.38 ns
+ss_cold     0.84 ns      0.46 ns
+ff_hot      0.79 ns      0.48 ns
+sf_hot      0.38 ns      0.30 ns
+fs_hot      0.61 ns      0.39 ns
+==========  ===========  ===========
+
+6.5 Cell read current and leakage
+---------------------------------
+
+The cell bench's read current and off current, nominal and as the worst of
+40 seeds at each corner and temperature:
+
+=============================================  ======  =======  ======  =======  ======
+Figure                                         tt      ss_cold  ff_hot  sf_hot   fs_hot
+=============================================  ======  =======  ======  =======  ======
+read current, lowest of 40 seeds (uA), -40 C   54.5    28.3     87.1    32.8     43.5
+read current, lowest of 40 seeds (uA), 125 C   48.1    27.5     70.4    31.5     40.4
+cell leakage, highest of 40 seeds (nA), -40 C  0.0138  0.00287  0.0839  0.00586  0.0132
+cell leakage, highest of 40 seeds (nA), 125 C  2.14    0.232    11.7    1.02     4.25
+read current, nominal (uA)                     59.8    33.5     77.8    36.2     45.7
+cell leakage, nominal (nA)                     0.0302  0.00244  6.15    0.673    2.09
+=============================================  ======  =======  ======  =======  ======
 
 7 Integration
 =============
@@ -770,6 +955,14 @@ the cells as they stand, except where the table says otherwise.
        it was sampled
      - The deck sets the flip-flop's run state by .ic, as after a power-on PD
        pulse
+   * - One of the ten hold seeds at ss_cold read VSA = 0.40 V instead of
+       0.20 V and a hold SNM of 279 mV, which widened the sigma to 38 mV
+     - The operating point ran out of its 100 direct iterations, fell back
+       to gmin stepping and lost the nodesets, so all 256 cells sat at
+       their metastable point and drew current through VSA
+     - itl1 = 1000 keeps the solution on the nodesets (VSA 0.198 V for that
+       seed), and the hold deck now stops with an error if any cell of the
+       array is not at its stored value after the operating point
 
 9 Power-down leakage attempts
 =============================
@@ -785,11 +978,12 @@ Attempt  Change                                      Figure at ff_hot (schematic
                                                      header and always-on logic
 1        PMOS header on an array supply VDDA, with   array 1.088 uA                          no
          a 0.5/0.13 diode PMOS in power-down
-2        array ground VSA raised by a footer with a  array LEAK_ARRAY, macro LEAK_MACRO      yes
+2        array ground VSA raised by a footer with a  array 0.446 uA, macro 0.807 uA          yes
          0.15/8 diode NMOS, bodies on VSS            (pd bench, leak_ua)
 =======  ==========================================  =====================================  ==========
 
-The lv devices' off current barely depends on their drain voltage, so a
+Attempts 0 and 1 were hand runs of a sweep deck; attempt 2 is the CI run of
+25 December 2026. The lv devices' off current barely depends on their drain voltage, so a
 lower supply (attempt 1) saved only 14 %. A DC sweep of one column gave
 1.10 uA at 1.02 V and still 0.71 uA at 0.32 V. Raising the NMOS sources with
 the bodies on VSS gave 0.69 uA at 0.18 V and 0.53 uA at 0.30 V at ff_hot,
@@ -798,7 +992,35 @@ which led to attempt 2. The scratch decks of attempts 0 and 1 are not kept.
 10 CPU time
 ===========
 
-CPU_SECTION
+The table gives the time of every run of the CI run of 25 December 2026, in
+seconds, summed over the runs of each bench at each corner (the number of
+runs in brackets where there is more than one: temperatures and seeds). Each
+run is one ngspice process on one thread, and signoff ran eight at a time on
+the eight cores, so a run's time from its deck being written to its log
+being closed, taken from the run folder's file times, stands for its CPU
+time. ngspice does not print its own CPU time in these decks.
+
+===============  ========  ========  ========  ========  ========  ====
+Bench, s (runs)  tt        ss_cold   ff_hot    sf_hot    fs_hot    all
+===============  ========  ========  ========  ========  ========  ====
+access           1156 (3)  800 (2)   759 (2)   726 (2)   735 (2)   4175
+cell             27 (81)   27 (81)   27 (81)   26 (81)   27 (81)   134
+cmr              4         4         3         3         4         18
+comp             169 (41)  142 (41)  133 (41)  116 (41)  164 (41)  724
+hold             163 (10)  219 (10)  118 (10)  102 (10)  166 (10)  767
+leak             55        58        50        52        51        265
+pd               947       967       880       845       871       4510
+prechg           5         4         5         5         5         24
+rw               1248      1280      1214      1119      1168      6029
+seq              73        93        80        74        73        393
+supply           305       --        --        --        --        305
+===============  ========  ========  ========  ========  ========  ====
+
+The runs took 289 minutes of CPU time in all, and the signoff run took
+38 minutes of wall time on the eight cores, against the 30 minutes that the
+plan aims at. That aim is not met: rw (100 minutes), pd (75) and access (70)
+take most of it, and the whole-macro decks cannot go back to the looser
+tolerance (section 8).
 
 11 Open items
 =============
@@ -815,3 +1037,13 @@ mismatch seeds at ss_cold (R3) and the crossing runs. Besides these:
 - The seq bench has two io bits. The other 14 are gate loads on LOPEN, SE,
   CAPCLK and PDS without their switching current on VDDP. The whole-macro
   benches carry all 16.
+- VDDP reaches 90 % only 3.5 ns after the releasing edge at fs_hot, so the
+  first low phase after a wake gives a short precharge. t_wake covers it.
+- In a hand run of the access deck at tt with a 4 ns high phase, the bitline
+  that stays high during a read of a 1 sagged from 0.8 V to about 0.59 V once
+  the other bitline had fallen. The likely path is the first stage's swing
+  coupled back through the M2 units' gate-drain capacitance, the kickback
+  that the plan's access budget counts; it was not traced further. It
+  comes after the decision and the precharge restores it, but its effect on
+  a screen read near a code's threshold is not measured yet (screen bench,
+  pending).

@@ -107,23 +107,30 @@ The findings of the first review are listed below.
        wordlines and Q low, and the PREB driver is always on. The array alone
        still leaked 1.27 uA at ff_hot, so its ground VSA is raised by a footer
        with a retention diode in power-down.
-     - pd bench figure leak_ua, locked row powerdown_leakage at ff_hot; leak
-       bench, own rows retention_array_leak and retention_held; hold bench,
-       own row retention_hold_snm; each part's leakage in the design notes.
+     - pd bench figure leak_ua, locked row powerdown_leakage at ff_hot
+       (0.807 uA, CI run, schematic); leak bench, own rows
+       retention_array_leak and retention_held; hold bench, own row
+       retention_hold_snm at every corner; each part's leakage in the design
+       notes.
    * - R11
      - high
      - Wordline, kickback and a slow D edge put the worst-corner access at 3.9
        to 4.5 ns.
      - The budget was re-split with a kickback segment and a sense gate
        before the capture flip-flop.
-     - access bench, locked row access_time; segments in the design notes.
+     - access bench, locked row access_time, 1.93 ns at worst (ss_cold,
+       125 C, CI run, schematic); its segments against the budget in the
+       design notes, section 6.3. At the shortest high phase the segment
+       from CLK falling to Q is 0.69 ns against its 0.50 ns budget, inside
+       the total.
    * - R12
      - high
      - 26 whole-macro transients needed over 40 minutes of CI.
      - access runs on one column with the rest of the array as loads; rw, pd
        and supply keep the whole macro.
      - CPU time per bench and corner in the design notes, section "CPU
-       time", from the CI run.
+       time", from the CI run. That run took 38 minutes on eight cores,
+       so the 30-minute aim is not met.
    * - R13
      - high
      - Sized for 0.7 V at ss_cold, M1 left saturation at 0.8 V at fs_hot.

@@ -28,18 +28,27 @@ proc array_lines {} {
     return $lines
 }
 
-proc initial_lines {directive} {
+# the node of every cell that holds the stored high, then its low node
+proc high_low_nodes {} {
     global rows columns
-    set lines {}
+    set nodes {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
             set name [cell_name $row $column]
             if {[stored $row $column]} {
-                lappend lines "$directive v($name.q)={vdd} v($name.qb)=0"
+                lappend nodes $name.q $name.qb
             } else {
-                lappend lines "$directive v($name.q)=0 v($name.qb)={vdd}"
+                lappend nodes $name.qb $name.q
             }
         }
+    }
+    return $nodes
+}
+
+proc initial_lines {directive} {
+    set lines {}
+    foreach {high low} [high_low_nodes] {
+        lappend lines "$directive v($high)={vdd} v($low)=0"
     }
     return $lines
 }
@@ -342,9 +351,31 @@ lappend deck "rq   forceq  xh.q  1m"
 lappend deck "rqb  forceqb xh.qb 1e12"
 lappend deck ""
 lappend deck [ruled "Analysis"]
+lappend deck "* The operating point must keep every cell at its stored value. With the"
+lappend deck "* default 100 direct iterations it fell back to gmin stepping at ss_cold"
+lappend deck "* for one seed, which lost the nodesets and left all 256 cells at their"
+lappend deck "* metastable point (VSA 0.40 V instead of 0.20 V); 1000 keep it on the"
+lappend deck "* nodesets, and the check below stops the run if any cell is unresolved."
+lappend deck ".options itl1=1000"
 lappend deck ".control"
 lappend deck "save v(vsa) v(xh.q) v(xh.qb)"
+for {set row 0} {$row < $rows} {incr row} {
+    set saved "save"
+    for {set column 0} {$column < $columns} {incr column} {
+        set name [cell_name $row $column]
+        append saved " v($name.q) v($name.qb)"
+    }
+    lappend deck $saved
+}
 lappend deck "op"
+lappend deck "let wrong = 0"
+foreach {high low} [high_low_nodes] {
+    lappend deck "if v($high) - v($low) < 0.5" "  let wrong = wrong + 1" "end"
+}
+lappend deck "if wrong > 0"
+lappend deck "  echo \"Error: hold: \$&wrong cells not at their stored value at the operating point\""
+lappend deck "  quit 1"
+lappend deck "end"
 lappend deck "let vsa_op = v(vsa)"
 lappend deck "let supply = @vdd\[dc\]"
 lappend deck "alter vsah dc = \$&vsa_op"
