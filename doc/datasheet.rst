@@ -60,8 +60,10 @@ IBIAS                            10                    uA
 Junction temperature  -40                   125        C
 CLK frequency                    100                   MHz
 CLK low phase         5.0                              ns
-Q load                           one sg13g2_buf_1 input and 10 fF
+Q load                           see below
 ====================  =========  =========  =========  ======
+
+The Q load is one sg13g2_buf_1 input and 10 fF.
 
 4 Function
 ==========
@@ -118,8 +120,7 @@ t_setup, TM MC MPOL                         1.0               ns
 t_hold, every input                         0.35              ns
 t_cq, CLK falling to Q valid                         0.5      ns
 t_access, shortest high phase plus its Q             2.0      ns
-t_wake, releasing CLK falling edge to                20       ns
-first access
+t_wake, releasing edge to first access               20       ns
 PD setup to the releasing CLK falling edge  2.5               ns
 ==========================================  =======  =======  ======
 
@@ -156,8 +157,9 @@ TM    MPOL  Units switched off             The read returns the expected data if
 ====  ====  =============================  ====================================
 
 The thresholds below are the mean of 40 mismatch seeds at each corner, for
-each polarity (bench comp, schematic, CI run of 25 December 2026). The specification
-sets 0, 20, 40 and 60 mV, and code 3 is held to 60 +/- 20 mV at every corner.
+each polarity (bench comp, schematic, CI run of 25 December 2026). The
+specification sets 0, 20, 40 and 60 mV, and code 3 is held to 60 +/- 20 mV at
+every corner.
 
 ==============  ====  =======  ======  ======  ======
 Threshold (mV)  tt    ss_cold  ff_hot  sf_hot  fs_hot
