@@ -250,7 +250,8 @@ The steps follow the course notes "Comparator" (translated title), section
    the M7 to M8 ratio holds to a few percent. Bias units in weak inversion
    (4/1) were tried first and drifted by up to 14 % through DIBL.
 3. Gain. With gm/Id near 15 /V and the lambdas of section 3.2 the second
-   stage gives about 35 and the first stage about 30 (measured 31 at ff_hot),
+   stage gives about 35 and the first stage about 30 (31 at ff_hot in a hand
+   run),
    so 0.1 mV of input moves the output by tens of millivolts and the DC
    sweeps resolve the trip point to 0.1 mV.
 4. Tail current. 20 uA (four bias units) leaves 10 uA a side, and the
@@ -259,19 +260,20 @@ The steps follow the course notes "Comparator" (translated title), section
 5. M1. Gain does not set the pair, offset and the common-mode range do. 16
    units of 0.25/0.55 um give 2.2 um2 a side, so the pair alone has
    sqrt(2) x 3.9 / sqrt(2.2) = 3.7 mV of offset sigma. The input capacitance
-   from an AC run at balance is 16 to 17 fF, against 28 fF budgeted.
+   from an AC run at balance (a hand run) is 16 to 17 fF, against 28 fF
+   budgeted.
 6. M5 and the 0.7 V check. At ss_cold VGS1 is 0.50 V with the body effect, so
    at a 0.7 V common mode the tail sits near 0.2 V and M5, with VBN at 0.48 V
    and Vth at 0.37 V, stays in saturation. The transient cmr search reads its
-   low end at 0.53 V at ss_cold.
+   low end at 0.52 V at ss_cold (CI run).
 7. M3 and the 0.8 V check. At fs_hot with both inputs at 0.8 V, VGS1 is
    0.34 V and VSG3 must leave VDS1 above 4kT/q = 137 mV. M3 at 6/0.3 gives
    VSG3 of about 0.49 V and VDS1 = 0.17 V. M3 and M4 add sqrt(2) x 2.2 /
    sqrt(1.8) = 2.3 mV times gm3/gm1 (about 0.6) to the offset, about 4 mV in
    all with the pair.
 8. M6 from the offset rule. S7/S5 = 2/4, so S6/S4 = 2 S7/S5 = 1 and M6 is
-   two halves of M4. The systematic offset from a nominal comp run is below
-   0.2 mV.
+   two halves of M4. The systematic offset, from the nominal comp runs, is
+   0.17 mV at most over the corners (CI run).
 9. M8. Two bias units carry IBIAS = 10 uA. The PDSN switch is 8/0.13 um
    because its VGS is only VDD - VBN, about 0.6 V at ss_cold.
 
@@ -522,7 +524,8 @@ The switch is one 2.5 um finger under each column. Its on resistance is
 Its off current at VGS = 0 is about 3.5 nA per um at ff_hot, so in power-down
 it sinks about 0.14 uA in parallel with the diode. The diode length was chosen
 from a DC sweep of the array current against VSA and of the footer's current,
-from which VSA follows as the crossing. A diode of L = 4 um gives 0.34 V and
+from which VSA follows as the crossing (hand runs of a scratch sweep deck,
+not kept). A diode of L = 4 um gives 0.34 V and
 0.49 uA at ff_hot, L = 8 um gives 0.42 V and 0.43 uA, and L = 12 um gives
 0.47 V and 0.40 uA. L = 8 um leaves about 0.1 uA to the array budget with the
 cells' supply still above 0.9 V.
