@@ -127,7 +127,7 @@ PD setup to the releasing CLK falling edge  2.5               ns
 The access time is the shortest high phase that reads a 0 and a 1 right at
 code 0 plus the delay from CLK falling to Q at that phase. Its worst figure
 is 1.93 ns at slow process, 1.08 V and 125 C, with a shortest high phase of
-1.45 ns at -40 C (access bench, CI run of 25 December 2026). t_high and
+1.45 ns at -40 C (access bench, CI run of commit bb7a9d1). t_high and
 t_access above are those figures rounded up. At the shortest high phase the
 capture flip-flop resolves an input that is still slewing, so Q then comes up
 to 0.69 ns after CLK falling, which t_access includes. t_cq is the seq
@@ -157,7 +157,7 @@ TM    MPOL  Units switched off             The read returns the expected data if
 ====  ====  =============================  ====================================
 
 The thresholds below are the mean of 40 mismatch seeds at each corner, for
-each polarity (bench comp, schematic, CI run of 25 December 2026). The
+each polarity (bench comp, schematic, CI run of commit bb7a9d1). The
 specification sets 0, 20, 40 and 60 mV, and code 3 is held to 60 +/- 20 mV at
 every corner.
 
@@ -212,7 +212,7 @@ must pass at which high phase) is the product's test programme's choice.
 7 Characteristics
 =================
 
-The figures below come from the CI run of 25 December 2026 (schematic). Min
+The figures below come from the CI run of commit bb7a9d1 (schematic). Min
 and Max are the extremes over the five corners, and over -40 and 125 C
 where the bench runs both, with the corner where they occur. Min and Max of
 the margins are the mean less three sigma of 40 seeds (10 for the hold SNM),

@@ -16,7 +16,7 @@ differential within the tester's high phase.
 
 Every figure in these notes comes from the schematic; no block is drawn. A
 table that names a bench but no run was compared, figure by figure, with
-the CI run of 25 December 2026 (section 6) and agrees with it to the digits
+the CI run of commit bb7a9d1 (section 6) and agrees with it to the digits
 shown. Figures from hand runs (`signoff sim` of one bench, or a scratch deck)
 say so where they stand.
 
@@ -564,7 +564,7 @@ held_ok). The whole macro's figure, which the powerdown_leakage row holds, is
 taken by the pd bench (section 6).
 
 The leakage budget at ff_hot is compared with the parts measured below
-(CI run of 25 December 2026, schematic).
+(CI run of commit bb7a9d1, schematic).
 
 ==============================================  ==========  =====================================
 Part                                            Budget      Schematic, ff_hot
@@ -586,9 +586,9 @@ its own VSA source, so the forcing current of the butterfly sweep cannot move
 the array's VSA. The square is measured by benches/cell_post.tcl, the same
 measurement as the read SNM.
 
-The table gives the hold SNM over 10 seeds at every corner (CI run of 25
-December 2026, bench hold, schematic; row retention_hold_snm, at least
-100 mV as mean less three sigma).
+The table gives the hold SNM over 10 seeds at every corner (CI run of commit
+bb7a9d1, bench hold, schematic; row retention_hold_snm, at least 100 mV as
+mean less three sigma).
 
 ============================  =====  =======  ======  ======  ======
 Figure (10 seeds)             tt     ss_cold  ff_hot  sf_hot  fs_hot
@@ -615,7 +615,7 @@ slowest node. t_wake is counted from the first CLK falling edge after PD falls
 =========
 
 Every figure in this section was copied from the report and the run folders
-of the CI run of 25 December 2026 on a clean clone of the repository
+of the CI run of commit bb7a9d1 on 25 December 2026, on a clean clone
 (`.ci/run`, which calls `make test` and with it `signoff run
 signoff/lugcellmargin.toml`), unless a table names another run. All of them
 come from the schematic: no block is drawn yet. Mismatch figures use the
@@ -986,8 +986,8 @@ Attempt  Change                                      Figure at ff_hot (schematic
 =======  ==========================================  =====================================  ==========
 
 Attempts 0 and 1 were hand runs of a sweep deck; attempt 2 is the CI run of
-25 December 2026. The lv devices' off current barely depends on their drain voltage, so a
-lower supply (attempt 1) saved only 14 %. A DC sweep of one column gave
+commit bb7a9d1. The lv devices' off current barely depends on their drain
+voltage, so a lower supply (attempt 1) saved only 14 %. A DC sweep of one column gave
 1.10 uA at 1.02 V and still 0.71 uA at 0.32 V. Raising the NMOS sources with
 the bodies on VSS gave 0.69 uA at 0.18 V and 0.53 uA at 0.30 V at ff_hot,
 which led to attempt 2. The scratch decks of attempts 0 and 1 are not kept.
@@ -995,7 +995,7 @@ which led to attempt 2. The scratch decks of attempts 0 and 1 are not kept.
 10 CPU time
 ===========
 
-The table gives the time of every run of the CI run of 25 December 2026, in
+The table gives the time of every run of the CI run of commit bb7a9d1, in
 seconds, summed over the runs of each bench at each corner (the number of
 runs in brackets where there is more than one: temperatures and seeds). Each
 run is one ngspice process on one thread, and signoff ran eight at a time on
@@ -1006,24 +1006,24 @@ time. ngspice does not print its own CPU time in these decks.
 ===============  ========  ========  ========  ========  ========  ====
 Bench, s (runs)  tt        ss_cold   ff_hot    sf_hot    fs_hot    all
 ===============  ========  ========  ========  ========  ========  ====
-access           1156 (3)  800 (2)   759 (2)   726 (2)   735 (2)   4175
-cell             27 (81)   27 (81)   27 (81)   26 (81)   27 (81)   134
-cmr              4         4         3         3         4         18
-comp             169 (41)  142 (41)  133 (41)  116 (41)  164 (41)  724
-hold             163 (10)  219 (10)  118 (10)  102 (10)  166 (10)  767
-leak             55        58        50        52        51        265
-pd               947       967       880       845       871       4510
-prechg           5         4         5         5         5         24
-rw               1248      1280      1214      1119      1168      6029
-seq              73        93        80        74        73        393
-supply           305       --        --        --        --        305
+access           1217 (3)  808 (2)   798 (2)   755 (2)   772 (2)   4350
+cell             28 (81)   26 (81)   30 (81)   28 (81)   30 (81)   141
+cmr              4         4         3         3         4         17
+comp             183 (41)  158 (41)  145 (41)  130 (41)  173 (41)  789
+hold             152 (10)  233 (10)  122 (10)  114 (10)  172 (10)  792
+leak             49        51        51        47        47        245
+pd               976       1009      907       883       918       4694
+prechg           5         5         6         6         7         29
+rw               1293      1316      1270      1145      1195      6219
+seq              93        113       93        82        80        461
+supply           336       --        --        --        --        336
 ===============  ========  ========  ========  ========  ========  ====
 
-The runs took 289 minutes of CPU time in all, and the signoff run took
-38 minutes of wall time on the eight cores, against the 30 minutes that the
-plan aims at. That aim is not met: rw (100 minutes), pd (75) and access (70)
-take most of it, and the whole-macro decks cannot go back to the looser
-tolerance (section 8).
+The runs took 301 minutes of CPU time in all, and the signoff run took
+40 minutes of wall time on the eight cores (2387 s in its report), against
+the 30 minutes that the plan aims at. That aim is not met: rw (104 minutes),
+pd (78) and access (73) take most of it, and the whole-macro decks cannot
+go back to the looser tolerance (section 8).
 
 11 Open items
 =============

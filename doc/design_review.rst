@@ -129,7 +129,7 @@ The findings of the first review are listed below.
      - access runs on one column with the rest of the array as loads; rw, pd
        and supply keep the whole macro.
      - CPU time per bench and corner in the design notes, section "CPU
-       time", from the CI run. That run took 38 minutes on eight cores,
+       time", from the CI run. That run took 40 minutes on eight cores,
        so the 30-minute aim is not met.
    * - R13
      - high

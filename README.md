@@ -34,8 +34,8 @@ before they fail in the field.
 ## 2 Results
 
 The table gives each locked row's worst figure over its corners from the CI
-run of 25 December 2026 (`.ci/run` on a clean clone, which runs `signoff run
-signoff/lugcellmargin.toml`), copied from that run's report. Every figure is
+run of commit bb7a9d1 on 25 December 2026 (`.ci/run` on a clean clone, which
+runs `signoff run signoff/lugcellmargin.toml`), copied from that run's report. Every figure is
 from the schematic: no block is drawn yet. That run ended SIGNOFF OPEN: every
 transistor row is met on the schematic, and the rows of the parts not built
 yet (the model and the March C- controller) stand in `signoff/pending`.
