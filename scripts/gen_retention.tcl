@@ -359,13 +359,13 @@ lappend deck "* nodesets, and the check below stops the run if any cell is unres
 lappend deck ".options itl1=1000"
 lappend deck ".control"
 lappend deck "save v(vsa) v(xh.q) v(xh.qb)"
-for {set row 0} {$row < $rows} {incr row} {
-    set saved "save"
-    for {set column 0} {$column < $columns} {incr column} {
-        set name [cell_name $row $column]
-        append saved " v($name.q) v($name.qb)"
+set saved {}
+foreach {high low} [high_low_nodes] {
+    lappend saved "v($high) v($low)"
+    if {[llength $saved] == $columns} {
+        lappend deck "save [join $saved]"
+        set saved {}
     }
-    lappend deck $saved
 }
 lappend deck "op"
 lappend deck "let wrong = 0"
