@@ -6,7 +6,7 @@ CONFIG  := signoff/lugcellmargin.toml
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 
-GENERATED := macro/lcm_colslice.spice macro/lugcellmargin.spice \
+GENERATED := macro/lcm_colslice.spice macro/lugcellmargin.spice benches/screen.sp \
              benches/rw.sp benches/rw.expect benches/supply.sp \
              benches/pd.sp benches/pd_low.expect benches/pd_high.expect \
              benches/access.sp benches/leak.sp benches/hold.sp
@@ -22,6 +22,7 @@ netlists:
 	tclsh scripts/gen_macro.tcl
 	tclsh scripts/gen_benches.tcl
 	tclsh scripts/gen_retention.tcl
+	tclsh scripts/gen_screen.tcl
 
 # The committed copies must equal what the generators write.
 check-generated: netlists
@@ -40,10 +41,63 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-signoff: netlists
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+# Every configuration in signoff/ is run, the drawn leaves' GDS first.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: check-generated unit pending signoff
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do \
+	    echo "---- signoff run $$config ----"; \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+test: check-generated unit pending kitrules signoff
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Slice layout
+# ------------------------------------------------------------------------------
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SLICE_GDS  := $(foreach cell,lcm_bitcell lcm_precharge lcm_wdrv lcm_comp lcm_colslice,build/gds/$(cell).gds)
+DRAW_TCL   := $(wildcard scripts/draw_*.tcl)
+
+.PHONY: layout
+
+layout: $(SLICE_GDS)
+
+$(SLICE_GDS) &: $(DRAW_TCL)
+	mkdir -p build/layout
+	rm -f $(SLICE_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/draw_slice.tcl > build/layout/magic.log 2>&1
+	@for gds in $(SLICE_GDS); do test -s $$gds || { echo "missing $$gds, see build/layout/magic.log"; exit 1; }; done
+
+doc/slice_layout.png: build/gds/lcm_colslice.gds scripts/slice_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r scripts/slice_png.py
+
+# ------------------------------------------------------------------------------
+# Kit rules on the drawn slice
+# ------------------------------------------------------------------------------
+.PHONY: kitrules
+
+kitrules: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) scripts/kitrules.py build/gds/lcm_colslice.gds lcm_colslice
+
+# ------------------------------------------------------------------------------
+# One-off runs outside CI, recorded in the design notes
+# ------------------------------------------------------------------------------
+# The access search on 10 mismatch seeds at ss_cold, and each block's shortest
+# bench at the crossings of the specification's ranges.
+.PHONY: access-seeds crossings
+
+access-seeds: netlists layout
+	$(SIGNOFF) sim $(CONFIG) access --corner ss_cold --samples 10 -j $(JOBS) --out build/access_seeds
+
+CROSSING_CORNERS := ss_cold,ff_low_hot,ff_wcs_cold,ss_bcs_hot
+
+crossings: netlists layout
+	$(SIGNOFF) sim crossings/crossings.toml cell prechg comp cmr seq --samples 0 \
+	    --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/macro
+	$(SIGNOFF) sim crossings/slice_crossings.toml slice \
+	    --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/slice

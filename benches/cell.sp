@@ -45,17 +45,14 @@ wrdata snm_q.dat v(xc.q)
 
 * write, read and hold
 * BL falls at 2 mV/ns. A four times slower ramp moves the flip level by 2 mV.
+* benches/write_post.tcl takes the write margin from write.dat.
 alter rqb = 1e12
 tran 0.1n 500n 0 0.2n
-let gap = v(xc.q) - v(xc.qb)
-meas tran tflip when gap=0 fall=1
-meas tran blflip find v(bl) at=tflip
+wrdata write.dat v(bl) v(xc.q) v(xc.qb)
 meas tran iread find i(vbl) at=445n
 meas tran ileak avg i(vdd) from=470n to=500n
-let write_margin_mv = blflip * 1e3
 let read_ua = -iread * 1e6
 let leak_na = -ileak * 1e9
-echo "write_margin_mv = $&write_margin_mv"
 echo "read_ua = $&read_ua"
 echo "leak_na = $&leak_na"
 .endc

@@ -161,6 +161,38 @@ alter ve2b dc = 0
 alter ve2c dc = 0
 
 * ------------------------------------------------------------------------------
+* Supply droop
+* ------------------------------------------------------------------------------
+* Reads of the whole row pull VDDP down by up to 92 mV at ff_hot. The code-0
+* trip point is found again with the comparator's supply that much lower.
+let level = $vddval - 0.092
+set vdroop = "$&level"
+alter vdd dc = $vdroop
+let level = $vdroop / 2
+set vhalfdroop = "$&level"
+let level = $vpreval + 0.05
+set start = "$&level"
+let level = $vpreval - 0.05
+set stop = "$&level"
+dc vinp $start $stop -1m
+let droop_trip = -1
+let crossing = -1
+meas dc crossing when v(out)=$vhalfdroop cross=1
+if crossing > 0
+  let level = crossing + 1.5m
+  set start = "$&level"
+  let level = crossing - 1.5m
+  set stop = "$&level"
+  dc vinp $start $stop -20u
+  meas dc crossing when v(out)=$vhalfdroop cross=1
+  let droop_trip = crossing - $vpreval
+end
+let figure = 1000 * (droop_trip - $trip_off)
+echo "droop_shift_mv = $&figure"
+alter vdd dc = $vddval
+
+
+* ------------------------------------------------------------------------------
 * Common-mode range, low end
 * ------------------------------------------------------------------------------
 alter @vbalctl[pulse] = [ $vddval 0 0.2n 50p 50p 20n 40n ]

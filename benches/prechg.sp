@@ -35,14 +35,16 @@ xc13 bl blb vss  vdd vss vss lcm_bitcell
 xc14 bl blb vss  vdd vss vss lcm_bitcell
 xc15 bl blb vss  vdd vss vss lcm_bitcell
 
-* bitline wire, 40 um of metal 2 at 0.2 fF/um
-cw_bl  bl  0 8f
-cw_blb blb 0 8f
+* The bitline wire is drawn in the bitcells and comes with their extraction.
 
-* Stand-in for lcm_comp's input units (gate and overlap) until the comparator
-* joins this bench. The value is its bitline budget.
-ccomp_bl  bl  0 28f
-ccomp_blb blb 0 28f
+* comparator on the bitlines, biased as in the macro, balance open
+vbr   vbr  0 {vdd}
+iref  mref 0 10u
+xmref mref  mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmout ibias mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbias ibias vbn vcl vch vss vdd vdd vss lcm_bias
+xcmp  bl blb cout vss vdd vbn vcl vch vdd vdd vdd vdd vdd vdd vdd vdd vss lcm_comp
+xsense sense cout vdd vdd vss sg13g2_nand2_1
 
 * ------------------------------------------------------------------------------
 * Drivers

@@ -1,16 +1,43 @@
 * ==============================================================================
-* lcm_bias.spice  comparator bias diode and VBN line
+* lcm_bias.spice  comparator bias, clamp references and VBN line
 * ==============================================================================
 * IBIAS = 10 uA. M8 is two of the comparator's 1.1/0.5 bias units, so every
 * M5 unit and M7 unit carries 5 uA.
 
-.subckt lcm_bias IBIAS VBN PDS PDSN VSS
+.subckt lcm_bias IBIAS VBN VCL VCH PDS PDSN VDD VSS
 
+* ------------------------------------------------------------------------------
+* VBN diode and power-down
+* ------------------------------------------------------------------------------
 xsw    IBIAS PDSN VBN  VSS sg13_lv_nmos w=8u    l=0.13u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ wide, since VGS is only VDD - VBN, about 0.6 V at ss_cold
 xm8a   VBN   VBN  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ same unit as M5 and M7
 xm8b   VBN   VBN  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ second unit, 10 uA in all
 xgnd   VBN   PDS  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ grounds 16 comparators' gates in power-down
 
+* ------------------------------------------------------------------------------
+* Replica of the comparator's diode node D
+* ------------------------------------------------------------------------------
+* Each branch runs half a mirror device at half the comparator's 10 uA, so
+* dl and dh sit at D's balance level over process, supply and temperature.
+xpr    vp    vp   VDD  VDD sg13_lv_pmos w=8u    l=0.5u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ 5 uA reference for the VCL source, wide for 0.1 V of compliance
+xnr    vp    VBN  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ bias unit, 5 uA
+xps    VCL   vp   VDD  VDD sg13_lv_pmos w=8u    l=0.5u  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u $ equal to xpr, 5 uA into VCL
+xml    dl    dl   VDD  VDD sg13_lv_pmos w=6u    l=0.3u  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ half of M3 at 5 uA
+xcnr   VCL   VCL  dl   VSS sg13_lv_nmos w=10u   l=0.13u ng=2 as=1.7p  ad=1.7p   ps=21.36u pd=21.36u $ 20 clamp widths, so a clamp starts at 0.25 uA
+xsl1   dl    VBN  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ bias unit, replica current
+xsl2   dl    VBN  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ bias unit, the VCL current
+xmh    dh    dh   VDD  VDD sg13_lv_pmos w=6u    l=0.3u  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u $ half of M3 at 5 uA
+xcpr   VCH   VCH  dh   VDD sg13_lv_pmos w=20u   l=0.13u ng=4 as=3.4p  ad=3.4p   ps=42.72u pd=42.72u $ 20 clamp widths, so a clamp starts at 0.25 uA
+xsh    VCH   VBN  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ bias unit, replica current
+
+* ------------------------------------------------------------------------------
+* Clamp reference decoupling
+* ------------------------------------------------------------------------------
+xdvcl  VSS   VCL  VSS  VSS sg13_lv_nmos w=5u    l=4u    as=1.7p   ad=1.7p   ps=10.68u pd=10.68u $ 0.2 pF, VCL sits 0.3 V above D
+xdvch  VDD   VCH  VDD  VDD sg13_lv_pmos w=5u    l=4u    as=1.7p   ad=1.7p   ps=10.68u pd=10.68u $ 0.2 pF to VDD, VCH sits near 0.4 V
+
 cw_vbn VBN   VSS  32f  $ 160 um at 0.2 fF/um, along 16 columns of 10 um
+cw_vcl VCL   VSS  32f  $ 160 um at 0.2 fF/um
+cw_vch VCH   VSS  32f  $ 160 um at 0.2 fF/um
 
 .ends lcm_bias

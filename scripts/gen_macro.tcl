@@ -8,12 +8,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # ------------------------------------------------------------------------------
 # Floorplan estimates for wire loads
 # ------------------------------------------------------------------------------
-# A slice is 8 um wide, set by the comparator's interdigitated pair, and a
-# bitcell row is 2.4 um tall. Wires are Metal2/Metal3 at 0.2 fF/um.
+# The drawn slice is 7.6 um wide and a bitcell 4.8 um. The bitlines, and the
+# wordlines over each cell, are drawn inside the leaf cells and come with
+# their extraction, so the slice holds no wire load and matches its layout.
+# The macro adds the rest at 0.2 fF/um: 2.8 um of each wordline a slice and
+# the whole 7.6 um of every control line.
 set words        16
 set bits         16
-set slice_um     8.0
-set row_um       2.4
+set slice_um     7.6
+set cell_um      4.8
 set ff_per_um    0.2
 
 proc ff {length} {
@@ -37,7 +40,7 @@ proc wordlines {prefix} {
 # Column slice
 # ------------------------------------------------------------------------------
 set skew  "E1A E1B E1C E2A E2B E2C"
-set slice_ports "[wordlines WL] PREB WEN DL DLB BAL BALB VBN PDN $skew COUT VDD VDDP VSA VSS VPRE"
+set slice_ports "[wordlines WL] PREB WEN DL DLB BAL BALB VBN VCL VCH PDN $skew COUT VDD VDDP VSA VSS VPRE"
 
 set out [banner lcm_colslice.spice "one column: cells, precharge, write, comparator"]
 append out "\n.subckt lcm_colslice $slice_ports\n"
@@ -50,21 +53,8 @@ for {set w 0} {$w < $words} {incr w} {
 append out "\n* precharge, write driver, comparator\n"
 append out "xpre bl blb PREB VPRE lcm_precharge\n"
 append out "xwd  bl blb WEN DL DLB VSS lcm_wdrv\n"
-append out "xcmp bl blb COUT BAL BALB VBN PDN $skew VDDP VSS lcm_comp\n"
+append out "xcmp bl blb COUT BAL BALB VBN VCL VCH PDN $skew VDDP VSS lcm_comp\n"
 
-set bl_um [expr {$words * $row_um}]
-append out "\n* wire loads\n"
-append out [format "cw_bl   bl   VSS %-7s ; %.0f um bitline, 0.2 fF/um\n" [ff $bl_um] $bl_um]
-append out [format "cw_blb  blb  VSS %-7s ; %.0f um bitline, 0.2 fF/um\n" [ff $bl_um] $bl_um]
-for {set w 0} {$w < $words} {incr w} {
-    append out [format "cw_wl%-2d WL%-2d VSS %-7s ; %.0f um wordline segment\n" $w $w [ff $slice_um] $slice_um]
-}
-foreach net [list PREB WEN BAL BALB VBN PDN {*}$skew] {
-    append out [format "cw_%-5s %-5s VSS %-7s ; %.0f um control segment\n" [string tolower $net] $net [ff $slice_um] $slice_um]
-}
-append out [format "cw_dl   DL   VSS %-7s ; %.0f um data line to io\n" [ff 10] 10]
-append out [format "cw_dlb  DLB  VSS %-7s ; %.0f um data line to io\n" [ff 10] 10]
-append out [format "cw_cout COUT VSS %-7s ; %.0f um comparator to sense gate\n" [ff 5] 5]
 append out ".ends lcm_colslice\n"
 
 set handle [open $root/macro/lcm_colslice.spice w]
@@ -89,12 +79,12 @@ append out "\n.subckt lugcellmargin $pins\n"
 append out "\n* control, decoder, bias, array footer\n"
 append out "xctrl CLK CE WE A0 A1 A2 A3 TM MC0 MC1 MPOL PD wlr AL0 AL1 AL2 AL3 wlenb preb bal balb wen se capclk lopen $skew pds pdsn VDD vddp VSS lcm_ctrl\n"
 append out "xrow AL0 AL1 AL2 AL3 wlenb pds [wordlines wl] wlr vddp VSS lcm_rowdec\n"
-append out "xbias IBIAS vbn pds pdsn VSS lcm_bias\n"
+append out "xbias IBIAS vbn vcl vch pds pdsn vddp VSS lcm_bias\n"
 append out "xfoot vsa pds pdsn VSS lcm_arraysw\n"
 
 append out "\n* columns\n"
 for {set b 0} {$b < $bits} {incr b} {
-    append out "xs$b [wordlines wl] preb wen dl$b dlb$b bal balb vbn pdsn $skew cout$b VDD vddp vsa VSS VPRE lcm_colslice\n"
+    append out "xs$b [wordlines wl] preb wen dl$b dlb$b bal balb vbn vcl vch pdsn $skew cout$b VDD vddp vsa VSS VPRE lcm_colslice\n"
 }
 
 append out "\n* data path\n"
@@ -103,6 +93,20 @@ for {set b 0} {$b < $bits} {incr b} {
 }
 
 set span_um [expr {$bits * $slice_um}]
+append out "\n* wire loads across the slices\n"
+set gap_um [expr {$slice_um - $cell_um}]
+foreach line [wordlines wl] {
+    append out [format "cw_%-6s %-6s VSS %-7s ; 16 slices of %.1f um\n" $line $line [ff [expr {$bits * $gap_um}]] $gap_um]
+}
+foreach line {preb wen bal balb vbn vcl vch pdsn E1A E1B E1C E2A E2B E2C} {
+    append out [format "cw_%-6s %-6s VSS %-7s ; 16 slices of %.1f um\n" [string tolower $line] $line [ff $span_um] $slice_um]
+}
+for {set b 0} {$b < $bits} {incr b} {
+    append out [format "cw_dl%-3d dl%-3d VSS %-7s ; 10 um data line to io\n" $b $b [ff 10]]
+    append out [format "cw_dlb%-2d dlb%-2d VSS %-7s ; 10 um data line to io\n" $b $b [ff 10]]
+    append out [format "cw_co%-3d cout%-2d VSS %-7s ; 5 um comparator to sense gate\n" $b $b [ff 5]]
+}
+
 append out "\n* wire loads outside the slices\n"
 append out [format "cw_vsa    vsa    VSS %-7s ; %.0f um array ground grid to the footer\n" [ff [expr {2 * $span_um}]] [expr {2 * $span_um}]]
 foreach net {se capclk lopen pds} {
