@@ -41,7 +41,7 @@ alter vinn dc = $vpreval
 * Trip-point sweeps
 * ------------------------------------------------------------------------------
 * Each case sweeps one source downwards through the other, which stays at
-* VPRE: 1 mV steps, then 20 uV steps over 3 mV around the first crossing.
+* VPRE: 2 mV steps, then 50 uV steps over 4 mV around the first crossing.
 * trip is the swept source minus VPRE at the crossing of VDD/2. A failed
 * crossing leaves trip at -1 V, which reads as an unmistakable figure.
 *
@@ -121,18 +121,18 @@ foreach case 1 2 3 4 5 6 7 8 9
   set start = "$&level"
   let level = $vpreval + $bottom
   set stop = "$&level"
-  dc $swept $start $stop -1m
+  dc $swept $start $stop -2m
   let trip = -1
   let crossing = -1
   meas dc crossing when v(out)=$vhalf cross=1
   if crossing > 0
-    let level = crossing + 1.5m
+    let level = crossing + 2m
     set start = "$&level"
-    let level = crossing - 1.5m
+    let level = crossing - 2m
     set stop = "$&level"
 
     * Fine sweep
-    dc $swept $start $stop -20u
+    dc $swept $start $stop -50u
     let crossing = -1
     meas dc crossing when v(out)=$vhalf cross=1
     if crossing > 0
@@ -174,16 +174,16 @@ let level = $vpreval + 0.05
 set start = "$&level"
 let level = $vpreval - 0.05
 set stop = "$&level"
-dc vinp $start $stop -1m
+dc vinp $start $stop -2m
 let droop_trip = -1
 let crossing = -1
 meas dc crossing when v(out)=$vhalfdroop cross=1
 if crossing > 0
-  let level = crossing + 1.5m
+  let level = crossing + 2m
   set start = "$&level"
-  let level = crossing - 1.5m
+  let level = crossing - 2m
   set stop = "$&level"
-  dc vinp $start $stop -20u
+  dc vinp $start $stop -50u
   meas dc crossing when v(out)=$vhalfdroop cross=1
   let droop_trip = crossing - $vpreval
 end

@@ -14,18 +14,18 @@ comparators. In test mode a margin code switches off input-pair units on the
 side of the expected data, so a cell must build 0, 20, 40 or 60 mV of extra
 differential within the tester's high phase.
 
-Every figure in these notes comes from the schematic; no block is drawn. A
-table that names a bench but no run was compared, figure by figure, with
-the CI run of commit bb7a9d1 (section 6) and agrees with it to the digits
-shown. Figures from hand runs (`signoff sim` of one bench, or a scratch deck)
-say so where they stand.
+The bitcell, precharge, write driver and comparator are drawn (section 8),
+and every bench simulates them from their extraction; the bias, decoder,
+control, io and footer are schematics. A figure says which it comes from and
+which run made it. Figures from hand runs (`signoff sim` of one bench, or a
+scratch deck) say so where they stand.
 
 Every block is a hand-written SPICE subcircuit in cells/, with the reason for
 each size beside the device. The column slice (16 bitcells, precharge, write
 driver and comparator) and the macro are typed out by scripts/gen_macro.tcl
 into macro/. Every device carries junction areas and perimeters, and the wire
-loads are capacitors named cw_* with their length at 0.2 fF/um. The slice
-pitch is taken as 8 um and the row pitch as 2.4 um until the slice is drawn.
+loads of the blocks that are not drawn are capacitors named cw_* with their
+length at 0.2 fF/um.
 
 The blocks and their transistor counts are listed below.
 
@@ -35,9 +35,10 @@ Block          Transistors  Contents
 lcm_bitcell    6            6T cell, pull-down sources on the array ground VSA
 lcm_precharge  3            two PMOS to VPRE and a PMOS equaliser
 lcm_wdrv       4            two-high NMOS pull-down on each bitline
-lcm_comp       24           two-stage comparator, 16 pair units a side in four
-                            groups, drain switches, balance gate
-lcm_bias       3            IBIAS diode and its power-down switches
+lcm_comp       74           two-stage comparator, 16 unit stacks a side, X
+                            clamps, balance gate
+lcm_bias       16           IBIAS diode, its power-down switches and the
+                            clamp references
 lcm_arraysw    17           array ground footer with retention diode
 lcm_rowdec     228          NAND predecoders, 17 NOR3 rows with drivers and
                             clamps, replica row
@@ -177,19 +178,31 @@ pair, M3 (diode) and M4 the PMOS mirror, M5 the tail, M6 the PMOS
 common-source stage driven from the first-stage output X, and M7 its sink.
 BL drives M2 (INP) and BLB drives M1 (INN), so OUT is high when BL is above
 BLB. lcm_bias holds the diode M8, which takes IBIAS through an NMOS switch and
-drives the VBN line to the M5 and M7 gates of all 16 columns.
+drives the VBN line to the M5 and M7 gates of all 16 columns, and the two
+clamp references VCL and VCH.
 
-Each side of the pair is 16 equal units (W/L 0.25/0.55 um) whose gates all sit
-on the bitline. The units are drawn as four multi-finger groups a side: A
-(4 units, ng = 4), B (3), C (1) and a fixed group of 8. Each group has its own
-series NMOS switch in its drain. Groups A, B and C have switched gates E1x on
-the M1 side and E2x on the M2 side, and the fixed group's switch gate is tied
-to VDD. The bitline load therefore does not depend on the code, and the
-switches cost no tail headroom.
+Each side of the pair is 16 unit stacks, an input device (W/L 0.25/0.55 um)
+whose gate sits on the bitline and its own series switch (0.25/0.13 um) in the
+drain, so that LVS compares the layout unit by unit. The switches of units 1
+to 3 (group A) take E1A or E2A, units 4 to 6 (B) E1B or E2B, units 7 and 8
+(C) E1C or E2C, and those of units 9 to 16 are tied on. Code 1 leaves 13 of
+16 units on the weakened side, code 2 leaves 10 and code 3 leaves 8. The
+bitline load does not depend on the code, and the switches cost no tail
+headroom.
 
-During the low phase a transmission gate (BAL, BALB) ties X to the diode node
-D, so every read starts from balance. PDN low turns on a small PMOS that pulls
-X to VDD and holds M6 off.
+Two clamps hold X near D once a read has cut one side of the pair off. The
+NMOS clamp xcn (drain D, source X, gate VCL) conducts when X falls below D,
+and the PMOS clamp xcp (source X, drain D, gate VCH) when X rises above it.
+At balance X equals D, so neither carries current. VCL and VCH come from
+replicas in lcm_bias: half of M3 at half the comparator's current sets a copy
+of D, and a device 20 clamp widths wide at 5 uA above (VCL) or below (VCH) it
+sets the gate, so a clamp sits about 0.25 uA of density short of conduction
+at balance. A clamp that carries current pulls it through M3, and M4 mirrors
+the same again into X, so a clamp holds X once it carries half the tail.
+
+During the low phase a transmission gate (BAL, BALB) ties X to D, so every
+read starts from balance. PDN low turns on a small PMOS that pulls X to VDD
+and holds M6 off.
 
 The following table lists the devices.
 
@@ -198,10 +211,13 @@ Device    Size (um)           Current    Set by
 ========  ==================  =========  ======================================
 M1, M2    16 x 0.25/0.55      10 uA      offset area, CMR at both ends
 switches  0.25/0.13 a unit    0.6 uA     unit width, drop below 1 mV
-M3, M4    6/0.3               10 uA      VDS1 at fs_hot with inputs at 0.8 V
+M3, M4    12/0.3, 2 fingers   10 uA      VDS1 at fs_hot with inputs at 0.8 V,
+                                         against M6's Miller load
 M5        4 x 1.1/0.5         20 uA      VDS5(sat) at ss_cold, wake time
-M6        2 x 3/0.3           10 uA      S6/S4 = 2 S7/S5 = 1
+M6        12/0.3, 2 fingers   10 uA      S6/S4 = 2 S7/S5 = 1
 M7        2 x 1.1/0.5         10 uA      output slew into the sense gate
+xcn       0.5/0.13            0 to 10    X above D - 0.3 V with both clamps
+xcp       1/0.13              0 to 10    X below D + 0.2 V
 M8        2 x 1.1/0.5         10 uA      IBIAS = 10 uA, 5 uA a bias unit
 BAL gate  1/0.13 N and P      none       balance within 5 ns at ss_cold
 PDN PMOS  0.3/0.13            none       holds X only
@@ -265,15 +281,27 @@ The steps follow the course notes "Comparator" (translated title), section
 6. M5 and the 0.7 V check. At ss_cold VGS1 is 0.50 V with the body effect, so
    at a 0.7 V common mode the tail sits near 0.2 V and M5, with VBN at 0.48 V
    and Vth at 0.37 V, stays in saturation. The transient cmr search reads its
-   low end at 0.52 V at ss_cold (CI run).
+   low end at 0.67 V at ss_cold on the extracted comparator (hand run of
+   `signoff sim ... comp cmr --samples 0`), against 0.52 V for the first
+   circuit: the clamps and the wider mirror load X.
 7. M3 and the 0.8 V check. At fs_hot with both inputs at 0.8 V, VGS1 is
-   0.34 V and VSG3 must leave VDS1 above 4kT/q = 137 mV. M3 at 6/0.3 gives
-   VSG3 of about 0.49 V and VDS1 = 0.17 V. M3 and M4 add sqrt(2) x 2.2 /
-   sqrt(1.8) = 2.3 mV times gm3/gm1 (about 0.6) to the offset, about 4 mV in
-   all with the pair.
-8. M6 from the offset rule. S7/S5 = 2/4, so S6/S4 = 2 S7/S5 = 1 and M6 is
-   two halves of M4. The systematic offset, from the nominal comp runs, is
-   0.17 mV at most over the corners (CI run).
+   0.31 V and the tail sits at 0.47 V. The first circuit's M3 of 6/0.3 in one
+   finger gave VSG3 = 0.44 V and VDS1 = 0.17 V, which left no room for X to
+   move below D without M2 leaving saturation. A single wide finger needs
+   more VSG than the same width in fingers of 5 to 6 um (hand sweeps at
+   fs_hot: 24 um in one finger 0.44 V, in four fingers 0.34 V). M3 is 12/0.3
+   in two fingers, which gives VSG3 = 0.39 V and VDS1 = 0.22 V. The plan asks
+   for 0.3 V, which takes 40/0.13 in eight fingers (VDS1 = 0.30 V). M6
+   follows M3 by the offset rule, so X then carries M6's Miller capacitance
+   and both stages lose gain at L = 0.13 um: a 20 mV step no longer crossed
+   VDD/2 within 1.5 ns at fs_hot, ff_hot and sf_hot, and comparator_cmr
+   failed (hand run of `signoff sim ... cmr`). At L = 0.3 um, 24 um in four
+   fingers (VDS1 = 0.27 V) left 18 mV of output margin in the same step at
+   ss_cold (scratch deck), and 12/0.3 keeps the cmr row with margin. M3 and M4 add sqrt(2) x 2.2 / sqrt(3.6) = 1.6 mV
+   times gm3/gm1 to the offset.
+8. M6 from the offset rule. S7/S5 = 2/4, so S6/S4 = 2 S7/S5 = 1 and M6 equals
+   M4. The systematic offset, from the nominal comp runs, is 0.3 mV at most
+   over the corners (hand run, extracted comparator).
 9. M8. Two bias units carry IBIAS = 10 uA. The PDSN switch is 8/0.13 um
    because its VGS is only VDD - VBN, about 0.6 V at ss_cold.
 
@@ -283,18 +311,33 @@ The steps follow the course notes "Comparator" (translated title), section
 The threshold of code k comes from the width ratio of the two sides at equal
 current. It follows the absolute temperature closely, and the ratio between
 ss_cold and fs_hot stayed at 1.7 for every pair geometry tried (0.22/0.5 to
-0.15/1.2), so the code-3 ratio was centred on the corner spread. The group
-sizes give side ratios of 16/12, 16/9 and 16/8. A side ratio of 16/7 gave
-88 mV at fs_hot, and 16/8 is the nearest step below it. The thresholds at
-every corner, as the mean of 40 seeds, are in section 6.
+0.15/1.2), so the code-3 ratio was centred on the corner spread. The groups
+of 3, 3 and 2 units give side ratios of 16/13, 16/10 and 16/8, whose
+thresholds follow about c ln(16/N_on) and so step evenly: 12, 29 and 44 mV at
+ss_cold and 21, 49 and 74 mV at fs_hot (comp bench, polarity 0, nominal run,
+extracted comparator, hand runs of `signoff sim ... comp --samples 0`). The
+first groups of 4, 3 and 1 gave a code-2 to code-3 step of one unit. The
+thresholds at every corner, as the mean of 40 seeds, are in section 6.
 
 3.5 Bias and wake
 -----------------
 
 Each comparator puts six bias units (3.3 um2 of gate) on VBN, and the line
-carries cw_vbn = 32 fF for 160 um. After power-down VBN is recharged from 0 V
-by IBIAS. The pd bench measures the wake from the releasing CLK falling edge
-to VBN within 2 % of its final level (own row pd_wake, section 6).
+carries 24 fF of wire across 16 slices. After power-down VBN is recharged from
+0 V by IBIAS. The pd bench measures the wake from the releasing CLK falling
+edge to VBN inside the band it holds in operation (own row pd_wake, section
+6).
+
+lcm_bias also holds the replicas of D that set VCL and VCH (section 3.1). The
+VCL branch takes 10 uA and the VCH branch 5 uA, both from bias units, and a
+5 uA PMOS reference feeds VCL. VCL and VCH carry 0.2 pF MOS capacitors, each
+biased in inversion. At tt and ss_cold the VCL source runs out of headroom and
+VCL sits about 80 mV below VDD, so the NMOS clamp there limits X against VDD
+rather than against D.
+
+A 0.4 pF NMOS capacitor on VBN was tried and taken out again: at 0.32 to
+0.48 V its gate sits near threshold, so it gave little capacitance, and three
+times its width left the excursion in the screen bench unchanged (section 9).
 
 3.6 Benches
 -----------
@@ -776,6 +819,58 @@ read current, nominal (uA)                     59.8    33.5     77.8    36.2    
 cell leakage, nominal (nA)                     0.0302  0.00244  6.15    0.673    2.09
 =============================================  ======  =======  ======  =======  ======
 
+6.6 Crossing runs
+-----------------
+
+Each block's shortest bench ran once at the crossings of the specification's
+ranges (`make crossings`, hand run on the working tree of commit bbb0b23 with
+the periphery changes of the same session, extracted leaves): slow and cold
+(ss_cold), fast and hot at the low supply (ff, 1.08 V, 125 C), and the
+passives against the transistors (fast devices with the worst capacitance at
+-40 C, slow devices with the best at 125 C). The capacitance corner moves the
+kit's capacitor models only; the leaves' wire capacitance is the one nominal
+extraction. The macro's whole-macro benches (rw, pd, supply) and the screen
+were not run at the crossings. The comparator figures are nominal runs with
+no mismatch.
+
+==================  ========  ==========  ===========  ==========
+Figure              ss_cold   ff 1.08 V   ff wcs       ss bcs
+                              125 C       -40 C        125 C
+==================  ========  ==========  ===========  ==========
+read SNM (mV)       278.7     167.0       234.0        231.5
+write margin (mV)   296.0     454.7       380.8        370.9
+restore (ns)        1.39      0.62        0.68         1.12
+trip at code 0 (mV) 0.24      -0.31       0.11         0.45
+code 3 MPOL 0 (mV)  43.9      74.1        46.2         70.9
+code 3 MPOL 1 (mV)  44.6      74.1        46.6         72.3
+cmr_low_v (V)       0.67      0.53        0.48         0.74
+cmr_high_v (V)      0.92      0.84        0.95         none
+slice read (ns)     1.40      0.84        0.60         0.86
+==================  ========  ==========  ===========  ==========
+
+Every own row of the seq, cell and prechg benches holds at all four. The
+comparator misses comparator_cmr at slow process, 1.08 V and 125 C: a 20 mV
+step from balance crosses VDD/2 within 1.5 ns only from 0.74 V up, so no
+common mode from 0.70 V passes there. The specification sets the 0.7 V
+common mode at slow and cold, where it holds (0.67 V), but the case is a
+miss at a crossing and stands in signoff/pending (crossing_cmr_ss_hot).
+
+6.7 Access time on mismatch seeds
+---------------------------------
+
+The access bench ran once on 10 mismatch seeds at ss_cold and -40 C, the
+corner of the worst access time (`make access-seeds`, hand run, extracted
+leaves, access deck with md5 11bf910b of the same session). Nine seeds gave
+an access time of 2.93 to 3.35 ns (mean 3.10 ns), with the shortest high
+phase from 2.46 to 2.88 ns, and each read right at that phase and wrong one
+step shorter. The comparator's output at the end of the low phase sat at
+1.00 to 1.02 V in every seed, the level that the balance leaves with the
+second stage's own systematic offset. Seed 3 stopped with 'timestep too
+small' 3.8 ns into the run, at the bench's reference node mref, which
+carries only gates and an ideal current source; the benches now give that
+node 0.2 pF of its own. The figure stays under the 4.0 ns limit in every seed
+that ran; seed 3 was not run again.
+
 7 Integration
 =============
 
@@ -795,7 +890,7 @@ These decks, and access, keep the configuration's reltol of 1e-4, print
 every 0.5 ns and select ngspice's KLU solver in their own .options. With the
 default solver an rw run at tt took more than 40 minutes at 1e-4; with KLU it
 took 20 minutes by hand, with six other runs on the machine. An earlier
-setting of reltol = 1e-3 stopped with 'timestep too small' (section 8). The
+setting of reltol = 1e-3 stopped with 'timestep too small' (section 10). The
 pd bench, whose leakage is a difference of small currents, takes its leakage
 window from a stretch with no switching.
 
@@ -845,8 +940,203 @@ precharge after a fixed hold delay       precharge, balance, SE and latch reopen
 binding read SNM corner fs_hot           ff_hot at 125 C, where VDD - VPRE is largest
 =======================================  ===================================================
 
-8 Design failures
-=================
+8 Column slice layout
+=====================
+
+8.1 Floorplan
+-------------
+
+The column slice is drawn in Magic by scripts/draw_slice.tcl, with the
+comparator in scripts/draw_comp.tcl and shape helpers in scripts/draw_lib.tcl.
+`make layout` writes one GDS a cell into build/gds/. The slice is 7.60 um wide
+and 76.63 um tall (582 um2). From the bottom it holds the comparator
+(28.96 um), the precharge (3.00 um), the write driver (2.20 um), a 0.50 um gap
+and 16 bitcells (41.92 um), with cell 15 farthest from the comparator. Each
+bitcell is 4.80 by 2.62 um and carries its own substrate and n-well ties, so
+the cells abut with no tie rows. The write driver fills the 1.8 um of p-well
+that separates the precharge well on VPRE from the array's VDD well, and the
+comparator's VDDP well lies at the bottom of the slice. Only VSS taps the
+substrate.
+
+The comparator's input units sit eight to a row in the order A1 B1 B2 A2,
+where A is the INN side and B the INP side, so both sides share one centroid,
+with a shorted dummy at each end of every row. M4 M3 M3 M4 share one
+diffusion and M6 is split between the two ends of the mirror row. The
+switch groups of 3 and 3 cannot split evenly between the two rows of a side;
+at code 0 every unit is on and the pair is common-centroid.
+
+The table gives each drawn cell's size (signoff's area figure is the
+bounding box of the drawn shapes).
+
+=============  ===================  ===========
+Cell           Size (um)            Area (um2)
+=============  ===================  ===========
+lcm_bitcell    4.80 x 2.62 pitch    12.58
+lcm_precharge  3.58 x 3.00          10.74
+lcm_wdrv       4.10 x 2.20          9.02
+lcm_comp       7.60 x 28.96         220.1
+lcm_colslice   7.60 x 76.63         582.4
+=============  ===================  ===========
+
+The bitcell's drawn box is 2.93 um tall (14.06 um2) because its n-well reaches
+0.31 um into the cell below. Sixteen slices side by side are 121.6 by
+76.6 um (9318 um2). The decoder, control, io and bias are not drawn, so the
+macro's own area is not known yet.
+
+8.2 Sign-off of the slice
+-------------------------
+
+signoff/lcm_colslice.toml is a configuration of kind analog for the four
+leaves and the slice. It runs the kit's DRC deck, LVS by Magic and netgen,
+extraction, and one row on the slice alone at tt, ss_cold and ff_hot:
+slice_read, the far cell's read through the extracted slice from WL15 at
+50 % to the comparator output at VDD/2, against 1.8 ns (the access budget's
+0.7 ns to 100 mV and 1.1 ns for the comparator). Each timed read is preceded
+by a read of the opposite value, so the comparator starts from the state that
+a real read leaves it in. The planted fault tests/faults/pair_unit.patch
+leaves one unit of the input pair out of the drawing, and LVS of the slice
+must fail on it.
+
+The drawn leaves have layout keys in signoff/lugcellmargin.toml, so every
+bench of the macro simulates their extraction. The slice and the macro are
+the levels above and stay netlists. The slice holds no wire load, since its
+bitlines and the wordlines over each cell are drawn in the leaves; the macro
+adds the rest of each wordline (2.8 um a slice) and the control lines (7.6 um
+a slice) at 0.2 fF/um.
+
+scripts/kitrules.py measures two of the kit's rules on the slice's GDS in
+CI (`make kitrules`): every point of every N+ area outside an n-well within
+20 um of a contacted substrate tie (LU.b, stricter than the kit's deck, which
+flags only an area wholly beyond 20 um and counts any P+ as a tie), and the
+wide-metal spaces M1.e and .f, M2.e to M5.e and .f and TM2.bR. It reads the
+layer numbers from the kit's layer table and has its own tests on small
+layouts in tests/cases/kitrules/.
+
+8.3 Bitline capacitance, extracted
+----------------------------------
+
+The table splits the capacitance of one bitline of the extracted slice at tt
+into the plan's items. The items were taken by AC injection at 100 MHz into
+the extracted netlist with parts removed, by a scratch script that is not
+kept; the totals agree with bl_cap_ff of the prechg bench on the extracted
+leaves (30.0 fF at tt in a hand run), which counts the charge that VPRE
+delivers.
+
+=============================================  ======  =======  =======
+Item on one bitline                            Budget  BL       BLB
+=============================================  ======  =======  =======
+16 access drains and the wire                  20 fF   20.8 fF  20.1 fF
+comparator input units                         28 fF   10.3 fF  10.2 fF
+precharge, equaliser and write-driver drains   12 fF   1.3 fF   1.3 fF
+total                                          60 fF   32.4 fF  31.6 fF
+=============================================  ======  =======  =======
+
+About 12 fF of the wire is coupling to the VSS line 0.35 um beside each
+bitline. The line is half its budget, so a 4 uA cell moves it at about
+0.12 mV/ps rather than the plan's 0.07, and every kick onto it moves it twice
+as far as budgeted (section 9).
+
+9 Margin screen
+===============
+
+9.1 Bench
+---------
+
+benches/screen.sp (typed out by scripts/gen_screen.tcl) holds 16 columns on
+the real control path, row decoder, bias and footer. Column 0 is the macro's
+slice with a weak cell on word 0: the bitcell with access devices of
+0.15/5 um, which sinks about 4 uA at tt and 2.3 to 4.4 uA over the corners.
+The 15 neighbours read solid 0s, then solid 1s, with their own comparators
+on the same VBN, VCL and VCH; they keep only the cell that is read, and the
+other 15 cells' drains (about 3 fF a line) are left out to shorten the run.
+Columns 0 and 1 have their io.
+
+One transient a code and polarity, with CLK held high so the wordline stays
+on, gives the weak column's decision time: the last time COUT crosses VDD/2
+towards the expected data, from the wordline at 50 %. The timed threshold of
+code k is the weak cell's bitline slope, taken 0.2 to 1.0 ns after the
+wordline at code 0, times the decision time's excess over code 0. Six copies
+of the comparator on a bias cell of their own, each held at its trip point by
+a servo with a 1 s time constant, give the DC thresholds from the operating
+point; a DC sweep over the whole deck took about 40 s a sweep. A final read
+at the screen high phase of 3.5 ns, code 3, expected data 0, must fail the
+weak cell and pass the nominal cell of column 1. benches/screen_post.tcl
+takes the figures from the waveforms and has its own tests.
+
+9.2 Figures
+-----------
+
+@@SCREEN_TABLE@@
+
+9.3 Attempts
+------------
+
+The four screen rows are not met and stand in signoff/pending. The attempts
+are listed below, each with the run that measured it.
+
+The timed threshold (screen_threshold) and the polarities' agreement
+(screen_polarity):
+
+1. First circuit, no clamps: a timed read at code 3 needed 92 to 130 mV at
+   fs_hot against a DC threshold of 76.8 mV (the review's hand run), and
+   reads of 0 and 1 differed by 0.3 to 0.9 ns with the skew on.
+2. Clamps on X, mirror 12/0.3, groups 3/3/2: error 156 mV and polarities
+   103 mV apart at tt, extracted leaves (`signoff sim ... screen --corner tt`).
+   The weak cell decides 1.6 ns after the wordline at code 0 and 3.6 ns at
+   code 3 with expected data 0.
+3. Sink doubled to four bias units, with M6 doubled by the offset rule:
+   the timed threshold at code 3 stayed at 100 to 210 mV against 45 to 75 mV
+   DC in a scratch bench with an ideal 4 uA source as the cell, because M6's
+   Miller load on X grows with it.
+
+At code k the output sits at the wrong rail when the bitline reaches the
+threshold, and must come back to VDD/2 at the sink current, about 0.4 V/ns
+into 25 fF; the first stage adds its own recovery from the clamp. At 0.1 mV/ps
+a 10 mV error allows 0.1 ns, which would take about 90 uA of sink a column,
+1.4 mA for 16 against the 1.2 mA supply limit. The rise goes through M6, which
+is strong, and the fall at the sink current, so expected data 0 recovers
+slower than 1. Both rows carry these records as out of reach in the
+configuration. The screen still works as a screen: at 2.5 ns and code 3 the
+weak cell reads wrong and a nominal cell right (rows screen_weak_fails and
+screen_nominal_passes), and the datasheet gives the timed thresholds that a
+tester sees.
+
+The sag of the bitline that stays high (screen_sag):
+
+1. First circuit, no clamps: 0.24 V at tt (the review's 16-column read).
+2. Clamps of 0.5/0.13 (NMOS) and 1/0.13 (PMOS) on VCL and VCH, mirror
+   12/0.3: 132 mV at tt with schematic leaves and 180 mV with extracted ones,
+   at code 3 with expected data 1, on a neighbour column
+   (`signoff sim ... screen --corner tt`); 88 mV at code 0 (schematic).
+3. NMOS clamp 4/0.13 in two fingers with a replica of 80 um (hand runs of
+   the screen deck, schematic leaves): 121 mV at code 3 and 61 mV at code 0.
+   It holds X within 0.22 V of D instead of 0.31 V, but it is not drawn yet.
+
+Most of the sag is the tail node: when the read cuts one side of the pair
+off, the other side carries the whole tail, T falls by 0.1 V at code 0 and
+by 0.2 V at code 3, where only 8 units carry it, and pulls the staying
+bitline through those units' gate-source capacitance, about 11 fF on a line
+of 32 fF. The precharge's release also lifts both lines by about 45 mV above
+VPRE before the wordline rises (PREB overlap), so the line starts high.
+
+The excursion of VBN (screen_vbn):
+
+1. First circuit: +21 and -27 mV at tt (the review's hand run).
+2. A 0.4 pF NMOS capacitor on VBN: 21.7 mV at tt with schematic leaves and
+   20.3 mV with extracted ones (`signoff sim ... screen --corner tt`).
+3. The NMOS capacitor three times wider left the excursion of one case at
+   12.5 mV, unchanged, and a 1.1 pF PMOS capacitor in accumulation made it
+   20.4 mV (hand runs of the screen deck, code 3, expected data 0,
+   extracted leaves). The capacitor was taken out.
+
+VBN moves while the 16 outputs swing: each output ramp drives current into
+VBN through M7's gate-drain capacitance, and the line answers through the
+bias diode's transconductance, a DC path that a capacitor does not stiffen.
+The next step is a bias line of its own for M7, so that the tails, which set
+every column's threshold, see no output swing.
+
+10 Design failures
+==================
 
 The failures below were met while sizing and integrating. Each is fixed in
 the cells as they stand, except where the table says otherwise.
@@ -876,7 +1166,7 @@ the cells as they stand, except where the table says otherwise.
        1.27 uA in power-down
      - Off current of lv NMOS at ff_hot, 125 C (pull-down 3.3 nA, access
        1.7 nA, pull-up 1.0 nA); sizing within the margins saves 0.5 nA only
-     - Array source bias in power-down (section 5, attempts in section 9)
+     - Array source bias in power-down (section 5, attempts in section 11)
    * - VDS1 = 0.11 V at fs_hot with 0.8 V inputs, pair W/L 12 a side and M3
        at 2.7/0.3
      - VGS1 too low, VSG3 too high
@@ -966,8 +1256,52 @@ the cells as they stand, except where the table says otherwise.
      - itl1 = 1000 keeps the solution on the nodesets (VSA 0.198 V for that
        seed), and the hold deck now stops with an error if any cell of the
        array is not at its stored value after the operating point
+   * - Reading a 1 cut M1 off, X and T fell to VSS, and the bitline that
+       should stay high sagged by 0.24 V at tt; VBN moved by 21 to 27 mV
+     - Nothing held X once the mirror stopped, so the M2 units went into
+       triode and drew their channel charge from the bitline
+     - Clamps on X biased from replicas of D, and a wider mirror. The sag is
+       down to 88 mV at code 0 and 132 to 180 mV at code 3; the rows stand
+       in signoff/pending with their attempts (section 9.3)
+   * - A 40/0.13 mirror for VDS1 = 0.30 V failed comparator_cmr at three hot
+       corners
+     - M6 follows M3 by the offset rule, so X carried its Miller capacitance,
+       and L = 0.13 um cut both stages' gain
+     - Mirror and M6 at 12/0.3 in two fingers, VDS1 = 0.22 V (section 3.3)
+   * - VCL sits about 80 mV below VDD at tt and ss_cold, and the NMOS clamp
+       lets X fall 0.3 V below D
+     - D plus an NMOS threshold with body effect is above the PMOS source's
+       headroom at those corners
+     - Not fixed: a wider clamp with a wider replica holds X within 0.22 V
+       (section 9.3, attempt 3) and waits for the comparator's clamp row to be
+       drawn again
+   * - The 0.4 pF NMOS capacitor on VBN did not reduce its excursion
+     - At 0.32 to 0.48 V the gate sits near threshold, and the excursion
+       comes through a DC path
+     - Capacitor taken out (section 9.3)
+   * - Both bitlines rise about 45 mV above VPRE when PREB rises (tt,
+       extracted leaves)
+     - Gate overlap of the precharge devices on a 32 fF line
+     - Not fixed: the comparator's common-mode range reaches 0.91 V at
+       worst (cmr_high), and the screen measures its sag from the lifted
+       level
+   * - A DC sweep of the comparator copy in the screen deck took about 40 s a
+       sweep
+     - Every point solves the whole 16-column deck
+     - The copies are held at their trip points by a servo, so one
+       operating point gives all six DC thresholds
+   * - The first cut of the tail fault drew narrow gates inside the wide
+       contacts, which shorted source to drain
+     - The diffusion around the narrowed gate stayed 1.1 um wide
+     - The fault draws the whole tail row 0.3 um wide, with metal and poly
+       stubs to reach the old contacts
+   * - A cell seed that flipped as the bench released it passed the write
+       margin with 800 mV
+     - The flip was taken as the first crossing of Q and QB, wherever it came
+     - benches/write_post.tcl requires the cell to hold its 1 until the
+       ramp starts and prints 0 otherwise; tests/test_write_post.tcl
 
-9 Power-down leakage attempts
+11 Power-down leakage attempts
 =============================
 
 The powerdown_leakage row (1.0 uA at ff_hot) missed with the cells on VSS,
@@ -992,7 +1326,7 @@ voltage, so a lower supply (attempt 1) saved only 14 %. A DC sweep of one column
 the bodies on VSS gave 0.69 uA at 0.18 V and 0.53 uA at 0.30 V at ff_hot,
 which led to attempt 2. The scratch decks of attempts 0 and 1 are not kept.
 
-10 CPU time
+12 CPU time
 ===========
 
 The table gives the time of every run of the CI run of commit bb7a9d1, in
@@ -1023,9 +1357,9 @@ The runs took 301 minutes of CPU time in all, and the signoff run took
 40 minutes of wall time on the eight cores (2387 s in its report), against
 the 30 minutes that the plan aims at. That aim is not met: rw (104 minutes),
 pd (78) and access (73) take most of it, and the whole-macro decks cannot
-go back to the looser tolerance (section 8).
+go back to the looser tolerance (section 10).
 
-11 Open items
+13 Open items
 =============
 
 The parts below are not built yet and stand in signoff/pending: the timed

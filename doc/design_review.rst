@@ -53,24 +53,25 @@ The findings of the first review are listed below.
      - The balance switch ties the first-stage output to the diode node while
        BAL is high, in the precharge phase.
      - access bench prints cout_low_v, the comparator output at the end of
-       the low phase. The one-off search on 10 mismatch seeds at ss_cold is
-       not run yet and stands in signoff/pending.
+       the low phase; the one-off access run on 10 mismatch seeds at
+       ss_cold (`make access-seeds`, design notes section 6).
    * - R4
      - high
      - A DC check cannot see a tail pushed into triode.
      - cmr_low_v is a transient: a 20 mV step of either sign from balance must
        cross VDD/2 within 1.5 ns.
-     - comp bench figure cmr_low_v, locked row comparator_cmr. The planted M5
-       fault is not built yet (signoff/pending).
+     - comp bench figure cmr_low_v, locked row comparator_cmr; the planted
+       fault tests/faults/tail_m5.patch (bias units drawn 0.3 um wide) must
+       fail that row.
    * - R5
      - medium
      - Pair units for 5 mV of offset load the bitline with about 30 fF, more
        than a 40 fF total allowed.
      - The bitline is budgeted item by item at 60 fF and units are switched
        off, never added, so the load does not depend on the code.
-     - prechg bench figure bl_cap_ff; the item-by-item table in the design
-       notes, section "Bitline capacitance" (schematic; the extracted figure
-       waits for the slice layout, pending).
+     - prechg bench figure bl_cap_ff on the extracted leaves; the
+       item-by-item table of the extracted slice in the design notes,
+       section 8.3 (32.4 fF against 60 fF at tt).
    * - R6
      - high
      - PD falling in a high phase fired a wordline onto unprecharged
@@ -85,14 +86,17 @@ The findings of the first review are listed below.
      - high
      - Slow process at 1.08 V and 125 C was not among the corners.
      - The access and bitcell rows run each corner at -40 and 125 C.
-     - access_time, read_snm and write_margin rows. The crossing runs before
-       the corners close are not run yet (signoff/pending).
+     - access_time, read_snm and write_margin rows; the crossing runs
+       (`make crossings`, design notes section 6).
    * - R8
      - medium
      - With the skew on, reads of 0 and 1 started from opposite rails and a
        code screened a step harder on one polarity.
      - The balance of R3 makes both polarities start from the same state.
-     - screen bench, not built yet (signoff/pending).
+       It does not make them recover alike: the output rises through M6 and
+       falls at the sink current.
+     - screen bench figure polarity_mv, own row screen_polarity, unmet and
+       pending (design notes, section 9).
    * - R9
      - medium
      - Recharging the tail and sink gates from IBIAS took longer than the
@@ -172,8 +176,9 @@ that shows them. They are listed below.
      - TM, MC and MPOL were not sampled, so the skew could change during the
        read it belongs to.
      - TM, MC and MPOL are latched with the address.
-     - seq bench (changes them just after the hold time of a read). The screen
-       bench and the model are not built yet (signoff/pending).
+     - seq bench (changes them just after the hold time of a read); the
+       screen bench sets them through the control path. The model is not
+       built yet (signoff/pending).
    * - C3
      - high
      - With CLK stopped low, PD falling never released power-down, and the
@@ -188,3 +193,132 @@ that shows them. They are listed below.
      - PREB is driven by an always-on NAND on VDD whose PMOS holds it at VDD
        in power-down.
      - pd bench figures preb_pd_v and vpre_leak_ua, own row pd_preb.
+
+4 Review of the first circuit
+=============================
+
+The landed first circuit was reviewed by reading its netlists, benches and
+results, with three short simulations. Its findings and their fixes as built
+are listed below. Runs named here simulate the drawn leaves from their
+extraction unless they say schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - F1
+     - high
+     - Every read of a 1 cut M1 off, X and T fell to VSS, the inverted M2
+       units pulled the bitline that should stay high from 0.84 to 0.60 V,
+       and 16 comparators kicked the shared VBN by +21 and -27 mV.
+     - Clamps on X (NMOS from D, PMOS to D, zero VDS at balance) biased from
+       replicas of D in lcm_bias, the mirror widened to 12/0.3 um in two
+       fingers (VDS1 0.22 V at fs_hot, against the plan's 0.3 V, design
+       notes section 3.3). X now stays within 0.3 V below and 0.2 V above D.
+       The sag and VBN rows are not met (sag 88 mV at code 0 and up to
+       208 mV at code 3, VBN up to 30 mV); three attempts each are recorded
+       in the design notes, section 9.3.
+     - screen bench figures sag_mv and vbn_mv, own rows screen_sag and
+       screen_vbn at every corner, unmet and pending.
+   * - F2
+     - high
+     - In test mode the read started with OUT at a rail and a timed read at
+       code 3 needed 92 to 130 mV at fs_hot against a DC threshold of
+       76 mV; groups of 4/3/1 gave a one-unit step from code 2 to 3.
+     - Groups of 3/3/2 units (thresholds 21, 49 and 74 mV at fs_hot, even
+       steps); the screen bench measures the timed threshold of a 4 uA weak
+       cell against the DC threshold of the same comparator. The 10 mV
+       agreement is not met: the output recovers from the wrong rail at the
+       sink current, which analysis and three attempts show out of reach
+       within the supply current limit (design notes, section 9.3).
+     - screen bench figure thr_error_mv, own row screen_threshold (out of
+       reach, pending); comp bench thresholds of codes 1 to 3.
+   * - F3
+     - high
+     - The pd bench started with VSA pinned near VSS, so retention and wake
+       were judged in a state the array never has.
+     - @@F3@@
+     - @@F3COV@@
+   * - F4
+     - medium
+     - No bench drove the comparator from floating bitlines with real cells
+       and neighbours, so no bench could see F1 or F2.
+     - The screen bench: 16 columns on the real control path, a weak cell
+       on floating bitlines and 15 neighbours reading solid data on the same
+       VBN.
+     - screen bench, every corner.
+   * - F5
+     - medium
+     - At the shortest high phase Q came 0.69 ns after CLK fell at slow
+       125 C against the datasheet's 0.5 ns.
+     - @@F5@@
+     - @@F5COV@@
+   * - F6
+     - medium
+     - A cell seed that flipped when released reported a write margin of
+       800 mV, which passed.
+     - benches/write_post.tcl takes the write margin only from a cell that
+       holds its 1 until the ramp starts, and prints 0 otherwise.
+     - tests/test_write_post.tcl (a cell that flips before the ramp reads
+       0); write_margin row, 40 seeds.
+   * - F7
+     - low
+     - VSA carried different wire loads in different benches, wake was judged
+       against a VBN that moves in operation, and the 92 mV VDDP droop was
+       never applied to a comparator.
+     - @@F7@@ The comp bench finds the code-0 trip point again with the
+       comparator's supply 92 mV low.
+     - @@F7COV@@ comp bench figure droop_shift_mv, own row comp_droop
+       (0.5 mV at most, hand runs).
+
+5 Review of the plan change
+===========================
+
+The plan change that answers section 4 was reviewed by reading. Its cases
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - P1
+     - high
+     - A clamp of one threshold between X and D leaves M2 in triode at
+       ss_cold, and at fs_hot VDS1 was only 0.17 V.
+     - The clamps' gates sit on replica-biased lines, so each clamp starts
+       near its onset with zero VDS at balance instead of a full threshold
+       away. The mirror is widened to VDS1 = 0.22 V; 0.3 V took a 40/0.13
+       mirror whose M6 failed comparator_cmr (design notes, section 3.3).
+     - cmr bench at every corner (cmr_high 0.91 V at worst); screen bench
+       sag rows (pending).
+   * - P2
+     - high
+     - At fs_hot the DC threshold of 76.8 mV left 4 ps of recovery inside
+       the code-3 window, and a search step was worth 32 mV.
+     - The screen is specified for a weak cell of about 4 uA (access devices
+       0.15/5 um), with one transient a code and polarity and the wordline
+       held on, and a timed read at a screen high phase of 3.5 ns.
+     - screen bench rows; the timed read's rows screen_weak_fails and
+       screen_nominal_passes.
+   * - P3
+     - high
+     - Entry at a falling edge never came with a stopped clock, and PD just
+       before CLK could cut VDDP during a write.
+     - @@P3@@
+     - @@P3COV@@
+   * - P4
+     - high
+     - rw, pd and access alone took 255 CPU-minutes, and a searched screen
+       would add 270.
+     - @@P4@@
+     - CPU time per bench from the CI run, design notes section 12.

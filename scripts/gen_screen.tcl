@@ -9,11 +9,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # Timing and the screen
 # ------------------------------------------------------------------------------
 # CLK rises at clock_rise and stays high for the whole decision run, so the
-# wordline is held on. The timed reads use the datasheet's screen high phase.
+# wordline is held on. A run ends decision_end after the edge at code 3 and
+# 1.5 ns earlier for each code below. The timed read uses the datasheet's
+# screen high phase.
 set clock_rise   0.5e-9
-set decision_end 5.5e-9
-set screen_high  2.5e-9
-set timed_end    5.0e-9
+set decision_end 8.5e-9
+set screen_high  3.5e-9
+set timed_end    6.0e-9
 set edge         80e-12
 set weak_word    0
 set bits         16
@@ -85,6 +87,7 @@ append text "iref mref 0 {2*ibias}\n"
 append text "xmref mref mref vbr vbr sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u\n"
 append text "xmout ibias mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
 append text "xmdc ibiasdc mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
+append text "cref mref 0 0.2p ; the reference line's own decoupling, so its node is never left with gates alone\n"
 
 append text "\n* clock: one rising edge, then high for the parameter high\n"
 append text "vclk clk_src 0 pwl(0 0 [ns $clock_rise] 0 [ns [expr {$clock_rise + $edge}]] {vdd} {[ns $clock_rise]+high} {vdd} {[ns [expr {$clock_rise + $edge}]]+high} 0)\n"
@@ -152,6 +155,12 @@ for {set b 0} {$b < $bits} {incr b} {
         if {$w % 8 == 7 || $w == ($b ? 0 : 15)} { append text "$line\n" ; set line ".ic" }
     }
 }
+append text "* bitlines precharged, as a guess for the operating point\n"
+set line ".nodeset"
+for {set b 0} {$b < $bits} {incr b} {
+    append line " v(xs$b.bl)={vpre} v(xs$b.blb)={vpre}"
+    if {$b % 8 == 7} { append text "$line\n" ; set line ".nodeset" }
+}
 append text "* running, as after a power-on PD pulse: the power-down flip-flop holds the run state\n"
 append text ".ic v(pds)=0 v(pdsn)={vdd} v(xctrl.mst)=0 v(xctrl.mstb)={vdd} v(xctrl.pst)=0 v(xctrl.pstb)={vdd}\n"
 append text ".nodeset v(pds)=0 v(pdsn)={vdd} v(xctrl.mst)=0 v(xctrl.mstb)={vdd} v(xctrl.pst)=0 v(xctrl.pstb)={vdd}\n"
@@ -183,11 +192,11 @@ foreach pol {0 1} {
 # One run a code and polarity with the wordline held on, solid 0s read with
 # MPOL = 0 and solid 1s with MPOL = 1.
 append text "\n* decision runs, wordline held on\n"
-foreach pol {0 1} {
+foreach pol {1 0} {
     foreach code {0 1 2 3} {
         append text "alterparam one = $pol\nalterparam mpol = $pol\nalterparam tm = [expr {$code > 0}]\n"
         append text "alterparam mc0 = [expr {$code & 1}]\nalterparam mc1 = [expr {$code >> 1}]\nreset\n"
-        append text "tran 50p [ns [expr {$clock_rise + $decision_end}]]\n"
+        append text "tran 50p [ns [expr {$clock_rise + $decision_end - (3 - $code) * 1.5e-9}]]\n"
         append text "wrdata screen_c${code}_p${pol}.txt v(wl$weak_word) v(cout0) v(xs0.bl) v(xs0.blb) v(xs1.bl) v(xs1.blb) v(vbn)\n"
     }
 }

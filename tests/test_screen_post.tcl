@@ -128,7 +128,7 @@ check "a garbled run fails" [expr {$status != 0}]
 set folder [file join $scratch no_dc]
 screen_case::write_case $folder $plain
 set handle [open [file join $folder screen_figures.txt] w]
-puts $handle "* screen figures\nvdd = 1.2\nhigh_ns = 2.5\nq0_p0 = 1.2\nq1_p0 = 0"
+puts $handle "* screen figures\nvdd = 1.2\nhigh_ns = 3.5\nq0_p0 = 1.2\nq1_p0 = 0"
 close $handle
 lassign [run $folder] status
 check "a figure file without DC thresholds fails" [expr {$status != 0}]

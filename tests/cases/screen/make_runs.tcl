@@ -99,6 +99,6 @@ proc screen_case::write_case {folder options} {
         puts $handle "$name = $value"
     }
     puts $handle "vdd = $vdd"
-    puts $handle "high_ns = 2.5"
+    puts $handle "high_ns = 3.5"
     close $handle
 }

@@ -71,13 +71,18 @@ the design notes, section 6 "Results".
 
 ## 3 Use
 
-Two commands do all the set-up and work on a fresh machine with the IHP kit
-under `$PDK_ROOT`, ngspice and signoff:
+The commands below do all the set-up and work on a fresh machine with the IHP
+kit under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout (with its Python
+module in `$PYTHON_EXE`) and signoff:
 
-| Command     | What it does |
-|-------------|--------------|
-| `make sim`  | the rw bench at tt: checkerboard and inverse written and read at 100 MHz, printing bits_ok (of 512) |
-| `make test` | regenerates the netlists and benches, runs the measurement tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
+| Command              | What it does |
+|----------------------|--------------|
+| `make sim`           | the rw bench at tt: checkerboard and inverse written and read at 100 MHz, printing bits_ok (of 512) |
+| `make layout`        | draws the bitcell, precharge, write driver, comparator and column slice in Magic into build/gds/ |
+| `make kitrules`      | measures LU.b and the wide-metal spacing on the slice's GDS with the project's own script |
+| `make test`          | regenerates the netlists and benches, runs the measurement tests, prints `signoff/pending`, draws the slice, measures the two kit rules and runs `signoff run` on every configuration in `signoff/` |
+| `make access-seeds`  | one-off: the access bench on 10 mismatch seeds at ss_cold |
+| `make crossings`     | one-off: each block's shortest bench at the crossings of the specification's ranges |
 
 `.ci/run` installs what it uses and calls `make test`.
 
@@ -87,18 +92,22 @@ The project needs `signoff` (read `signoff help`), the sign-off command
 installed on the machine. It runs the benches at the locked corners, with the
 mismatch samples where the rows ask for them, and holds every figure to the
 limits in `signoff/lugcellmargin.limits.toml`, a copy of the locked file that
-is included and never edited. The last line of its run is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed stands in `signoff/pending`.
+is included and never edited. `signoff/lugcellmargin.toml` holds the macro's
+benches and simulates the drawn leaves from their extraction;
+`signoff/lcm_colslice.toml` signs off the drawn slice with DRC, LVS,
+extraction and one row on the slice alone. The last line of each run is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`.
 
 ## 5 Layout of the repository
 
-| Folder     | Contents |
-|------------|----------|
-| cells/     | one hand-written SPICE subcircuit a leaf block, with `lcm_arraysw` the array source footer and its retention diode |
-| macro/     | the column slice and the macro, typed out by `scripts/gen_macro.tcl` |
-| benches/   | ngspice testbenches; rw, pd, supply and access are typed out by `scripts/gen_benches.tcl`, leak and hold by `scripts/gen_retention.tcl` |
-| scripts/   | generators and the kit-figure extractor |
-| tests/     | tests of the project's own measurements; inputs in tests/cases/ |
-| signoff/   | the configuration, the locked limits and the pending list |
-| doc/       | design notes, design review table and datasheet |
+| Folder      | Contents |
+|-------------|----------|
+| cells/      | one hand-written SPICE subcircuit a leaf block, with `lcm_arraysw` the array source footer and its retention diode |
+| macro/      | the column slice and the macro, typed out by `scripts/gen_macro.tcl` |
+| benches/    | ngspice testbenches and their measurement scripts; rw, pd, supply and access are typed out by `scripts/gen_benches.tcl`, leak and hold by `scripts/gen_retention.tcl`, screen by `scripts/gen_screen.tcl` |
+| scripts/    | generators, the Magic drawing scripts, the kit-rule script and the kit-figure extractor |
+| tests/      | tests of the project's own measurements; inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/    | the configurations, the locked limits and the pending list |
+| crossings/  | configurations for the one-off crossing runs |
+| doc/        | design notes, design review table, datasheet and the slice's picture |
