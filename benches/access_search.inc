@@ -1,57 +1,123 @@
 * ==============================================================================
-* access_search.inc  shortest high phase that reads 1, 0, 1
+* access_search.inc  decision-time transient and two confirming reads
 * ==============================================================================
-* Eight trials: the upper end, then seven halvings of 0.2 to 4 ns (30 ps).
-* Three reads: a warm-up read of a 1 with a 5 ns high phase, then a 0 and a 1
-* with the high phase th. CLK falls at 7 ns, 12 ns + th and 17 ns + 2 th, and
-* Q is taken 2 ns after each fall. The 0 read comes after a 1, and the 1 read
-* after a 0, so a capture that never happens cannot pass.
+* Reads 1, 0, 1: a warm-up read with a 5 ns high phase, then a 0 and a 1 with
+* the high phase th. CLK falls at 7 ns, 12 ns + th and 17 ns + 2 th, and Q is
+* taken 2 ns after each fall. The including deck sets the variables master,
+* the capture flip-flop's master node, and max_step, the longest time step.
 
 .control
 set wr_singlescale
 
-let lo = 0.2e-9
-let hi = 4e-9
-let trials = 0
-let best_q = 0
+* Vectors made before the first analysis live in the constant plot, so they
+* keep their values across the three transients.
+let step = 100e-12
+let long = 3e-9
+let half = 0
+let th_now = long
+let phase = 0
+let q_ns = 0
+let right_at_phase = 0
+let wrong_below = 0
 
-* upper end first: the search is void unless it reads right there
-let th_try = hi
-while trials < 8
-  alterparam th = $&th_try
-  reset
-  let stop = 19.5e-9 + 2 * th_try
-  let at2 = 14e-9 + th_try
-  let at3 = 19e-9 + 2 * th_try
-  tran 0.2n $&stop
-  let half = v(vdd)[0] / 2
-  let q1 = 0
-  let q2 = 1
-  let q3 = 0
-  meas tran q1 find v(q0) at=9n
-  meas tran q2 find v(q0) at=$&at2
-  meas tran q3 find v(q0) at=$&at3
-  let right = (q1 gt half) and (q2 lt half) and (q3 gt half)
-  if trials eq 0
-    if right eq 0
-      echo "Error: access search found no high phase up to 4 ns that reads right"
-      quit 1
-    end
-  end
-  if right
-    let hi = th_try
-    let tq = 0
-    meas tran tq trig v(clk) val=$&half fall=3 targ v(q0) val=$&half rise=last
-    let best_q = tq
-  else
-    let lo = th_try
-  end
-  let th_try = (lo + hi) / 2
-  let trials = trials + 1
+* ---- decision transient, long high phase -------------------------------------
+alterparam th = $&th_now
+reset
+let stop = 19.5e-9 + 2 * th_now
+tran 0.2n $&stop 0 $max_step
+let half = v(vdd)[0] / 2
+let at2 = 14e-9 + th_now
+let at3 = 19e-9 + 2 * th_now
+meas tran q1 find v(q0) at=9n
+meas tran q2 find v(q0) at=$&at2
+meas tran q3 find v(q0) at=$&at3
+if (q1 lt half) | (q2 gt half) | (q3 lt half)
+  echo "Error: access: the long high phase does not read 1, 0, 1"
+  quit 1
 end
+meas tran cout_low_v find v(cout0) at=11.9n
 
-let access_ns = (hi + best_q) * 1e9
-let phase_ns = hi * 1e9
-let q_ns = best_q * 1e9
-print phase_ns q_ns access_ns
+* Per read: the wordline at 50 %, the comparator's decision (COUT's last
+* crossing of VDD/2) and the master node's last crossing of VDD/2. A node
+* that never crosses in the high phase sets no time: it keeps the rising
+* edge preset here, so these four measures may fail.
+meas tran rise_0 when v(clk)=$&half rise=2
+meas tran fall_0 when v(clk)=$&half fall=2
+meas tran rise_1 when v(clk)=$&half rise=3
+meas tran fall_1 when v(clk)=$&half fall=3
+meas tran wl_0 when v(wl3)=$&half rise=1 from=$&rise_0
+meas tran wl_1 when v(wl4)=$&half rise=1 from=$&rise_1
+meas tran cap_0 when v(capclk)=$&half rise=1 from=$&fall_0
+let t_dec_0 = wl_0
+let t_dec_1 = wl_1
+let t_master_0 = rise_0
+let t_master_1 = rise_1
+meas tran t_dec_0 when v(cout0)=$&half cross=last from=$&wl_0 to=$&fall_0
+meas tran t_dec_1 when v(cout0)=$&half cross=last from=$&wl_1 to=$&fall_1
+meas tran t_master_0 when v($master)=$&half cross=last from=$&rise_0 to=$&fall_0
+meas tran t_master_1 when v($master)=$&half cross=last from=$&rise_1 to=$&fall_1
+let wl_ns = max(wl_0 - rise_0, wl_1 - rise_1) * 1e9
+let dec_ns = max(t_dec_0 - wl_0, t_dec_1 - wl_1) * 1e9
+let capture_ns = (cap_0 - fall_0) * 1e9
+
+* A read is right only if the master node has crossed before CAPCLK rises,
+* so the slower read's crossing less the CAPCLK delay is a lower bound on
+* the phase. The phase is that bound plus one step, and the read one step
+* shorter, at the bound itself, must fail. The rest above the wordline and
+* the decision is the sense gate and capture setup.
+let need = max(max(t_master_0 - rise_0, wl_0 - rise_0), max(t_master_1 - rise_1, wl_1 - rise_1)) - capture_ns * 1e-9
+let phase = need + step
+let setup_ns = phase * 1e9 - wl_ns - dec_ns
+echo "cout_low_v = $&cout_low_v"
+echo "wl_ns = $&wl_ns"
+echo "dec_ns = $&dec_ns"
+echo "capture_ns = $&capture_ns"
+echo "setup_ns = $&setup_ns"
+
+* ---- confirming read at the phase: must read right ---------------------------
+let th_now = phase
+alterparam th = $&th_now
+reset
+let stop = 19.5e-9 + 2 * th_now
+tran 0.2n $&stop 0 $max_step
+let at2 = 14e-9 + th_now
+let at3 = 19e-9 + 2 * th_now
+meas tran q1 find v(q0) at=9n
+meas tran q2 find v(q0) at=$&at2
+meas tran q3 find v(q0) at=$&at3
+let right_at_phase = (q1 gt half) & (q2 lt half) & (q3 gt half)
+meas tran edge_0 when v(clk)=$&half fall=2
+meas tran edge_1 when v(clk)=$&half fall=3
+meas tran out_0 when v(q0)=$&half fall=1 from=$&edge_0
+meas tran out_1 when v(q0)=$&half rise=1 from=$&edge_1
+let q_ns = max(out_0 - edge_0, out_1 - edge_1) * 1e9
+
+* ---- confirming read one step shorter: must read wrong -----------------------
+let th_now = phase - step
+alterparam th = $&th_now
+reset
+let stop = 19.5e-9 + 2 * th_now
+tran 0.2n $&stop 0 $max_step
+let at2 = 14e-9 + th_now
+let at3 = 19e-9 + 2 * th_now
+meas tran q1 find v(q0) at=9n
+meas tran q2 find v(q0) at=$&at2
+meas tran q3 find v(q0) at=$&at3
+let wrong_below = (q1 lt half) | (q2 gt half) | (q3 lt half)
+
+let phase_ns = phase * 1e9
+echo "phase_ns = $&phase_ns"
+echo "q_ns = $&q_ns"
+echo "right_at_phase = $&right_at_phase"
+echo "wrong_below = $&wrong_below"
+if right_at_phase eq 0
+  echo "Error: access: the high phase taken from the decision time reads wrong"
+  quit 1
+end
+if wrong_below eq 0
+  echo "Error: access: a high phase one step shorter still reads right"
+  quit 1
+end
+let access_ns = phase_ns + q_ns
+echo "access_ns = $&access_ns"
 .endc

@@ -3,7 +3,7 @@ seq: control, row decoder and two io bits through access and power-down cycles
 * seq.sp  sequencing testbench of lcm_ctrl, lcm_rowdec and lcm_io
 * ==============================================================================
 
-.param tch = 0.35n
+.param tch = 0.35n tpw = 0.5n
 
 * ==== Supplies ===============================================================
 vdd   vdd  0 {vdd}
@@ -20,11 +20,19 @@ xckn  ckn ck0 cken vdd 0 sg13g2_nand2_2
 xck   clk ckn vdd 0 sg13g2_inv_4
 
 * ==== Inputs, each source is the complement of its pin =======================
+* PD rises tpw before the write at 330 ns and in the high phase of the write
+* at 350 ns. CE and WE set up both writes to word 6.
 vpdn   pdn   0 pwl(0 0 11.96n 0 12.04n {vdd} 66.96n {vdd} 67.04n 0 131.96n 0 132.04n {vdd}
-+ 146.96n {vdd} 147.04n 0 219.46n 0 219.54n {vdd} 236.96n {vdd} 237.04n 0 289.96n 0 290.04n {vdd})
-vcen   cen   0 pwl(0 {vdd} 15.96n {vdd} 16.04n 0 56.96n 0 57.04n {vdd})
++ 146.96n {vdd} 147.04n 0 219.46n 0 219.54n {vdd} 236.96n {vdd} 237.04n 0 289.96n 0 290.04n {vdd}
++ {330n-tpw-40p} {vdd} {330n-tpw+40p} 0 332.46n 0 332.54n {vdd}
++ {350n+tch-40p} {vdd} {350n+tch+40p} 0 362.46n 0 362.54n {vdd})
+vcen   cen   0 pwl(0 {vdd} 15.96n {vdd} 16.04n 0 56.96n 0 57.04n {vdd}
++ {320n+tch-40p} {vdd} {320n+tch+40p} 0 {330n+tch-40p} 0 {330n+tch+40p} {vdd}
++ {340n+tch-40p} {vdd} {340n+tch+40p} 0 {350n+tch-40p} 0 {350n+tch+40p} {vdd})
 vwen   wen_n 0 pwl(0 {vdd} 15.96n {vdd} 16.04n 0 {20n+tch-40p} 0 {20n+tch+40p} {vdd}
-+ 46.96n {vdd} 47.04n 0 56.96n 0 57.04n {vdd})
++ 46.96n {vdd} 47.04n 0 56.96n 0 57.04n {vdd}
++ {320n+tch-40p} {vdd} {320n+tch+40p} 0 {330n+tch-40p} 0 {330n+tch+40p} {vdd}
++ {340n+tch-40p} {vdd} {340n+tch+40p} 0 {350n+tch-40p} 0 {350n+tch+40p} {vdd})
 va0n   a0n   0 pwl(0 {vdd} 15.96n {vdd} 16.04n 0 {20n+tch-40p} 0 {20n+tch+40p} {vdd}
 + {30n+tch-40p} {vdd} {30n+tch+40p} 0 46.96n 0 47.04n {vdd})
 va1n   a1n   0 pwl(0 {vdd} 15.96n {vdd} 16.04n 0 {20n+tch-40p} 0 {20n+tch+40p} {vdd}
@@ -170,7 +178,7 @@ xqb1 qx1 q1 vdd 0 sg13g2_buf_1
 c_q0 q0 0 10f
 c_q1 q1 0 10f
 
-.tran 50p 325n
+.tran 50p 370n
 
 .control
 save v(vdd) v(clk) v(bal) v(balb) v(tm) v(pd) v(pds) v(preb) v(vddp) v(wlenb) v(wen) v(lopen) v(xio0.lopenb) v(xctrl.lopenb)
@@ -178,11 +186,11 @@ save v(vdd) v(clk) v(bal) v(balb) v(tm) v(pd) v(pds) v(preb) v(vddp) v(wlenb) v(
 + v(wl12) v(wl13) v(wl14) v(wl15) v(wlr) v(q0) v(q1) v(dl0) v(dlb0) v(dl1) v(dlb1)
 + v(e1a) v(e1b) v(e1c) v(e2a) v(e2b) v(e2c) v(a0) v(d0) v(d1) v(we) v(ce) v(capclk) v(se)
 + v(xrow.lo1) v(xrow.lo2) v(xrow.hi1) v(xrow.hi2) v(xctrl.wenp) v(xctrl.cel) v(xctrl.clkb)
-+ @n.xctrl.xhead.nsg13_lv_pmos[ids] i(vmc)
++ v(xctrl.pdl) @n.xctrl.xhead.nsg13_lv_pmos[ids] i(vmc)
 op
 let aon_leak_na = (i(vmc) - abs(@n.xctrl.xhead.nsg13_lv_pmos[ids])) * 1e9
 let header_op_na = abs(@n.xctrl.xhead.nsg13_lv_pmos[ids]) * 1e9
-tran 50p 325n
+tran 50p 370n
 let vs = v(vdd)[0]
 let vh = vs/2
 let vlo = 0.1*vs
@@ -333,6 +341,31 @@ meas tran tv225 when v(vddp)=$&vhi rise=1 from=$&tk225
 meas tran tv315 when v(vddp)=$&vhi rise=1 from=$&tk315
 let vddp_wake_ns = max(tv135 - tk135, max(tv225 - tk225, tv315 - tk315)) * 1e9
 
+* ---- PD rising tpw before CLK rises on a write: the write is dropped --------
+meas tran tpd329 when v(pd)=$&vh rise=1 from=328n
+meas tran tck330 when v(clk)=$&vh rise=1 from=329n
+meas tran tcel329 when v(xctrl.cel)=$&vh fall=1 from=328n
+meas tran wen330 max v(wen) from=$&tck330 to=336n
+let wl330 = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran gx max v(wl$k) from=$&tck330 to=336n
+  let wl330 = max(wl330, gx)
+end
+let pd_write_ok = (wl330 lt vlo) & (wen330 lt vlo)
+let pd_write_wl_mv = wl330 * 1e3
+let setup_pd_ns = (tcel329 - tpd329) * 1e9
+let pd_lead_ns = (tck330 - tpd329) * 1e9
+
+* ---- PD rising in the high phase of a write: taken at the next low phase -----
+meas tran tck350 when v(clk)=$&vh rise=1 from=349n
+meas tran tck355 when v(clk)=$&vh fall=1 from=354n
+meas tran wl350 max v(wl6) from=$&tck350 to=$&tck355
+meas tran wen350 max v(wen) from=$&tck350 to=$&tck355
+meas tran tck360 when v(clk)=$&vh rise=1 from=359n
+meas tran tpds355 when v(pds)=$&vh rise=1 from=350n
+let pd_entry_ns = (tpds355 - tck355) * 1e9
+let pd_latch_ok = (wl350 gt vhi) & (wen350 gt vhi) & (tpds355 gt tck355) & (tpds355 lt tck360)
+
 * ---- power-down levels and leakage at 305 ns ---------------------------------
 meas tran preb_pd find v(preb) at=305n
 meas tran vddp_pd find v(vddp) at=305n
@@ -375,5 +408,11 @@ echo "vddp_pd_v = $&vddp_pd"
 echo "dl_hold_ok = $&dl_hold_ok"
 echo "e_hold_ok = $&e_hold_ok"
 echo "q_ok = $&q_ok"
+echo "pd_write_ok = $&pd_write_ok"
+echo "pd_write_wl_mv = $&pd_write_wl_mv"
+echo "setup_pd_ns = $&setup_pd_ns"
+echo "pd_lead_ns = $&pd_lead_ns"
+echo "pd_latch_ok = $&pd_latch_ok"
+echo "pd_entry_ns = $&pd_entry_ns"
 .endc
 .end

@@ -41,29 +41,67 @@ xdc8  VSS  VDDP VSS VSS  sg13_lv_nmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20
 xdc9  VSS  VDDP VSS VSS  sg13_lv_nmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ as xdc1
 xdc10 VSS  VDDP VSS VSS  sg13_lv_nmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ as xdc1
 
+* ==== Power-down input latch, always on =====================================
+* PD is latched like CE, open while CLK and the replica wordline are low, so
+* PD rising in a high phase waits for that access to end and a stopped clock
+* enters at once. The flip-flop is set by PD.pdl but released by PD alone, so
+* waking keeps its timing.
+* pen = not(CLK + WLR)
+xpa7  pe1   CLK   VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ opens the NMOS side in the low phase, not timed
+xpa8  pen   WLR   pe1 VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xpa7
+xna7  pen   CLK   VSS VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shuts the NMOS side one gate after CLK rising, off in power-down
+xna8  pen   WLR   VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ never the first to fall, minimum
+
+* pdx = not PD while CLK and WLR are low. The PMOS side and the keeper's
+* NMOS side take CLK and WLR directly, so no inverted enable leaks.
+xph1  ph1   PD    VDD VDD sg13_lv_pmos w=0.3u  l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u $ off in power-down, long L for leakage
+xph2  ph2   CLK   ph1 VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ shuts at CLK rising
+xph3  pdx   WLR   ph2 VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xph2
+xnh2  pdx   pen   ph3 VSS sg13_lv_nmos w=0.4u  l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ PD rising pulls pdx low within CE's setup time
+xnh1  ph3   PD    VSS VSS sg13_lv_nmos w=0.4u  l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ as xnh2
+xph4  ph4   pdl   VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper, minimum
+xph5  pdx   pen   ph4 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper, minimum
+xnh4  pdx   CLK   ph5 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper, minimum
+xnh5  pdx   WLR   ph5 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper, minimum
+xnh3  ph5   pdl   VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper, minimum
+xph6  pdl   pdx   VDD VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ four set gates of the flip-flop
+xnh6  pdl   pdx   VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ off in power-down, minimum
+
+* pdf = PDS + latched PD = not(pdx.PDSN), forces CE and WE to 0 one gate
+* after the latch, as fast as CE itself
+xpf3  pdf   pdx   VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ three forcing gates and 20 um of wire
+xpf4  pdf   PDSN  VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xpf3
+xnf3  pdf   pdx   f1  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 2-stack, off in power-down, releases CE after the wake
+xnf4  f1    PDSN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xnf3
+
 * ==== Power-down flip-flop, always on ========================================
-* PDS is set while PD is high, and cleared at the first CLK falling edge with
-* PD low: mst is the master (cleared while CLK is high), pst the slave.
+* PDS is set while PD and pdl are high, and cleared at the first CLK falling
+* edge with PD low: mst is the master (cleared while CLK is high), pst the
+* slave.
 xpk   pclkb CLK VDD VDD sg13_lv_pmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long L, leaks while CLK is held high
 xnk   pclkb CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum leakage width at L = 0.13u
 
-* mstb = not(pclkb.mst + PD)
+* mstb = not(pclkb.mst + PD.pdl)
 xpm1  m1   PD    VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ stacked, off in power-down
+xpm0  m1   pdl   VDD VDD sg13_lv_pmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the run state while PD waits, long L for leakage
 xpm2  mstb pclkb m1  VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xpm1
 xpm3  mstb mst   m1  VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xpm1
-xnm1  mstb PD    VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ set, no speed needed
+xnm1  mstb PD    m0  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ set, no speed needed
+xnm0  m0   pdl   VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xnm1
 xnm2  mstb pclkb m2  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold term
 xnm3  m2   mst   VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold term
 xpmi  mst  mstb  VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum
 xnmi  mst  mstb  VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, off in power-down
 
-* pstb = not(pclkb.mst + CLK.pst + PD)
+* pstb = not(pclkb.mst + CLK.pst + PD.pdl)
 xps1  s1   PD    VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 3-stack release edge, pst only loads it
+xps0  s1   pdl   VDD VDD sg13_lv_pmos w=0.3u l=0.3u  as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xpm0
 xps2  s2   pclkb s1  VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xps1
 xps3  s2   mst   s1  VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xps1
 xps4  pstb CLK   s2  VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ CLK last, next to the output
 xps5  pstb pst   s2  VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xps1
-xns1  pstb PD    VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ set, no speed needed
+xns1  pstb PD    s0  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ set, no speed needed
+xns0  s0   pdl   VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xns1
 xns2  pstb pclkb s3  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold term
 xns3  s3   mst   VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold term
 xns4  pstb CLK   s4  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ hold term
@@ -109,25 +147,25 @@ xpc   clkb  CLK   VDDP VDDP sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.6
 xnc   clkb  CLK   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xpc
 
 * ==== Cycle decode ===========================================================
-* cel = CE and not PDS
+* cel = CE and not pdf
 xpe1  e1    ce_x  VDDP VDDP sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ settles in the low phase
-xpe2  cel   PDS   e1   VDDP sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xpe1
+xpe2  cel   pdf   e1   VDDP sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as xpe1
 xne1  cel   ce_x  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xpe1
-xne2  cel   PDS   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ forces CE to 0 in power-down
+xne2  cel   pdf   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ forces CE to 0 in power-down
 
-* wel = WE and not PDS
+* wel = WE and not pdf
 xpw1  w1    we_x  VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ settles in the low phase
-xpw2  wel   PDS   w1   VDDP sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xpw1
+xpw2  wel   pdf   w1   VDDP sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xpw1
 xnw1  wel   we_x  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xpw1
-xnw2  wel   PDS   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ forces WE to 0 in power-down
+xnw2  wel   pdf   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ forces WE to 0 in power-down
 
-* rd = CE and not WE and not PDS
+* rd = CE and not WE and not pdf
 xpd5  r2    ce_x  VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ settles in the low phase
 xpd6  r3    we_y  r2   VDDP sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xpd5
-xpd7  rd    PDS   r3   VDDP sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xpd5
+xpd7  rd    pdf   r3   VDDP sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ as xpd5
 xnd5  rd    ce_x  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xpd5
 xnd6  rd    we_y  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xpd5
-xnd7  rd    PDS   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xpd5
+xnd7  rd    pdf   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xpd5
 
 * ==== Wordline enable ========================================================
 xpw3  WLENB CLK   VDDP VDDP sg13_lv_pmos w=5u   l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ rows off at CLK falling, 110 fF, sets the precharge start

@@ -246,6 +246,12 @@ bitline capacitance (prechg)                                 43.4      45.1 (ff_
 8 Area
 ======
 
-The area is not reported yet. The column slice is not drawn, so no figure
-exists beyond the wire-load estimates that the schematics carry (slice pitch
-8 um, row pitch 2.4 um).
+The column slice is drawn: 7.60 by 76.63 um (582 um2) for 16 bitcells, the
+precharge, the write driver and the comparator (signoff/lcm_colslice.toml,
+figure lcm_colslice.area_um2). Sixteen slices side by side are 121.6 by
+76.6 um (9318 um2). The decoder, control, io and bias are not drawn, so the
+macro's area is not known yet. The picture below shows the slice, comparator
+at the bottom and the far bitcell at the top.
+
+.. image:: slice_layout.png
+   :width: 120px

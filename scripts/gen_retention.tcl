@@ -7,6 +7,20 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set rows    16
 set columns 16
 
+# VSA wire load, taken from the macro netlist so that every bench carries one value
+proc macro_vsa_load {} {
+    global root
+    set path [file join $root macro lugcellmargin.spice]
+    if {[catch {open $path} handle]} { error "no macro netlist $path: run gen_macro.tcl first" }
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^cw_vsa\s+vsa\s+VSS\s+(\S+)} $text -> value]} {
+        error "$path has no cw_vsa line"
+    }
+    return $value
+}
+set vsa_load [macro_vsa_load]
+
 # checkerboard, q = 1 where row + column is odd
 proc stored {row column} { return [expr {($row + $column) % 2}] }
 
@@ -198,7 +212,8 @@ lappend deck [pwl_line vddp vddp [list 0 $supply 50n $supply 60n 0 {{tpd}} 0 {{t
 lappend deck ""
 lappend deck [ruled "Array ground"]
 lappend deck "xft vsa pds_footer pdsn_footer 0 lcm_arraysw"
-lappend deck "cw_vsa vsa 0 512f  \$ 16 rails of 160 um at 0.2 fF/um"
+lappend deck "* the macro's own VSA grid load, so that retention and wake see the same node"
+lappend deck "cw_vsa vsa 0 $vsa_load"
 lappend deck ""
 lappend deck [ruled "Power-down"]
 lappend deck "* retain=0 keeps the footer switch on through power-down, which gives the"
@@ -314,6 +329,8 @@ lappend deck "vpdb pdb 0 0"
 lappend deck "xpds  pds  pdb vdrv 0 sg13g2_inv_4"
 lappend deck "xpdsn pdsn pds vdrv 0 sg13g2_inv_4"
 lappend deck "xft vsa pds pdsn 0 lcm_arraysw"
+lappend deck "* the macro's own VSA grid load, as in the leak and whole-macro benches"
+lappend deck "cw_vsa vsa 0 $vsa_load"
 lappend deck ""
 lappend deck [ruled "Row drivers and clamps"]
 for {set row 0} {$row < $rows} {incr row} {

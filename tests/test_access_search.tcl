@@ -1,25 +1,29 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# test_access_search.tcl  known answers for the access-time search
+# test_access_search.tcl  known answers for the access-time method
 # ==============================================================================
-# The stand-in memory reads right once its high phase passes 1.3 ns, and Q
-# follows the falling edge through 500 ohm and 1 pF, which crosses half supply
-# 0.3466 ns after the edge. The search must find 1.647 ns, less than one
-# halving step (30 ps) above, whichever read is the slow one, and must fail
-# when no phase up to 4 ns reads right.
+# The stand-in memory reads a word right once its high phase passes that
+# read's need, 1.31 ns for the slow read. Its master node crosses 20 ps
+# before the need less the CAPCLK delay, so the decision transient sets the
+# phase one 100 ps step above that, 1.39 ns, and the read at 1.29 ns fails.
+# Q follows the falling edge through 500 ohm and 1 pF, 0.3466 ns to half
+# supply, so access_ns is 1.7366 ns whichever read is the slow one. A
+# crossing 0.2 ns early or late must fail one of the confirming reads, and
+# so must a stand-in that never reads right or has no master node.
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set passed 0
 set failed 0
 
-proc search {deck} {
-    global cases
+proc run_deck {deck} {
     set status [catch {exec ngspice -b $deck 2>@1} output]
-    set value ""
-    regexp {access_ns\s*=\s*(\S+)} $output -> value
-    set error [regexp -line {^Error: access search} $output]
-    return [list $value $error]
+    set figures [dict create]
+    foreach name {access_ns phase_ns q_ns dec_ns} {
+        if {[regexp -line "^$name = (\\S+)\$" $output -> value]} { dict set figures $name $value }
+    }
+    set error [regexp -line {^Error: } $output]
+    return [list $figures $error]
 }
 
 proc check {name ok detail} {
@@ -27,15 +31,27 @@ proc check {name ok detail} {
     if {$ok} { incr passed } else { incr failed ; puts "FAIL $name: $detail" }
 }
 
-cd $cases
-foreach deck {access_standin_zero_slow.sp access_standin_one_slow.sp} {
-    lassign [search $deck] value error
-    set ok [expr {[string is double -strict $value] && $value >= 1.647 && $value < 1.647 + 0.035 && !$error}]
-    check $deck $ok "access_ns = '$value'"
+proc near {figures name value tolerance} {
+    if {![dict exists $figures $name]} { return 0 }
+    set got [dict get $figures $name]
+    return [expr {[string is double -strict $got] && abs($got - $value) <= $tolerance}]
 }
 
-lassign [search access_standin_never.sp] value error
-check access_standin_never.sp [expr {$error && $value eq ""}] "no error, access_ns = '$value'"
+cd $cases
+
+# known answer, both orders
+foreach deck {access_standin_zero_slow.sp access_standin_one_slow.sp} {
+    lassign [run_deck $deck] figures error
+    set ok [expr {!$error && [near $figures phase_ns 1.39 0.002] && [near $figures q_ns 0.3466 0.005]
+                  && [near $figures access_ns 1.7366 0.005] && [near $figures dec_ns 0.81 0.005]}]
+    check $deck $ok "error $error, figures $figures"
+}
+
+# bad inputs: each must stop with an error and print no access time
+foreach deck {access_standin_never.sp access_standin_crosses_early.sp access_standin_crosses_late.sp access_standin_nomaster.sp} {
+    lassign [run_deck $deck] figures error
+    check $deck [expr {$error && ![dict exists $figures access_ns]}] "error $error, figures $figures"
+}
 
 puts "access search: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
