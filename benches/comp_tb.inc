@@ -13,7 +13,6 @@ vrail  rail  0     {vdd}
 iref   mref  0     10u
 xmr1   mref  mref  rail rail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmr2   ibias mref  rail rail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cref   mref  0     0.2p $ the reference line's own decoupling
 xbias  ibias vbn   vcl  vch  pds  pdsn vdd 0 lcm_bias
 
 * ------------------------------------------------------------------------------

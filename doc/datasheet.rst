@@ -120,7 +120,8 @@ t_setup, TM MC MPOL                         1.0               ns
 t_hold, every input                         0.35              ns
 t_cq, CLK falling to Q valid                         0.5      ns
 t_access, shortest high phase plus its Q             2.0      ns
-t_wake, releasing edge to first access               20       ns
+t_wake, releasing edge to first access      60                ns
+PD setup to CLK rising, entry               0.5               ns
 PD setup to the releasing CLK falling edge  2.5               ns
 ==========================================  =======  =======  ======
 

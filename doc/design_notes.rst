@@ -469,38 +469,62 @@ and rw changes every input 0.5 ns after CLK rising.
 4.4 Power-down sequencing
 -------------------------
 
-The power-down flip-flop on VDD is a master (mst) and a slave (pst), each an
-AOI gate with its own inverter. PD sets both at once. While CLK is high and PD
-is low the master clears, and at the next falling edge the slave takes the
-master's 0, so PDS falls. PD falling in a low phase therefore waits for a full
-rising and falling edge, and PD falling in a high phase releases at that
-phase's falling edge. pst drives PDSN through a 3 um, L = 0.3 um PMOS and PDS
-through a two-high stack of 4 um NMOS, both sized for leakage first.
+PD reaches the power-down flip-flop through an always-on latch that is open
+while CLK and the replica wordline WLR are both low, as the CE latch is. The
+latch output forces CE and WE to 0 and sets the flip-flop, so a stopped clock
+enters power-down at once, and PD rising in a high phase, even during a
+write, waits for that access to end. Waking is unchanged: power-down is
+released only at a CLK falling edge.
 
-PDS high turns the header off and turns on a 1 um NMOS that empties VDDP, so
-every VDDP node is at 0 V in power-down and the header sees the full supply.
-PREB is held at VDD by the PREB NAND on VDD. The seq bench enters power-down
-in a low phase three times and leaves it once with PD falling in a high phase
-(132 ns), once late in a low phase (219.5 ns) and once with CLK stopped low
-(PD falls at 290 ns, the clock restarts at 310 ns). PDS fell after the
-intended falling edge and within 2 ns of it in every case (pd_release_ok = 1).
+The always-on logic is listed below. Every gate sits on VDD.
+
+==========  =======================================  =================================
+Node        Logic                                    Note
+==========  =======================================  =================================
+pen         not(CLK + WLR)                           NMOS side of the latch
+pdx         not PD while CLK and WLR are low         PMOS side and keeper take CLK and
+                                                     WLR directly
+pdl         not pdx                                  latched PD
+pdf         not(pdx . PDSN)                          forces CE, WE and rd to 0
+mstb        not(pclkb . mst + PD . pdl)              master
+pstb        not(pclkb . mst + CLK . pst + PD . pdl)  slave
+==========  =======================================  =================================
+
+The flip-flop is set by PD and pdl together and cleared by PD alone, so PD
+falling releases at the same edge as before: in a high phase at that phase's
+falling edge, in a low phase after a full rising and falling edge, and with
+CLK stopped low only once the clock restarts and falls. pdf holds CE and WE
+at 0 from the latch output until the releasing edge has switched the header
+back on. The devices that are off in power-down are 0.3/0.3 um PMOS or
+minimum NMOS, and the always-on leakage at ff_hot is 60 nA, against 49 nA
+without the latch. pst drives PDSN through a 3 um, L = 0.3 um PMOS and PDS
+through a two-high stack of 4 um NMOS, both sized for leakage first. PDS high
+turns the header off and turns on a 1 um NMOS that empties VDDP, and PREB is
+held at VDD by the PREB NAND on VDD.
+
+The seq bench keeps its three wakes and adds two cases. PD rising 0.5 ns
+before CLK on a write to word 6 drops the write: no wordline passes 10 % of
+VDD and WEN stays low (pd_write_ok). PD rising 0.35 ns after CLK on the next
+write lets it complete, and PDS rises after CLK falls and before the next
+rising edge (pd_latch_ok). The figures below are hand runs of the seq bench
+(schematic periphery, nominal).
 
 =====================================  =====  =======  ======  ======  ======
 Figure                                 tt     ss_cold  ff_hot  sf_hot  fs_hot
 =====================================  =====  =======  ======  ======  ======
-CLK falling to PDS 50% (ns)            0.66   0.96     0.55    0.89    0.86
-CLK falling to VDDP at 90% (ns)        2.45   2.99     2.27    3.16    3.51
-PREB in power-down (V)                 1.20   1.08     1.32    1.08    1.08
-VDDP in power-down (mV)                0.2    0.1      0.3     0.2     0.3
-Always-on leakage, less header (nA)    0.8    0.07     49      17      19
+CLK falling to PDS 50% (ns)            0.67   0.97     0.56    0.90    0.87
+PD to cel falling, setup_pd_ns (ns)    0.21   0.33     0.16    0.28    0.26
+setup_ns, CE WE A D (ns)               0.26   0.42     0.19    0.33    0.35
+CLK falling to PDS, PD in a high       1.30   2.02     0.95    1.56    1.71
+phase (ns)
+highest wordline, dropped write (mV)   0.8    0.1      4.9     0.2     0.1
+CLK falling to VDDP at 90% (ns)        2.45   2.98     2.28    3.17    3.51
+Always-on leakage, less header (nA)    0.86   0.07     60      19      22
 =====================================  =====  =======  ======  ======  ======
 
-The always-on leakage is taken from an operating point in the power-down
-state (PD high, CLK low). It includes the PD flip-flop, the PDS, PDSN and
-PREB drivers, and the gate leakage of every PDS and PREB load in the bench.
-At ff_hot the main parts are the PDS stack (8.3 nA), the PDSN PMOS (5.7 nA),
-the PREB stack (about 4 nA) and four minimum gates of the flip-flop (about
-2 nA each).
+PD therefore needs the same 0.5 ns setup to the rising edge as CE. An edge
+inside that window may be taken in that low phase or the next, and either
+way an access that has started runs to its end.
 
 4.5 Header
 ----------
@@ -651,8 +675,20 @@ diode.
 
 PDS falls at the releasing CLK falling edge, the header restores VDDP within
 3.5 ns and the footer pulls VSA to VSS within 0.3 ns. The bias line VBN is the
-slowest node. t_wake is counted from the first CLK falling edge after PD falls
-(section 6 and the datasheet).
+slowest node. The pd bench takes the wake from the releasing edge to the
+last time VBN leaves the band it holds over the reads that follow (17.6 to
+24.0 mV wide), worst of the two wakes: 42.5 to 52.5 ns over the corners
+(hand runs of the pd bench, schematic periphery). t_wake, counted from the
+first CLK falling edge after PD falls, is 60 ns in the datasheet; reads 25 ns
+after the release still returned all 256 bits, because a read needs VBN
+close to its band, not inside it.
+
+The pd bench starts from the operating point of the power-down state, with
+only each cell's high node set by .ic, so VSA and the bitlines settle freely:
+VSA 0.15 to 0.40 V and the bitlines 0.10 to 0.37 V over the corners. The
+wake late in a low phase therefore starts from those levels rather than
+from VSS. Pinning the bitlines at VSS drained VSA through the access devices
+and read 1.05 uA at ff_hot; with free bitlines it reads 0.64 uA.
 
 6 Results
 =========
@@ -866,10 +902,10 @@ phase from 2.46 to 2.88 ns, and each read right at that phase and wrong one
 step shorter. The comparator's output at the end of the low phase sat at
 1.00 to 1.02 V in every seed, the level that the balance leaves with the
 second stage's own systematic offset. Seed 3 stopped with 'timestep too
-small' 3.8 ns into the run, at the bench's reference node mref, which
-carries only gates and an ideal current source; the benches now give that
-node 0.2 pF of its own. The figure stays under the 4.0 ns limit in every seed
-that ran; seed 3 was not run again.
+small' 3.8 ns into the run, at the bench's reference node mref; that deck
+ran at reltol = 3e-4, and access is back at the configuration's 1e-4
+(section 10). The figure stays under the 4.0 ns limit in every seed that
+ran; seed 3 was not run again.
 
 7 Integration
 =============
@@ -886,34 +922,31 @@ would show. rw writes the checkerboard to all 16 words, reads it back, writes
 the inverse and reads it, and each write is followed by reads of other words.
 benches/qcheck.tcl counts the right bits at the middle of each low phase.
 
-These decks, and access, keep the configuration's reltol of 1e-4, print
-every 0.5 ns and select ngspice's KLU solver in their own .options. With the
-default solver an rw run at tt took more than 40 minutes at 1e-4; with KLU it
-took 20 minutes by hand, with six other runs on the machine. An earlier
-setting of reltol = 1e-3 stopped with 'timestep too small' (section 10). The
-pd bench, whose leakage is a difference of small currents, takes its leakage
-window from a stretch with no switching.
+These decks, and access, select ngspice's KLU solver in their own .options.
+rw also sets reltol = 3e-4, which took 0.68 of the time at 1e-4 with all 512
+bits read at every corner (hand runs, and the CI run). pd and access keep the
+configuration's 1e-4, because at 3e-4 they stopped with 'timestep too small'
+at ss_cold in CI, and reltol = 1e-3 had stopped rw (section 10). The pd bench starts from the operating point of the
+power-down state and runs as one transient; its leakage, a difference of
+small currents, is taken over a stretch with no switching.
 
 7.2 Access path
 ---------------
 
-access runs one column on the schematic with the other 15 columns' loads on
-the wordline, one row path, one lcm_io and the Q load. benches/access_search.inc
-bisects the high phase between 0.2 and 4 ns in eight trials (30 ps
-resolution) for the shortest phase that reads a 0 and then a 1 at code 0, and
-adds the delay from the falling edge to Q. The bench prints the comparator
-output at the end of the low phase (cout_low_v) for R3.
-
-After the search the bench runs the shortest phase once more and splits the
-0 read into segments: CLK rising to the wordline at 50 % (seg_wl_ns), the
-wordline to 100 mV of bitline differential (seg_bl_ns), the wordline to the
-comparator output's last fall through 20 % of VDD (seg_cmp_ns), and the rest
-of the high phase (seg_rest_ns), which holds the sense gate, the capture
-setup and whatever the 30 ps search step leaves. The comparator decides well
-before the differential reaches 100 mV, so the plan's second and third
-segments overlap and are compared with the budget as one. The output sits
-near VDD/2 at balance, which is why its decision is taken at 20 % of VDD. The
-segments are listed in section 6 against the plan's budget.
+access runs one column with the other 15 columns' loads on the wordline,
+one row path, one lcm_io and the Q load, with the drawn leaves from their
+extraction. benches/access_search.inc runs three transients. The first reads
+1, 0 and 1 with a 3 ns high phase and takes, for each read, the wordline at
+50 %, the comparator's decision (COUT's last crossing of VDD/2) and the last
+crossing of the capture flip-flop's master node. The slower read's master
+crossing, less the delay from CLK falling to CAPCLK, bounds the shortest
+high phase from below, and the phase is that bound plus one 100 ps step.
+The second transient reads at that phase and must read right; the third
+reads one step shorter and must read wrong, or the bench stops with an
+error. access_ns is the phase plus q_ns, the delay from CLK falling to Q in
+the read at that phase. The bench also prints the comparator's output at the
+end of the low phase (cout_low_v) for R3, and the segments wl_ns, dec_ns,
+capture_ns and setup_ns.
 
 7.3 Deviations from the plan
 ----------------------------
@@ -1295,6 +1328,19 @@ the cells as they stand, except where the table says otherwise.
      - The diffusion around the narrowed gate stayed 1.1 um wide
      - The fault draws the whole tail row 0.3 um wide, with metal and poly
        stubs to reach the old contacts
+   * - pd, and access at ss_cold and -40 C, stopped with 'timestep too
+       small' at the bench's reference node mref in the CI run of commit
+       1986145, and so did one of the ten access seeds
+     - Both decks ran at reltol = 3e-4; hand runs at that setting had passed
+       at every corner, and a 0.2 pF capacitor on mref did not help
+     - pd and access back at the configuration's reltol of 1e-4 (rw stays at
+       3e-4, which read 512 bits at every corner in that CI run)
+   * - The screen's code-0 run with solid 1s stops at ss_cold: its transient
+       operating point fails after dynamic gmin, true gmin and source
+       stepping
+     - Not found: the same deck converges when run by hand with signoff's
+       start-up file, and nodesets on the bitlines did not help
+     - Not fixed; the screen rows stand in signoff/pending
    * - A cell seed that flipped as the bench released it passed the write
        margin with 800 mV
      - The flip was taken as the first crossing of Q and QB, wherever it came

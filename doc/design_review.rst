@@ -242,8 +242,13 @@ extraction unless they say schematic.
      - high
      - The pd bench started with VSA pinned near VSS, so retention and wake
        were judged in a state the array never has.
-     - @@F3@@
-     - @@F3COV@@
+     - The pd bench starts from the operating point of the power-down state,
+       with the array ground VSA settled, and runs as one transient that
+       enters once with CLK running and once with it stopped low, and wakes
+       once in a high phase and once late in a low phase with the bitlines
+       at VSS. It prints VSA at entry and before the wake.
+     - pd bench figures vsa_entry_v and vsa_wake_v, own row
+       pd_vsa_settled; held_bits and stopped_bits rows at every corner.
    * - F4
      - medium
      - No bench drove the comparator from floating bitlines with real cells
@@ -256,8 +261,10 @@ extraction unless they say schematic.
      - medium
      - At the shortest high phase Q came 0.69 ns after CLK fell at slow
        125 C against the datasheet's 0.5 ns.
-     - @@F5@@
-     - @@F5COV@@
+     - The access bench prints q_ns, CLK falling to Q at the shortest high
+       phase that reads, and the datasheet's t_cq of 0.5 ns is held there.
+     - access bench figure q_ns, own row clock_to_q_short at every corner
+       and both temperatures.
    * - F6
      - medium
      - A cell seed that flipped when released reported a write margin of
@@ -271,9 +278,13 @@ extraction unless they say schematic.
      - VSA carried different wire loads in different benches, wake was judged
        against a VBN that moves in operation, and the 92 mV VDDP droop was
        never applied to a comparator.
-     - @@F7@@ The comp bench finds the code-0 trip point again with the
+     - leak, hold and pd take the macro's VSA wire load (51.2 fF) from
+       macro/lugcellmargin.spice. wake_ns runs from the releasing edge to the
+       last time VBN leaves the band that it holds over the reads that
+       follow. The comp bench finds the code-0 trip point again with the
        comparator's supply 92 mV low.
-     - @@F7COV@@ comp bench figure droop_shift_mv, own row comp_droop
+     - leak, hold and pd benches; pd figures vbn_band_mv and wake_ns, own
+       row pd_wake; comp bench figure droop_shift_mv, own row comp_droop
        (0.5 mV at most, hand runs).
 
 5 Review of the plan change
@@ -314,11 +325,21 @@ are listed below.
      - high
      - Entry at a falling edge never came with a stopped clock, and PD just
        before CLK could cut VDDP during a write.
-     - @@P3@@
-     - @@P3COV@@
+     - PD passes through an always-on latch that is open while CLK and the
+       replica wordline are low, as CE's is; its output forces CE and WE to 0
+       and sets power-down. A stopped clock enters at once, and PD rising in
+       a high phase waits for that access to end.
+     - pd bench, entry with CLK running and with it stopped (figures
+       entry_running_ns and entry_stopped_ns); seq bench, PD just before CLK
+       rises on a write (own row pd_before_write) and during its high phase
+       (own row pd_during_write).
    * - P4
      - high
      - rw, pd and access alone took 255 CPU-minutes, and a searched screen
        would add 270.
-     - @@P4@@
+     - pd is one transient from the power-down state, access one
+       decision-time transient and two confirming reads, the screen one
+       transient a code and polarity with the wordline held on, and rw runs
+       at reltol = 3e-4. The whole CI run still takes more than 200
+       CPU-minutes (design notes, section 12).
      - CPU time per bench from the CI run, design notes section 12.

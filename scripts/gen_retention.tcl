@@ -7,18 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set rows    16
 set columns 16
 
-# VSA wire load, taken from the macro netlist so that every bench carries one value
-proc macro_vsa_load {} {
-    global root
-    set path [file join $root macro lugcellmargin.spice]
-    if {[catch {open $path} handle]} { error "no macro netlist $path: run gen_macro.tcl first" }
-    set text [read $handle]
-    close $handle
-    if {![regexp -line {^cw_vsa\s+vsa\s+VSS\s+(\S+)} $text -> value]} {
-        error "$path has no cw_vsa line"
-    }
-    return $value
-}
+source [file join $root scripts macro_loads.tcl]
 set vsa_load [macro_vsa_load]
 
 # checkerboard, q = 1 where row + column is odd

@@ -87,7 +87,6 @@ append text "iref mref 0 {2*ibias}\n"
 append text "xmref mref mref vbr vbr sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u\n"
 append text "xmout ibias mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
 append text "xmdc ibiasdc mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
-append text "cref mref 0 0.2p ; the reference line's own decoupling, so its node is never left with gates alone\n"
 
 append text "\n* clock: one rising edge, then high for the parameter high\n"
 append text "vclk clk_src 0 pwl(0 0 [ns $clock_rise] 0 [ns [expr {$clock_rise + $edge}]] {vdd} {[ns $clock_rise]+high} {vdd} {[ns [expr {$clock_rise + $edge}]]+high} 0)\n"
