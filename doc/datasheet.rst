@@ -114,12 +114,12 @@ Parameter                                   Min      Max      Unit
 ==========================================  =======  =======  ======
 t_cyc, CLK period                           10                ns
 t_low, CLK low phase                        5.0               ns
-t_high, CLK high phase                      1.5               ns
+t_high, CLK high phase                      2.6               ns
 t_setup, CE WE A D                          0.5               ns
 t_setup, TM MC MPOL                         1.0               ns
 t_hold, every input                         0.35              ns
 t_cq, CLK falling to Q valid                         0.5      ns
-t_access, shortest high phase plus its Q             2.0      ns
+t_access, shortest high phase plus its Q             3.1      ns
 t_wake, releasing edge to first access      60                ns
 PD setup to CLK rising, entry               0.5               ns
 PD setup to the releasing CLK falling edge  2.5               ns
@@ -127,15 +127,16 @@ PD setup to the releasing CLK falling edge  2.5               ns
 
 The access time is the shortest high phase that reads a 0 and a 1 right at
 code 0 plus the delay from CLK falling to Q at that phase. Its worst figure
-is 1.93 ns at slow process, 1.08 V and 125 C, with a shortest high phase of
-1.45 ns at -40 C (access bench, CI run of commit bb7a9d1). t_high and
-t_access above are those figures rounded up. At the shortest high phase the
-capture flip-flop resolves an input that is still slewing, so Q then comes up
-to 0.69 ns after CLK falling, which t_access includes. t_cq is the seq
-bench's figure with a 5 ns high phase, 0.49 ns at its worst (ss_cold); the
-Q delay at high phases between the shortest and 5 ns has not been measured.
-t_wake covers the bias line, which is within 2 % of its final level
-at most 18.0 ns after the releasing edge (pd bench, sf_hot).
+is 3.01 ns at slow process, 1.08 V and -40 C, with a shortest high phase of
+2.54 ns (access bench, extracted leaves with the schematic periphery, CI run
+of commit 85d1676). t_high and t_access above are those figures rounded up.
+t_cq holds at the shortest high phase: Q comes at most 0.475 ns after CLK
+falling there (same run, ss_cold, -40 C). PD entering power-down needs the
+same 0.5 ns setup to CLK rising as CE; an edge inside that window is taken in
+that low phase or the next, and an access that has started runs to its end.
+t_wake covers the bias line, which stays inside the band it holds in
+operation from at most 52.9 ns after the releasing edge (pd bench, fs_hot,
+same run).
 
 6 Margin-screen test mode
 =========================
@@ -158,19 +159,19 @@ TM    MPOL  Units switched off             The read returns the expected data if
 ====  ====  =============================  ====================================
 
 The thresholds below are the mean of 40 mismatch seeds at each corner, for
-each polarity (bench comp, schematic, CI run of commit bb7a9d1). The
-specification sets 0, 20, 40 and 60 mV, and code 3 is held to 60 +/- 20 mV at
-every corner.
+each polarity (bench comp, extracted comparator, CI run of commit 85d1676).
+The specification sets 0, 20, 40 and 60 mV, and code 3 is held to
+60 +/- 20 mV at every corner.
 
 ==============  ====  =======  ======  ======  ======
 Threshold (mV)  tt    ss_cold  ff_hot  sf_hot  fs_hot
 ==============  ====  =======  ======  ======  ======
-code 1, MPOL 0  20.1  17.2     26.1    29.1    31.2
-code 1, MPOL 1  19.5  16.7     25.2    28.4    30.4
-code 2, MPOL 0  42.3  36.3     54.7    59.8    63.0
-code 2, MPOL 1  41.3  35.5     53.4    58.7    62.1
-code 3, MPOL 0  52.3  44.9     67.4    73.2    76.8
-code 3, MPOL 1  50.7  43.5     65.6    71.6    75.4
+code 1, MPOL 0  14.6  12.7     19.1    21.2    22.5
+code 1, MPOL 1  14.5  12.5     18.3    20.6    21.4
+code 2, MPOL 0  34.2  29.7     44.3    48.4    50.6
+code 2, MPOL 1  34.4  29.7     43.9    48.3    50.0
+code 3, MPOL 0  52.6  45.7     67.9    73.4    76.2
+code 3, MPOL 1  52.5  45.2     67.2    72.9    75.2
 ==============  ====  =======  ======  ======  ======
 
 The threshold grows with temperature, so a code screens harder when hot.
@@ -178,23 +179,35 @@ The threshold grows with temperature, so a code screens harder when hot.
 6.2 Screen window
 -----------------
 
-A cell passes a read at code k when its read current I builds the threshold
-V_k plus the comparator's resolving margin on the bitline capacitance C_bl
-before the falling edge:
+These DC thresholds are what a cell must build while the comparator is
+balanced. A tester sees more, because in test mode the comparator's output
+starts at the wrong rail and must come back once the cell has built the
+code's differential. The screen bench measures this with a weak cell of about
+4 uA (access devices 0.15/5 um) on a real column among 15 neighbours reading
+solid data: the timed threshold, the weak cell's bitline slope times its extra
+decision time over code 0, is listed below beside the DC threshold of the
+same comparator (screen bench, extracted leaves, CI run of commit 85d1676;
+the ss_cold run stopped and gives no timed figure).
 
-    I > C_bl x V_k / (t_high - t_wl - t_res)
+=========================  =====  ======  ======  ======
+Threshold at code 3 (mV)   tt     ff_hot  sf_hot  fs_hot
+=========================  =====  ======  ======  ======
+DC, MPOL 0                 51.6   67.0    72.0    74.8
+timed, MPOL 0              221.0  199.7   154.2   157.6
+DC, MPOL 1                 52.6   67.6    73.1    75.5
+timed, MPOL 1              102.6  138.0   109.9   123.7
+=========================  =====  ======  ======  ======
 
-t_wl is the delay from CLK rising to the wordline (section 7) and t_res the
-time the comparator and capture flip-flop need after the differential is
-reached. C_bl is about 32 fF with the comparator's own input units (design
-notes, bitline capacitance). The tester chooses t_high to set the weakest
-current that still passes. At tt, with t_wl = 0.28 ns and t_res about
-0.9 ns, a high phase of 1.5 ns at code 3 (52 mV at tt) fails cells below
-about 5 uA of read current, where the nominal cell sinks about 60 uA and the
-slowest corner's mean - 3 sigma cell 25 uA. This estimate is a hand
-calculation from the schematic figures. The screen bench, which will find the
-high phase at which one weakened cell first reads wrong at each code and
-polarity, is not built yet.
+The timed threshold is well above the DC one, and higher with MPOL = 0,
+whose output must fall at the sink current. A cell passes a read at code k
+when its read current builds the timed threshold before the falling edge.
+At the screen high phase of 3.5 ns and code 3 the weak cell reads its 0
+wrong and a nominal cell right at every corner, ss_cold included (the timed
+read's figures in the run folders; the rows screen_weak_fails and
+screen_nominal_passes give no value while the ss_cold run stops in an
+earlier transient). The plan's aim of
+a timed threshold within 10 mV of the DC one is not met (design notes,
+section 9.3).
 
 6.3 Tester's procedure
 ----------------------
@@ -213,36 +226,36 @@ must pass at which high phase) is the product's test programme's choice.
 7 Characteristics
 =================
 
-The figures below come from the CI run of commit bb7a9d1 (schematic). Min
-and Max are the extremes over the five corners, and over -40 and 125 C
-where the bench runs both, with the corner where they occur. Min and Max of
-the margins are the mean less three sigma of 40 seeds (10 for the hold SNM),
-the offset is the sigma of 40 seeds and the thresholds the mean of 40 seeds.
-Typ is the figure at tt and 25 C: the nominal run with no mismatch for the
-read SNM and write margin, and the same statistic as Min and Max for the
-offset, the thresholds and the hold SNM.
+The figures below come from the CI run of commit 85d1676 (extracted bitcell,
+precharge, write driver and comparator, schematic periphery). Min and Max
+are the extremes over the five corners, and over -40 and 125 C where the
+bench runs both, with the corner where they occur. The margins are the mean
+less three sigma of 40 seeds (10 for the hold SNM), the offset is the sigma
+of 40 seeds and the thresholds the mean of 40 seeds. Typ is the figure at tt
+and 25 C.
 
-======================================  ===================  ========  ==================  ====
-Characteristic                          Min (where)          Typ (tt)  Max (where)         Unit
-======================================  ===================  ========  ==================  ====
-access time, code 0                                          1.13      1.93 (ss_cold 125)  ns
-shortest high phase, code 0                                  0.82      1.45 (ss_cold -40)  ns
-read SNM, mean - 3 sigma                123.3 (ff_hot 125)   256.9                         mV
-write margin, mean - 3 sigma            229.2 (ss_cold -40)  439.5                         mV
-cell read current, nominal              33.5 (ss_cold)       59.8                          uA
-comparator offset, sigma                                     4.95      5.54 (fs_hot)       mV
-code-3 threshold, MPOL 0                44.9 (ss_cold)       52.3      76.8 (fs_hot)       mV
-code-3 threshold, MPOL 1                43.5 (ss_cold)       50.7      75.4 (fs_hot)       mV
-lowest common mode (cmr_low_v)                               0.45      0.52 (ss_cold)      V
-highest common mode (cmr_high_v)        0.92 (fs_hot)        0.95                          V
-clock to Q (seq)                                             0.288     0.492 (ss_cold)     ns
-CLK to wordline (seq)                                        0.276     0.455 (ss_cold)     ns
-supply current, 100 MHz                                      0.585     0.585 (tt)          mA
-power-down leakage on VDD                                    0.00573   0.807 (ff_hot)      uA
-wake, VBN within 2 %                                         15.2      18.0 (sf_hot)       ns
-hold SNM in power-down, mean - 3 sigma  267.8 (sf_hot)       400.8                         mV
-bitline capacitance (prechg)                                 43.4      45.1 (ff_hot)       fF
-======================================  ===================  ========  ==================  ====
+======================================  ===================  ========  ====================  ====
+Characteristic                          Min (where)          Typ (tt)  Max (where)           Unit
+======================================  ===================  ========  ====================  ====
+access time, code 0                                          1.51      3.01 (ss_cold -40)    ns
+shortest high phase, code 0                                  1.25      2.54 (ss_cold -40)    ns
+clock to Q at the shortest high phase                        0.279     0.475 (ss_cold -40)   ns
+read SNM, mean - 3 sigma                127.8 (ff_hot 125)                                   mV
+write margin, mean - 3 sigma            227.5 (ss_cold -40)                                  mV
+cell read current, nominal              33.5 (ss_cold)       59.8                            uA
+comparator offset, sigma                                     4.03      4.29 (fs_hot)         mV
+code-3 threshold, MPOL 0                45.7 (ss_cold)       52.6      76.2 (fs_hot)         mV
+code-3 threshold, MPOL 1                45.2 (ss_cold)       52.5      75.2 (fs_hot)         mV
+lowest common mode (cmr_low_v)                                         0.67 (ss_cold)        V
+highest common mode (cmr_high_v)        0.91 (fs_hot)                                        V
+clock to Q, 5 ns high phase (seq)                                      0.493 (ss_cold)       ns
+CLK to wordline (seq)                                                  0.457 (ss_cold)       ns
+supply current, 100 MHz                                      0.650     0.650 (tt)            mA
+power-down leakage on VDD                                    0.0044    0.641 (ff_hot)        uA
+wake, VBN inside its band                                    47.9      52.9 (fs_hot)         ns
+hold SNM in power-down, mean - 3 sigma  268.7 (sf_hot)                                       mV
+bitline capacitance (prechg)                                 30.0      32.4 (ff_hot)         fF
+======================================  ===================  ========  ====================  ====
 
 8 Area
 ======

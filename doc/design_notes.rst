@@ -631,15 +631,16 @@ held_ok). The whole macro's figure, which the powerdown_leakage row holds, is
 taken by the pd bench (section 6).
 
 The leakage budget at ff_hot is compared with the parts measured below
-(CI run of commit bb7a9d1, schematic).
+(CI run of commit 85d1676, extracted bitcells; the header and always-on
+parts from hand runs of the seq bench, schematic).
 
 ==============================================  ==========  =====================================
-Part                                            Budget      Schematic, ff_hot
+Part                                            Budget      ff_hot
 ==============================================  ==========  =====================================
 array on the footer (leak bench)                0.60 uA     0.446 uA
 header switch                                   0.15 uA     0.137 uA (seq)
-clamps, PD flip-flop, PDS, PDSN, PREB drivers   0.10 uA     0.049 uA (seq)
-whole macro (pd bench, leak_ua)                 1.0 uA      0.807 uA
+clamps, PD flip-flop, PDS, PDSN, PREB drivers   0.10 uA     0.060 uA (seq)
+whole macro (pd bench, leak_ua)                 1.0 uA      0.641 uA
 ==============================================  ==========  =====================================
 
 5.4 Hold margin in retention
@@ -654,8 +655,9 @@ the array's VSA. The square is measured by benches/cell_post.tcl, the same
 measurement as the read SNM.
 
 The table gives the hold SNM over 10 seeds at every corner (CI run of commit
-bb7a9d1, bench hold, schematic; row retention_hold_snm, at least 100 mV as
-mean less three sigma).
+bb7a9d1, bench hold, schematic bitcell; row retention_hold_snm, at least
+100 mV as mean less three sigma). The CI run of commit 85d1676, with the
+extracted bitcell, gives 268.7 mV at worst (sf_hot).
 
 ============================  =====  =======  ======  ======  ======
 Figure (10 seeds)             tt     ss_cold  ff_hot  sf_hot  fs_hot
@@ -694,165 +696,158 @@ and read 1.05 uA at ff_hot; with free bitlines it reads 0.64 uA.
 =========
 
 Every figure in this section was copied from the report and the run folders
-of the CI run of commit bb7a9d1 on 25 December 2026, on a clean clone
-(`.ci/run`, which calls `make test` and with it `signoff run
-signoff/lugcellmargin.toml`), unless a table names another run. All of them
-come from the schematic: no block is drawn yet. Mismatch figures use the
-configuration's seeds, the same in every run.
+of the CI run of commit 85d1676 on 25 December 2026, on a clean clone
+(`.ci/run`, which calls `make test` and with it `signoff run` on both
+configurations), unless a table names another run. The bitcell, precharge,
+write driver and comparator are simulated from their extraction and the rest
+from the schematic. Mismatch figures use the configuration's seeds, the same
+in every run. That run ended SIGNOFF PASS for the slice and SIGNOFF OPEN for
+the macro, with everything that failed in signoff/pending.
 
 6.1 Locked rows
 ---------------
 
-The table gives each locked row's figure at every corner it ran at. The
-read SNM and write margin are the mean less three sigma of 40 seeds at each
-corner and temperature, the offset is the sigma of 40 seeds, and the code-3
-thresholds are the mean of 40 seeds. The other rows are nominal runs.
-Corners with no figure are not among the row's corners.
+The table gives each locked row's worst figure over its corners, temperatures
+and seeds, as the report states it.
 
-=======================================  =======  =======  ======  ======  ======
-Figure                                   tt       ss_cold  ff_hot  sf_hot  fs_hot
-=======================================  =======  =======  ======  ======  ======
-rw bits_ok (of 512)                      512      512      512     512     512
-access_ns, -40 C                         1.11     1.91     0.77    1.39    1.62
-access_ns, 125 C                         1.16     1.93     0.90    1.39    1.44
-read SNM mean - 3 sigma (mV), -40 C      237.4    237.5    221.9   234.1   197.4
-read SNM mean - 3 sigma (mV), 125 C      171.7    190.7    123.3   182.9   133.5
-write margin mean - 3 sigma (mV), -40 C  340.0    229.2    458.3   230.5   313.5
-write margin mean - 3 sigma (mV), 125 C  421.4    306.7    532.4   306.6   394.6
-offset sigma (mV)                        4.95     5.03     4.98    5.42    5.54
-thr3, MPOL 0, mean (mV)                  52.3     44.9     67.4    73.2    76.8
-thr3, MPOL 1, mean (mV)                  50.7     43.5     65.6    71.6    75.4
-cmr_low_v (V)                            0.45     0.52     0.39    0.49    0.44
-pd leak_ua (uA)                          0.00573  0.00105  0.807   0.176   0.305
-pd held_bits (of 256)                    256      256      256     256     256
-supply idd_ma (mA)                       0.585    --       --      --      --
-=======================================  =======  =======  ======  ======  ======
-
-The worst read SNM is at ff_hot and 125 C, where VDD - VPRE is largest
-(section 2.2), and the worst write margin at ss_cold and -40 C. The stretch
-row read_snm_stretch (130 mV at ss_cold, sf_hot and fs_hot) is met, with
-133.5 mV at fs_hot and 125 C.
+===================  ==================  ============  ======================================  =====================
+Row                  Limit               Worst figure  Where                                   Status
+===================  ==================  ============  ======================================  =====================
+rw_typical           >= 512 bits         512 bits      tt                                      met
+rw_corners           >= 512 bits         512 bits      tt                                      met
+access_time          <= 4 ns             3.01144 ns    ss_cold temp=-40                        met
+read_snm             >= 100 mV           127.8346 mV   ff_hot temp=125, 3sigma of 40 samples   met
+write_margin         >= 200 mV           227.4983 mV   ss_cold temp=-40, 3sigma of 40 samples  met
+comparator_offset    <= 8 mV             4.292337 mV   fs_hot, sigma of 40 samples             met
+test_threshold_pol0  >= 40 and <= 80 mV  76.24956 mV   fs_hot, mean of 40 samples              met
+test_threshold_pol1  >= 40 and <= 80 mV  75.22632 mV   fs_hot, mean of 40 samples              met
+comparator_cmr       <= 0.7 V            0.67 V        ss_cold                                 met
+powerdown_leakage    <= 1 uA             0.641434 uA   ff_hot                                  met
+powerdown_retention  >= 256 bits         256 bits      tt                                      met
+supply_current       <= 1.2 mA           0.6501428 mA  tt                                      met
+model_agreement      <= 15 %             --            --                                      pending
+bist_bench           <= 0 failures       --            --                                      pending
+bist_reset           <= 0 outputs        --            --                                      pending
+bist_route           <= 0 violations     --            --                                      pending
+bist_setup_slow      >= 0 ns             --            --                                      pending
+bist_hold_slow       >= 0 ns             --            --                                      pending
+bist_setup_fast      >= 0 ns             --            --                                      pending
+bist_hold_fast       >= 0 ns             --            --                                      pending
+access_time_stretch  <= 2.5 ns           1.51389 ns    tt                                      met (stretch)
+read_snm_stretch     >= 130 mV           135.743 mV    fs_hot temp=125, 3sigma of 40 samples   met (stretch)
+===================  ==================  ============  ======================================  =====================
 
 6.2 Own rows
 ------------
 
-The project's own rows (signoff/lugcellmargin.toml) at every corner:
+The project's own rows (signoff/lugcellmargin.toml), likewise. The screen's
+rows have no value because the ss_cold run of the screen stopped (section
+10); their figures at the other corners are in section 9.2.
 
-===============================  =======  ========  =======  ======  ======
-Figure                           tt       ss_cold   ff_hot   sf_hot  fs_hot
-===============================  =======  ========  =======  ======  ======
-comp.polarity_ok                 1        1         1        1       1
-comp.plant_p10_mv                10.00    10.00     10.00    10.00   10.00
-comp.plant_m10_mv                -10.00   -10.00    -10.00   -10.00  -10.00
-cmr.cmr_high_v                   0.95     0.95      0.95     0.95    0.92
-cell.read_ua                     59.8     33.5      77.8     36.2    45.7
-prechg.restore_ns                1.16     1.88      0.73     0.92    1.24
-prechg.write_ns                  0.26     0.50      0.18     0.44    0.34
-prechg.bl_cap_ff                 43.4     42.7      45.1     43.2    43.2
-seq.wl_ns                        0.276    0.455     0.196    0.336   0.362
-seq.q_ns                         0.288    0.492     0.192    0.340   0.371
-seq.edges_ok                     1        1         1        1       1
-seq.dl_hold_ok                   1        1         1        1       1
-seq.e_hold_ok                    1        1         1        1       1
-seq.pd_release_ok                1        1         1        1       1
-pd.wake_ns                       15.2     15.1      15.2     18.0    16.9
-pd.stopped_bits                  128      128       128      128     128
-pd.preb_pd_v                     1.20     1.08      1.32     1.08    1.08
-pd.vpre_leak_ua                  0.0002   0.0002    -0.0006  0.0034  0.0005
-leak.array_leak_ua               0.00332  0.000114  0.446    0.104   0.146
-leak.held_ok                     1        1         1        1       1
-leak.vsa_v                       0.151    0.195     0.401    0.345   0.250
-hold.hold_snm_mv mean - 3 sigma  400.8    386.3     308.7    267.8   281.7
-===============================  =======  ========  =======  ======  ======
+=====================  =======================  ==============  ============================  =======
+Row                    Limit                    Worst figure    Where                         Status
+=====================  =======================  ==============  ============================  =======
+comp_polarity          >= 1 pass                1 pass          tt                            met
+comp_plant_p10         >= 9.7 and <= 10.3 mV    10 mV           tt                            met
+comp_plant_m10         >= -10.3 and <= -9.7 mV  -10 mV          tt                            met
+cmr_high               >= 0.8 V                 0.91 V          fs_hot                        met
+cell_read_current      >= 12 uA                 33.5421 uA      ss_cold                       met
+precharge_restore      <= 4 ns                  1.39487 ns      ss_cold                       met
+write_time             <= 1 ns                  0.406112 ns     ss_cold                       met
+wordline_delay         <= 0.65 ns               0.4566 ns       ss_cold                       met
+clock_to_q             <= 0.5 ns                0.49286 ns      ss_cold                       met
+edge_order             >= 1 pass                1 pass          tt                            met
+latch_reopen           >= 1 pass                1 pass          tt                            met
+skew_held              >= 1 pass                1 pass          tt                            met
+pd_release             >= 1 pass                1 pass          tt                            met
+pd_wake                <= 200 ns                52.8666 ns      fs_hot                        met
+pd_stopped_clock       >= 128 bits              128 bits        tt                            met
+pd_preb                >= 1 V                   1.08 V          ss_cold                       met
+retention_array_leak   <= 0.6 uA                0.444986 uA     ff_hot                        met
+retention_held         >= 1 pass                1 pass          tt                            met
+retention_hold_snm     >= 100 mV                268.6541 mV     sf_hot, 3sigma of 10 samples  met
+screen_threshold       <= 10 mV                 --              --                            pending
+screen_polarity        <= 10 mV                 --              --                            pending
+screen_sag             <= 50 mV                 --              --                            pending
+screen_vbn             <= 10 mV                 --              --                            pending
+screen_weak_fails      >= 1 pass                --              --                            pending
+screen_nominal_passes  >= 1 pass                --              --                            pending
+comp_droop             >= -1 and <= 1 mV        0.196 mV        sf_hot                        met
+pd_before_write        >= 1 pass                1 pass          tt                            met
+pd_during_write        >= 1 pass                1 pass          tt                            met
+pd_vsa_settled         >= -5 and <= 5 mV        -0.00635863 mV  fs_hot                        met
+clock_to_q_short       <= 0.5 ns                0.47469 ns      ss_cold temp=-40              met
+=====================  =======================  ==============  ============================  =======
 
 6.3 Access time against the budget
 ----------------------------------
 
-The access bench's segments of the 0 read at the shortest high phase
-(section 7.2):
+The access bench's segments (section 7.2) are listed below: CLK rising to the
+wordline at 50 % (wl_ns), the wordline to the comparator's decision (dec_ns),
+the rest of the shortest high phase (setup_ns: sense gate, capture setup and
+the 100 ps step), the phase itself and CLK falling to Q at that phase.
 
 ==================  ====  =======  ======  ======  ======
 Segment (ns)        tt    ss_cold  ff_hot  sf_hot  fs_hot
 ==================  ====  =======  ======  ======  ======
-seg_wl_ns, -40 C    0.27  0.45     0.18    0.34    0.37
-seg_bl_ns, -40 C    0.08  0.16     0.05    0.13    0.12
-seg_cmp_ns, -40 C   0.39  0.07     0.36    0.37    0.38
-seg_rest_ns, -40 C  0.16  0.92     0.04    0.29    0.25
-phase_ns, -40 C     0.82  1.45     0.59    1.00    1.00
-q_ns, -40 C         0.29  0.46     0.19    0.39    0.62
-access_ns, -40 C    1.11  1.91     0.77    1.39    1.62
-seg_wl_ns, 125 C    0.28  0.45     0.20    0.34    0.36
-seg_bl_ns, 125 C    0.09  0.17     0.06    0.14    0.12
-seg_cmp_ns, 125 C   0.36  0.11     0.07    0.46    0.42
-seg_rest_ns, 125 C  0.18  0.68     0.44    0.20    0.28
-phase_ns, 125 C     0.82  1.24     0.70    1.00    1.06
-q_ns, 125 C         0.33  0.69     0.19    0.39    0.38
-access_ns, 125 C    1.16  1.93     0.90    1.39    1.44
+wl_ns, -40 C        0.28  0.46     0.19    0.35    0.38
+dec_ns, -40 C       0.54  1.50     0.43    0.72    0.90
+setup_ns, -40 C     0.41  0.57     0.29    0.45    0.51
+phase_ns, -40 C     1.22  2.54     0.91    1.52    1.79
+q_ns, -40 C         0.28  0.47     0.18    0.35    0.39
+access_ns, -40 C    1.50  3.01     1.08    1.87    2.18
+wl_ns, 125 C        0.29  0.46     0.20    0.35    0.37
+dec_ns, 125 C       0.66  0.96     0.61    0.73    0.78
+setup_ns, 125 C     0.40  0.48     0.37    0.37    0.47
+phase_ns, 125 C     1.36  1.89     1.18    1.44    1.62
+q_ns, 125 C         0.28  0.46     0.20    0.34    0.39
+access_ns, 125 C    1.64  2.35     1.38    1.78    2.01
 ==================  ====  =======  ======  ======  ======
 
 The plan's budget at the worst corner is 0.65 ns to the wordline, 0.70 ns
 to 100 mV of differential, 1.10 ns for the comparator, 0.30 ns for the sense
 gate and capture setup and 0.50 ns from the falling edge to Q, 3.25 ns in
-all against the 4.0 ns limit. At the worst corner, ss_cold at 125 C, the access time is
-1.93 ns: 0.45 ns to the wordline (budget 0.65 ns), 0.11 ns from the
-wordline to the comparator's first 100 mV of output swing and 0.17 ns to
-100 mV of bitline differential (budget 1.80 ns for the two together),
-0.68 ns for the rest of the high phase, which holds the output's slew to the
-sense gate's threshold and the capture setup (budget 0.30 ns for the
-latter), and 0.69 ns from CLK falling to Q. The total is inside the 3.25 ns
-budget and the 4.0 ns limit, but the last segment exceeds its 0.50 ns
-budget at the shortest high phase: there the flip-flop captures an input
-that is still slewing, and Q comes later than the 0.49 ns that the seq bench
-measures with a full high phase at ss_cold (-40 C). The row clock_to_q holds
-the seq figure; the access time holds the sum.
+all against the 4.0 ns limit. At the worst corner, ss_cold at -40 C, the
+access time is 3.01 ns: 0.46 ns to the wordline, 1.50 ns to the comparator's
+decision (budget 1.80 ns for the differential and the comparator together),
+0.57 ns of setup and step (budget 0.30 ns) and 0.47 ns to Q (budget 0.50 ns).
+The comparator is slower than in the first circuit (0.9 ns more at ss_cold),
+because the clamps and the wider mirror load X; the total stays inside the
+3.25 ns budget and the 4.0 ns limit.
 
 6.4 Comparator codes
 --------------------
 
 The thresholds of every code and polarity, as the mean of 40 seeds (bench
-comp):
+comp, extracted comparator), and the offset sigma at code 0:
 
 ==============  ====  =======  ======  ======  ======
 Threshold (mV)  tt    ss_cold  ff_hot  sf_hot  fs_hot
 ==============  ====  =======  ======  ======  ======
-code 1, MPOL 0  20.1  17.2     26.1    29.1    31.2
-code 1, MPOL 1  19.5  16.7     25.2    28.4    30.4
-code 2, MPOL 0  42.3  36.3     54.7    59.8    63.0
-code 2, MPOL 1  41.3  35.5     53.4    58.7    62.1
-code 3, MPOL 0  52.3  44.9     67.4    73.2    76.8
-code 3, MPOL 1  50.7  43.5     65.6    71.6    75.4
+code 1, MPOL 0  14.6  12.7     19.1    21.2    22.5
+code 1, MPOL 1  14.5  12.5     18.3    20.6    21.4
+code 2, MPOL 0  34.2  29.7     44.3    48.4    50.6
+code 2, MPOL 1  34.4  29.7     43.9    48.3    50.0
+code 3, MPOL 0  52.6  45.7     67.9    73.4    76.2
+code 3, MPOL 1  52.5  45.2     67.2    72.9    75.2
+offset sigma    4.03  4.04     4.09    4.19    4.29
 ==============  ====  =======  ======  ======  ======
-
-The step delays below were measured by hand on the cmr netlist at 0.8 V
-common mode, from the release of the balance switch to OUT crossing VDD/2,
-for the sign that starts on the wrong side of VDD/2 (schematic, nominal, a
-hand run before the first CI run; the comparator has not changed since).
-
-==========  ===========  ===========
-Corner      20 mV step   100 mV step
-==========  ===========  ===========
-tt          0.69 ns      0.38 ns
-ss_cold     0.84 ns      0.46 ns
-ff_hot      0.79 ns      0.48 ns
-sf_hot      0.38 ns      0.30 ns
-fs_hot      0.61 ns      0.39 ns
-==========  ===========  ===========
 
 6.5 Cell read current and leakage
 ---------------------------------
 
 The cell bench's read current and off current, nominal and as the worst of
-40 seeds at each corner and temperature:
+40 seeds at each corner and temperature (extracted bitcell):
 
 =============================================  ======  =======  ======  =======  ======
 Figure                                         tt      ss_cold  ff_hot  sf_hot   fs_hot
 =============================================  ======  =======  ======  =======  ======
 read current, lowest of 40 seeds (uA), -40 C   54.5    28.3     87.1    32.8     43.5
-read current, lowest of 40 seeds (uA), 125 C   48.1    27.5     70.4    31.5     40.4
-cell leakage, highest of 40 seeds (nA), -40 C  0.0138  0.00287  0.0839  0.00586  0.0132
-cell leakage, highest of 40 seeds (nA), 125 C  2.14    0.232    11.7    1.02     4.25
+read current, lowest of 40 seeds (uA), 125 C   48.1    27.5     70.6    31.5     40.4
+cell leakage, highest of 40 seeds (nA), -40 C  0.0134  0.00276  0.0855  0.00523  0.0139
+cell leakage, highest of 40 seeds (nA), 125 C  1.76    0.195    9.69    0.839    3.49
 read current, nominal (uA)                     59.8    33.5     77.8    36.2     45.7
-cell leakage, nominal (nA)                     0.0302  0.00244  6.15    0.673    2.09
+cell leakage, nominal (nA)                     0.0294  0.00236  6.14    0.671    2.09
 =============================================  ======  =======  ======  =======  ======
 
 6.6 Crossing runs
@@ -869,20 +864,19 @@ extraction. The macro's whole-macro benches (rw, pd, supply) and the screen
 were not run at the crossings. The comparator figures are nominal runs with
 no mismatch.
 
-==================  ========  ==========  ===========  ==========
-Figure              ss_cold   ff 1.08 V   ff wcs       ss bcs
-                              125 C       -40 C        125 C
-==================  ========  ==========  ===========  ==========
-read SNM (mV)       278.7     167.0       234.0        231.5
-write margin (mV)   296.0     454.7       380.8        370.9
-restore (ns)        1.39      0.62        0.68         1.12
-trip at code 0 (mV) 0.24      -0.31       0.11         0.45
-code 3 MPOL 0 (mV)  43.9      74.1        46.2         70.9
-code 3 MPOL 1 (mV)  44.6      74.1        46.6         72.3
-cmr_low_v (V)       0.67      0.53        0.48         0.74
-cmr_high_v (V)      0.92      0.84        0.95         none
-slice read (ns)     1.40      0.84        0.60         0.86
-==================  ========  ==========  ===========  ==========
+====================  ========  ===============  ============  ============
+Figure                ss_cold   ff 1.08 V 125 C  ff wcs -40 C  ss bcs 125 C
+====================  ========  ===============  ============  ============
+read SNM (mV)         278.7     167.0            234.0         231.5
+write margin (mV)     296.0     454.7            380.8         370.9
+restore (ns)          1.39      0.62             0.68          1.12
+trip at code 0 (mV)   0.24      -0.31            0.11          0.45
+code 3 MPOL 0 (mV)    43.9      74.1             46.2          70.9
+code 3 MPOL 1 (mV)    44.6      74.1             46.6          72.3
+cmr_low_v (V)         0.67      0.53             0.48          0.74
+cmr_high_v (V)        0.92      0.84             0.95          none
+slice read (ns)       1.40      0.84             0.60          0.86
+====================  ========  ===============  ============  ============
 
 Every own row of the seq, cell and prechg benches holds at all four. The
 comparator misses comparator_cmr at slow process, 1.08 V and 125 C: a 20 mV
@@ -1099,7 +1093,36 @@ takes the figures from the waveforms and has its own tests.
 9.2 Figures
 -----------
 
-@@SCREEN_TABLE@@
+The table gives the screen's figures at each corner from the CI run of
+commit 85d1676 (extracted leaves, schematic periphery). The ss_cold run
+stopped in its code-0 run with solid 1s (section 10); its DC thresholds and
+its timed read at 3.5 ns are in the run folder and given here.
+
+=========================  =====  ======  ======  ======  =======
+Figure                     tt     ff_hot  sf_hot  fs_hot  ss_cold
+=========================  =====  ======  ======  ======  =======
+weak cell slope (mV/ns)    102    103     46      55      --
+DC thr, code 1, MPOL 0     14.1   18.5    20.3    21.5    12.1
+DC thr, code 2, MPOL 0     33.6   43.8    47.5    49.6    28.9
+DC thr, code 3, MPOL 0     51.6   67.0    72.0    74.8    44.3
+DC thr, code 3, MPOL 1     52.6   67.6    73.1    75.5    45.0
+timed thr, code 1, MPOL 0  96.7   75.3    66.6    77.5    --
+timed thr, code 2, MPOL 0  171.9  148.9   116.7   126.1   --
+timed thr, code 3, MPOL 0  221.0  199.7   154.2   157.6   --
+timed thr, code 1, MPOL 1  39.1   46.8    48.2    58.7    --
+timed thr, code 3, MPOL 1  102.6  138.0   109.9   123.7   --
+thr_error_mv               169.3  132.7   82.2    82.8    --
+polarity_mv                118.4  61.7    44.4    33.9    --
+sag_mv                     189.3  129.7   194.1   208.1   --
+vbn_mv                     28.2   25.7    29.2    30.0    --
+weak cell fails at 3.5 ns  yes    yes     yes     yes     yes
+nominal passes at 3.5 ns   yes    yes     yes     yes     yes
+=========================  =====  ======  ======  ======  =======
+
+Thresholds are in mV. The DC thresholds of the servoed copies agree with the
+comp bench's nominal runs to 0.5 mV. The weak cell's code-0 decision comes
+1.6 to 2.5 ns after the wordline, and at code 3 with expected data 0 it needs
+up to 6 ns of high phase.
 
 9.3 Attempts
 ------------
@@ -1348,7 +1371,7 @@ the cells as they stand, except where the table says otherwise.
        ramp starts and prints 0 otherwise; tests/test_write_post.tcl
 
 11 Power-down leakage attempts
-=============================
+==============================
 
 The powerdown_leakage row (1.0 uA at ff_hot) missed with the cells on VSS,
 because the array alone leaked 1.27 uA. The attempts are recorded below.
@@ -1375,58 +1398,70 @@ which led to attempt 2. The scratch decks of attempts 0 and 1 are not kept.
 12 CPU time
 ===========
 
-The table gives the time of every run of the CI run of commit bb7a9d1, in
+The table gives the time of every run of the CI run of commit 85d1676, in
 seconds, summed over the runs of each bench at each corner (the number of
 runs in brackets where there is more than one: temperatures and seeds). Each
 run is one ngspice process on one thread, and signoff ran eight at a time on
-the eight cores, so a run's time from its deck being written to its log
-being closed, taken from the run folder's file times, stands for its CPU
-time. ngspice does not print its own CPU time in these decks.
+the eight cores, so a run's time from its deck being written to its log or
+post log being closed, taken from the run folder's file times, stands for
+its CPU time. ngspice does not print its own CPU time in these decks.
 
 ===============  ========  ========  ========  ========  ========  ====
 Bench, s (runs)  tt        ss_cold   ff_hot    sf_hot    fs_hot    all
 ===============  ========  ========  ========  ========  ========  ====
-access           1217 (3)  808 (2)   798 (2)   755 (2)   772 (2)   4350
-cell             28 (81)   26 (81)   30 (81)   28 (81)   30 (81)   141
-cmr              4         4         3         3         4         17
-comp             183 (41)  158 (41)  145 (41)  130 (41)  173 (41)  789
-hold             152 (10)  233 (10)  122 (10)  114 (10)  172 (10)  792
-leak             49        51        51        47        47        245
-pd               976       1009      907       883       918       4694
-prechg           5         5         6         6         7         29
-rw               1293      1316      1270      1145      1195      6219
-seq              93        113       93        82        80        461
-supply           336       --        --        --        --        336
+access           1113 (3)  842 (2)   637 (2)   564 (2)   546 (2)   3705
+cell             36 (81)   36 (81)   44 (81)   37 (81)   36 (81)   190
+cmr              8         6         6         5         5         31
+comp             376 (41)  274 (41)  223 (41)  232 (41)  346 (41)  1454
+hold             159 (10)  185 (10)  111 (10)  117 (10)  145 (10)  719
+leak             54        52        51        47        43        249
+pd               652       689       608       584       601       3136
+prechg           9         9         11        10        10        51
+rw               1618      1643      1596      1457      1480      7797
+screen           348       480       299       312       323       1764
+seq              96        115       108       105       107       534
+supply           445       --        --        --        --        445
 ===============  ========  ========  ========  ========  ========  ====
 
-The runs took 301 minutes of CPU time in all, and the signoff run took
-40 minutes of wall time on the eight cores (2387 s in its report), against
-the 30 minutes that the plan aims at. That aim is not met: rw (104 minutes),
-pd (78) and access (73) take most of it, and the whole-macro decks cannot
-go back to the looser tolerance (section 10).
+The runs add up to 335 minutes by their file times, with eight running at a
+time on eight cores and sharing memory bandwidth. `/usr/bin/time` on the whole
+`.ci/run` counted 303 minutes of CPU (18156 s user and 74 s system) and
+47 minutes of wall time. The slice's configuration, the layout, the kit-rule
+script and the unit tests take about 2 minutes of that. The whole run is
+therefore about 1.5 times the 200 CPU-minutes that a two-core machine allows
+within 120 minutes, and the 30-minute aim on eight cores is not met either.
+rw alone is 130 minutes by file times (105 minutes of user time in hand
+runs on a reserved core), pd 52 and access 62. The unit-stack comparator
+raised rw at tt from 1293 s to 1675 s at 1e-4 (hand run), and reltol = 3e-4
+brings it to 1134 s on a reserved core. pd and access went back to 1e-4
+(section 10), which cost about 25 minutes. The next steps are fewer idle
+cycles in rw and a trial of looser time-step control on rw and pd, each
+checked on every figure.
 
 13 Open items
 =============
 
 The parts below are not built yet and stand in signoff/pending: the timed
 SystemVerilog model and its agreement row, the March C- controller with its
-three benches, the drawn slice with its own configuration and the two kit
-rules, the screen bench, the four planted faults, the access search on 10
-mismatch seeds at ss_cold (R3) and the crossing runs. Besides these:
+three benches, and their two planted faults. Besides these:
 
-- The Q delay has 8 ps of margin at ss_cold in the seq bench.
-- The peak VDDP droop reaches 92 mV at ff_hot. The comparators' sensitivity
-  to VDDP has not been checked against it.
+- The screen's rows are not met (section 9.3): the timed threshold and the
+  polarities' agreement are bounded by the output's recovery at the sink
+  current, and the sag and the VBN excursion wait for the next steps named
+  there (a wider NMOS clamp drawn, and a bias line of its own for M7).
+- The screen stops at ss_cold in the code-0 run with solid 1s (section 10),
+  so its rows have no value there.
+- The comparator misses comparator_cmr at the crossing of slow process,
+  1.08 V and 125 C (section 6.6).
+- VDS1 at fs_hot is 0.22 V against the plan's 0.3 V (section 3.3).
+- The whole CI run takes more than the 200 CPU-minutes that a two-core
+  machine allows within 120 minutes (section 12); rw alone takes about
+  two hours of CPU.
+- The decoder, control, io and bias are not drawn, so the macro's area and
+  the periphery's extracted figures are not known.
 - The seq bench has two io bits. The other 14 are gate loads on LOPEN, SE,
   CAPCLK and PDS without their switching current on VDDP. The whole-macro
   benches carry all 16.
 - VDDP reaches 90 % only 3.5 ns after the releasing edge at fs_hot, so the
   first low phase after a wake gives a short precharge. t_wake covers it.
-- In a hand run of the access deck at tt with a 4 ns high phase, the bitline
-  that stays high during a read of a 1 sagged from 0.8 V to about 0.59 V once
-  the other bitline had fallen. The likely path is the first stage's swing
-  coupled back through the M2 units' gate-drain capacitance, the kickback
-  that the plan's access budget counts; it was not traced further. It
-  comes after the decision and the precharge restores it, but its effect on
-  a screen read near a code's threshold is not measured yet (screen bench,
-  pending).
+- Both bitlines rise about 45 mV above VPRE when PREB rises (section 10).

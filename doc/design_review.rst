@@ -112,7 +112,7 @@ The findings of the first review are listed below.
        still leaked 1.27 uA at ff_hot, so its ground VSA is raised by a footer
        with a retention diode in power-down.
      - pd bench figure leak_ua, locked row powerdown_leakage at ff_hot
-       (0.807 uA, CI run, schematic); leak bench, own rows
+       (0.641 uA, CI run of commit 85d1676); leak bench, own rows
        retention_array_leak and retention_held; hold bench, own row
        retention_hold_snm at every corner; each part's leakage in the design
        notes.
@@ -122,19 +122,20 @@ The findings of the first review are listed below.
        to 4.5 ns.
      - The budget was re-split with a kickback segment and a sense gate
        before the capture flip-flop.
-     - access bench, locked row access_time, 1.93 ns at worst (ss_cold,
-       125 C, CI run, schematic); its segments against the budget in the
-       design notes, section 6.3. At the shortest high phase the segment
-       from CLK falling to Q is 0.69 ns against its 0.50 ns budget, inside
-       the total.
+     - access bench, locked row access_time, 3.01 ns at worst (ss_cold,
+       -40 C, CI run of commit 85d1676, extracted leaves); its segments
+       against the budget in the design notes, section 6.3. Q comes 0.475 ns
+       after CLK falling at the shortest high phase (own row
+       clock_to_q_short).
    * - R12
      - high
      - 26 whole-macro transients needed over 40 minutes of CI.
      - access runs on one column with the rest of the array as loads; rw, pd
        and supply keep the whole macro.
      - CPU time per bench and corner in the design notes, section "CPU
-       time", from the CI run. That run took 40 minutes on eight cores,
-       so the 30-minute aim is not met.
+       time", from the CI run of commit 85d1676. That run took 47 minutes
+       on eight cores and 303 CPU-minutes, so neither the 30-minute aim nor
+       the 200 CPU-minute budget is met.
    * - R13
      - high
      - Sized for 0.7 V at ss_cold, M1 left saturation at 0.8 V at fs_hot.
