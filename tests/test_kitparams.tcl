@@ -8,18 +8,7 @@ set cases [file join $root tests cases kitparams]
 set script [file join $root scripts kitparams.tcl]
 source $script
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests checks.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}

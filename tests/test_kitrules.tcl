@@ -8,18 +8,7 @@ set cases [file join $root tests cases kitrules]
 set script [file join $root scripts kitrules.py]
 source [file join $cases make_gds.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests checks.tcl]
 
 proc near {value expected tolerance} {
     expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}

@@ -7,8 +7,7 @@ set root  [file dirname [file dirname [file normalize [info script]]]]
 set tool  [file join $root benches screen_post.tcl]
 source [file join $root tests cases screen make_runs.tcl]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] screen_post_test_[pid]]
-set passed 0
-set failed 0
+source [file join $root tests checks.tcl]
 
 proc run {folder} {
     global tool
@@ -20,15 +19,6 @@ proc run {folder} {
     return [list $status $figures $output]
 }
 
-proc check {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
 
 proc near {figures name expected tolerance} {
     if {![dict exists $figures $name]} { return 0 }
