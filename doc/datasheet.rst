@@ -17,9 +17,11 @@ comparator needs against the expected data. A production tester uses it to
 find cells too weak to build that differential within a chosen high phase.
 Power-down keeps the array's data with the periphery switched off.
 
-Every figure in this datasheet comes from schematic simulation (bench and run
-named with each table). No part of the macro is drawn yet, so no figure is
-from an extracted layout.
+The bitcell, precharge, write driver and comparator are drawn as one column
+slice, and every figure comes from simulations that take those cells from
+their extraction and the decoder, control, io, bias and footer from their
+schematics (bench and run named with each table). The timed SystemVerilog
+model of the macro is not built yet.
 
 2 Pins
 ======
@@ -90,7 +92,10 @@ CE    WE    Cycle
 PD high turns off the comparator bias, the precharge and the periphery
 supply. The wordlines and Q are clamped low, and the array ground is raised
 by its footer, which lowers the array's leakage while the cells keep their
-data. CE and WE read as 0 while power-down is in force.
+data. CE and WE read as 0 while power-down is in force. PD is taken while
+CLK is low: with the clock stopped low it enters at once, and PD rising
+during a high phase, a write's included, waits for that access to end. It
+needs 0.5 ns of setup to CLK rising, as CE does.
 
 Power-down is released only at a falling edge of CLK. The releasing edge is
 the first CLK falling edge after PD falls, where PD falls at least 2.5 ns
