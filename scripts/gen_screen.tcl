@@ -4,6 +4,7 @@
 # ==============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts macro_loads.tcl]
 
 # ------------------------------------------------------------------------------
 # Timing and the screen
@@ -115,7 +116,7 @@ for {set b 0} {$b < $bits} {incr b} {
         append text "xsense$b sense$b cout$b se vddp 0 sg13g2_nand2_1\nvdl$b dl$b 0 0\nvdlb$b dlb$b 0 0\n"
     }
 }
-append text [format "cw_%-5s %-5s 0 %s ; the macro's VSA grid\n" vsa vsa 51.20f]
+append text [format "cw_%-5s %-5s 0 %s ; the macro's VSA grid, as in every bench\n" vsa vsa [macro_vsa_load]]
 
 # Six copies of the comparator, one for each code and polarity, on a bias
 # cell of their own. A servo in the bench holds each copy's output at VDD/2,
