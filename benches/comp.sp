@@ -4,6 +4,19 @@ comp: comparator offset, skew thresholds, polarity and common-mode range
 * ==============================================================================
 .include benches/comp_tb.inc
 
+* ------------------------------------------------------------------------------
+* Nominal or mismatch run
+* ------------------------------------------------------------------------------
+* Two equal NMOS diodes on a rail of their own sit at exactly the same level in
+* the nominal run and apart in a mismatch run. The rows on the plants, the
+* droop and cmr_low_v are judged on the nominal run only, so a mismatch run
+* skips them and measures the offset and the six thresholds.
+vmmref mmrail 0    {vdd}
+immra  mmrail mma  10u
+immrb  mmrail mmb  10u
+xmma   mma   mma   0    0    sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmmb   mmb   mmb   0    0    sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 .control
 
 * ------------------------------------------------------------------------------
@@ -11,6 +24,10 @@ comp: comparator offset, skew thresholds, polarity and common-mode range
 * ------------------------------------------------------------------------------
 alter @vbalctl[pulse] = [ 0 0 0.2n 50p 50p 20n 40n ]
 op
+set nominal = 0
+if abs(v(mma) - v(mmb)) < 1e-9
+  set nominal = 1
+end
 let level = v(vdd)/2
 set vhalf = "$&level"
 let level = v(pre)
@@ -62,94 +79,106 @@ alter vinn dc = $vpreval
 set figures = ( offset_mv plant_p10_mv plant_m10_mv thr1_pol0_mv thr2_pol0_mv thr3_pol0_mv thr1_pol1_mv thr2_pol1_mv thr3_pol1_mv )
 set trip_off = 0
 foreach case 1 2 3 4 5 6 7 8 9
-  set swept = vinp
-  set top = 0.04
-  set bottom = -0.14
-  set plant = 0
-  set offp0 = 0
-  set offp1 = 0
-  if $case < 4
-    set top = 0.05
-    set bottom = -0.05
+  * A mismatch run leaves out the plants, which the nominal run judges
+  set run_case = 1
+  if $nominal = 0
+    if $case = 2
+      set run_case = 0
+    end
+    if $case = 3
+      set run_case = 0
+    end
   end
-  if $case = 2
-    set plant = 0.01
-  end
-  if $case = 3
-    set plant = -0.01
-  end
-  if $case > 3
-    let level = $case - 3
-    set offp0 = "$&level"
-  end
-  if $case > 6
-    set swept = vinn
+  if $run_case = 1
+    set swept = vinp
+    set top = 0.04
+    set bottom = -0.14
+    set plant = 0
     set offp0 = 0
-    let level = $case - 6
-    set offp1 = "$&level"
-  end
+    set offp1 = 0
+    if $case < 4
+      set top = 0.05
+      set bottom = -0.05
+    end
+    if $case = 2
+      set plant = 0.01
+    end
+    if $case = 3
+      set plant = -0.01
+    end
+    if $case > 3
+      let level = $case - 3
+      set offp0 = "$&level"
+    end
+    if $case > 6
+      set swept = vinn
+      set offp0 = 0
+      let level = $case - 6
+      set offp1 = "$&level"
+    end
 
-  * Enables and plant
-  alter vplant dc = $plant
-  alter ve1a dc = 0
-  alter ve1b dc = 0
-  alter ve1c dc = 0
-  alter ve2a dc = 0
-  alter ve2b dc = 0
-  alter ve2c dc = 0
-  if $offp0 > 0
-    alter ve1a dc = $vddval
-  end
-  if $offp0 > 1
-    alter ve1b dc = $vddval
-  end
-  if $offp0 > 2
-    alter ve1c dc = $vddval
-  end
-  if $offp1 > 0
-    alter ve2a dc = $vddval
-  end
-  if $offp1 > 1
-    alter ve2b dc = $vddval
-  end
-  if $offp1 > 2
-    alter ve2c dc = $vddval
-  end
+    * Enables and plant
+    alter vplant dc = $plant
+    alter ve1a dc = 0
+    alter ve1b dc = 0
+    alter ve1c dc = 0
+    alter ve2a dc = 0
+    alter ve2b dc = 0
+    alter ve2c dc = 0
+    if $offp0 > 0
+      alter ve1a dc = $vddval
+    end
+    if $offp0 > 1
+      alter ve1b dc = $vddval
+    end
+    if $offp0 > 2
+      alter ve1c dc = $vddval
+    end
+    if $offp1 > 0
+      alter ve2a dc = $vddval
+    end
+    if $offp1 > 1
+      alter ve2b dc = $vddval
+    end
+    if $offp1 > 2
+      alter ve2c dc = $vddval
+    end
 
-  * Coarse sweep
-  let level = $vpreval + $top
-  set start = "$&level"
-  let level = $vpreval + $bottom
-  set stop = "$&level"
-  dc $swept $start $stop -2m
-  let trip = -1
-  let crossing = -1
-  meas dc crossing when v(out)=$vhalf cross=1
-  if crossing > 0
-    let level = crossing + 2m
+    * Coarse sweep
+    let level = $vpreval + $top
     set start = "$&level"
-    let level = crossing - 2m
+    let level = $vpreval + $bottom
     set stop = "$&level"
-
-    * Fine sweep
-    dc $swept $start $stop -50u
+    dc $swept $start $stop -2m
+    let trip = -1
     let crossing = -1
     meas dc crossing when v(out)=$vhalf cross=1
     if crossing > 0
-      let trip = crossing - $vpreval
+      let level = crossing + 2m
+      set start = "$&level"
+      let level = crossing - 2m
+      set stop = "$&level"
+
+      * Fine sweep
+      dc $swept $start $stop -50u
+      let crossing = -1
+      meas dc crossing when v(out)=$vhalf cross=1
+      if crossing > 0
+        let trip = crossing - $vpreval
+      end
     end
+    let figure = 1000 * trip
+    if $case = 1
+      set trip_off = "$&trip"
+    end
+    if $case > 1
+      let figure = 1000 * (trip - $trip_off)
+    end
+    if $case > 3
+      let figure = -1000 * trip
+    end
+    echo "$figures[$case] = $&figure"
   end
-  let figure = 1000 * trip
-  if $case = 1
-    set trip_off = "$&trip"
-  end
-  if $case > 1
-    let figure = 1000 * (trip - $trip_off)
-  end
-  if $case > 3
-    let figure = -1000 * trip
-  end
-  echo "$figures[$case] = $&figure"
 end
 
 alter vplant dc = 0
@@ -159,6 +188,9 @@ alter ve1c dc = 0
 alter ve2a dc = 0
 alter ve2b dc = 0
 alter ve2c dc = 0
+
+* The droop and the low end of the common-mode range, nominal run only
+if $nominal = 1
 
 * ------------------------------------------------------------------------------
 * Supply droop
@@ -203,10 +235,14 @@ set cmr_bad = 30
 set cmr_none = 1.0
 .include benches/cmr_search.inc
 
+end
+
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 echo "polarity_ok = $polarity"
-echo "cmr_low_v = $cmr_found"
+if $nominal = 1
+  echo "cmr_low_v = $cmr_found"
+end
 .endc
 .end

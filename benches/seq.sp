@@ -190,7 +190,9 @@ save v(vdd) v(clk) v(bal) v(balb) v(tm) v(pd) v(pds) v(preb) v(vddp) v(wlenb) v(
 op
 let aon_leak_na = (i(vmc) - abs(@n.xctrl.xhead.nsg13_lv_pmos[ids])) * 1e9
 let header_op_na = abs(@n.xctrl.xhead.nsg13_lv_pmos[ids]) * 1e9
-tran 50p 370n
+* Output every 50 ps, time step up to 0.5 ns between edges: at tt the figures
+* moved by 1 ps at most against a 50 ps step limit, in 0.6 of the time.
+tran 50p 370n 0 0.5n
 let vs = v(vdd)[0]
 let vh = vs/2
 let vlo = 0.1*vs

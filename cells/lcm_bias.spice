@@ -36,8 +36,7 @@ xsh    VCH   VBN  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2
 xdvcl  VSS   VCL  VSS  VSS sg13_lv_nmos w=5u    l=4u    as=1.7p   ad=1.7p   ps=10.68u pd=10.68u $ 0.2 pF, VCL sits 0.3 V above D
 xdvch  VDD   VCH  VDD  VDD sg13_lv_pmos w=5u    l=4u    as=1.7p   ad=1.7p   ps=10.68u pd=10.68u $ 0.2 pF to VDD, VCH sits near 0.4 V
 
-cw_vbn VBN   VSS  32f  $ 160 um at 0.2 fF/um, along 16 columns of 10 um
-cw_vcl VCL   VSS  32f  $ 160 um at 0.2 fF/um
-cw_vch VCH   VSS  32f  $ 160 um at 0.2 fF/um
+* The VBN, VCL and VCH lines run across the 16 slices; their wire is the
+* macro's (scripts/gen_macro.tcl), not this cell's.
 
 .ends lcm_bias

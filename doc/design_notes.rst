@@ -917,19 +917,35 @@ the inverse and reads it, and each write is followed by reads of other words.
 benches/qcheck.tcl counts the right bits at the middle of each low phase.
 
 These decks, and access, select ngspice's KLU solver in their own .options.
-rw also sets reltol = 3e-4, which took 0.68 of the time at 1e-4 with all 512
-bits read at every corner (hand runs, and the CI run). pd and access keep the
-configuration's 1e-4, because at 3e-4 they stopped with 'timestep too small'
-at ss_cold in CI, and reltol = 1e-3 had stopped rw (section 10). The pd bench starts from the operating point of the
-power-down state and runs as one transient; its leakage, a difference of
-small currents, is taken over a stretch with no switching.
+rw and supply start running, as after a power-on PD pulse: the operating
+point holds the power-down flip-flop in its run state, so the bias lines are
+settled from the start and one idle cycle leads the first write (the wake
+from power-down is the pd bench's). rw sets reltol = RWTOL; pd and supply
+keep the configuration's 1e-4. The tolerance trials are in section 12.
+The pd bench starts from the operating point of the power-down state and
+runs as one transient; its leakage, a difference of small currents, is
+taken over a stretch with no switching.
+
+Wire loads come from one place, the macro netlist typed out by
+scripts/gen_macro.tcl: 0.2 fF/um over the floorplan's lengths. A bench that
+stands in for part of the macro takes them from there
+(scripts/macro_loads.tcl): access and the screen put the macro's wire on
+every line across the slices, and every bench puts the macro's VSA grid on
+VSA. lcm_bias carries no wire of its own; until the CI run of this change
+its VBN, VCL and VCH carried 32 fF each as well as the macro's 24.3 fF.
 
 7.2 Access path
 ---------------
 
 access runs one column with the other 15 columns' loads on the wordline,
 one row path, one lcm_io and the Q load, with the drawn leaves from their
-extraction. benches/access_search.inc runs three transients. The first reads
+extraction. The 15 load columns (precharge, write driver, comparator, io and
+the two read words' cells, bitlines at VPRE) are identical at a corner, so
+one copy stands for them: it reaches each shared line through a 0 V source,
+and a current-controlled source draws 14 times that current from the line
+(replica_taps in scripts/macro_loads.tcl). At tt the three runs gave the
+same access_ns as 15 copies to 0.4 ps, in 187 s of CPU against 1113 s; in a
+mismatch run the copies would share one draw. benches/access_search.inc runs three transients. The first reads
 1, 0 and 1 with a 3 ns high phase and takes, for each read, the wordline at
 50 %, the comparator's decision (COUT's last crossing of VDD/2) and the last
 crossing of the capture flip-flop's master node. The slower read's master
@@ -1076,7 +1092,15 @@ slice with a weak cell on word 0: the bitcell with access devices of
 The 15 neighbours read solid 0s, then solid 1s, with their own comparators
 on the same VBN, VCL and VCH; they keep only the cell that is read, and the
 other 15 cells' drains (about 3 fF a line) are left out to shorten the run.
-Columns 0 and 1 have their io.
+Columns 0 and 1 have their io. Columns 2 to 15, each with a kit NAND2 as its
+sense gate, are identical at a corner, so column 2 stands for all 14: it
+reaches every shared line through a 0 V source, and a current-controlled
+source draws 13 times that current from the line (replica_taps in
+scripts/macro_loads.tcl). Against the CI run of commit 85d1676, which had 14
+copies and the bias cell's own wire on VBN, VCL and VCH, the figures at tt
+moved by 1 mV at most (`signoff sim ... screen --corner tt`), and the run
+took 170 s of CPU against 348 s. The macro's wire is on every line across
+the slices.
 
 One transient a code and polarity, with CLK held high so the wordline stays
 on, gives the weak column's decision time: the last time COUT crosses VDD/2
@@ -1361,9 +1385,28 @@ the cells as they stand, except where the table says otherwise.
    * - The screen's code-0 run with solid 1s stops at ss_cold: its transient
        operating point fails after dynamic gmin, true gmin and source
        stepping
-     - Not found: the same deck converges when run by hand with signoff's
-       start-up file, and nodesets on the bitlines did not help
-     - Not fixed; the screen rows stand in signoff/pending
+     - Not found. With the wire loads of this change the deck also failed by
+       hand, in its fifth run (code 1, expected data 0), while that run alone,
+       or after the runs before it in a shorter deck, converged; a clamp
+       diode on the bench's reference let the whole deck through. The
+       operating point depends on the runs before it.
+     - Columns 2 to 15 stand as one copy with their line currents drawn 14
+       times (section 9.1): the deck then ran at ss_cold with every figure
+       (`signoff sim ... screen --corner ss_cold`), in 164 s against 480 s.
+       The cause is not known, so a later change may bring it back
+   * - 'timestep too small' at the bench's reference node mref, in rw at
+       reltol = 5e-4, in rw at ss with trap integration, and in pd at ss_cold
+       with trtol = 20 (section 12)
+     - The node is only the first in ngspice's list that fails the
+       convergence test: with 1 pF on mref, or a clamp diode, or the
+       default solver in place of KLU, rw stopped at the same time to six
+       digits. All node voltages of the rw run at 5e-4 (tt), written up to
+       the stop at 273.4 ns, show the capture masters of the eight odd
+       columns flipping in three steps of about 90 ps as COUT rises; the
+       matrix has 15232 unknowns for 1882 circuit nodes, since every PSP
+       device brings three internal nodes (gp, si, noi)
+     - Not fixed. Every macro bench keeps a tolerance that ran through at
+       every corner (section 12)
    * - A cell seed that flipped as the bench released it passed the write
        margin with 800 mV
      - The flip was taken as the first crossing of Q and QB, wherever it came
@@ -1398,45 +1441,64 @@ which led to attempt 2. The scratch decks of attempts 0 and 1 are not kept.
 12 CPU time
 ===========
 
-The table gives the time of every run of the CI run of commit 85d1676, in
-seconds, summed over the runs of each bench at each corner (the number of
-runs in brackets where there is more than one: temperatures and seeds). Each
-run is one ngspice process on one thread, and signoff ran eight at a time on
-the eight cores, so a run's time from its deck being written to its log or
-post log being closed, taken from the run folder's file times, stands for
-its CPU time. ngspice does not print its own CPU time in these decks.
+12.1 Per bench
+--------------
 
-===============  ========  ========  ========  ========  ========  ====
-Bench, s (runs)  tt        ss_cold   ff_hot    sf_hot    fs_hot    all
-===============  ========  ========  ========  ========  ========  ====
-access           1113 (3)  842 (2)   637 (2)   564 (2)   546 (2)   3705
-cell             36 (81)   36 (81)   44 (81)   37 (81)   36 (81)   190
-cmr              8         6         6         5         5         31
-comp             376 (41)  274 (41)  223 (41)  232 (41)  346 (41)  1454
-hold             159 (10)  185 (10)  111 (10)  117 (10)  145 (10)  719
-leak             54        52        51        47        43        249
-pd               652       689       608       584       601       3136
-prechg           9         9         11        10        10        51
-rw               1618      1643      1596      1457      1480      7797
-screen           348       480       299       312       323       1764
-seq              96        115       108       105       107       534
-supply           445       --        --        --        --        445
-===============  ========  ========  ========  ========  ========  ====
+CPUTABLE
 
-The runs add up to 335 minutes by their file times, with eight running at a
-time on eight cores and sharing memory bandwidth. `/usr/bin/time` on the whole
-`.ci/run` counted 303 minutes of CPU (18156 s user and 74 s system) and
-47 minutes of wall time. The slice's configuration, the layout, the kit-rule
-script and the unit tests take about 2 minutes of that. The whole run is
-therefore about 1.5 times the 200 CPU-minutes that a two-core machine allows
-within 120 minutes, and the 30-minute aim on eight cores is not met either.
-rw alone is 130 minutes by file times (105 minutes of user time in hand
-runs on a reserved core), pd 52 and access 62. The unit-stack comparator
-raised rw at tt from 1293 s to 1675 s at 1e-4 (hand run), and reltol = 3e-4
-brings it to 1134 s on a reserved core. pd and access went back to 1e-4
-(section 10), which cost about 25 minutes. The next steps are fewer idle
-cycles in rw and a trial of looser time-step control on rw and pd, each
-checked on every figure.
+12.2 Tolerance trials
+---------------------
+
+The whole-macro decks run at gear integration with the KLU solver. Looser
+settings were tried on rw and pd, each run by hand on one core of its own
+with six to eight runs at a time, from the decks of this change (rw with one
+idle cycle, 66 cycles in all) or of commit 10020ce (rw with six, marked
+"old"). "ss, 1.2 V" is slow process at -40 C with VDD left at 1.2 V, a
+stress case from a mistyped header; every other row is at a locked corner.
+
+=================================  ==================  =========================
+Deck and setting                   Corner              Result
+=================================  ==================  =========================
+rw old, reltol 3e-4 (as in CI)     tt                  512 bits, 1248 s
+rw old, reltol 3e-4, abstol 1e-10  tt                  512 bits, 1207 s
+rw old, reltol 5e-4                tt                  stopped at 273.4 ns
+rw old, 3e-4, trtol 20             tt                  stopped at 372.9 ns
+rw old, trap, 3e-4                 tt                  512 bits, 940 s
+rw old, trap, 3e-4                 ss, 1.2 V           stopped at 323.5 ns
+rw old, trap, 3e-4, trtol 10       ss, 1.2 V           512 bits, 928 s
+rw old, trap, 3e-4, trtol 20       tt                  512 bits, 735 s
+rw old, trap, 3e-4, trtol 20       ss, 1.2 V           stopped at 364.0 ns
+rw old, any of the above, itl4 100 as above            stopped at the same time
+rw, reltol 3e-4                    tt                  512 bits, 1323 s
+rw, reltol 3e-4                    ss_cold             stopped at 214.7 ns
+rw, reltol 2e-4                    ff, sf, fs_hot      512 bits, 1385 to 1432 s
+rw, 1e-4, trtol 20                 tt                  512 bits, 1381 s
+rw, 1e-4, trtol 20                 ss_cold             stopped at 184.6 ns
+rw, 1e-4, trtol 40 (adopted)       tt, ss_cold         512 bits, 1138 s, 1192 s
+rw, 1e-4, trtol 40 (adopted)       sf_hot, fs_hot      512 bits, 1008 s, 1023 s
+rw, 1e-4, trtol 40 (adopted)       ff_hot              512 bits, 1055 s
+pd, reltol 1e-4 (as in CI)         tt, ss_cold, fs     all figures, 616, 693, 616 s
+pd, trap, 3e-4, trtol 20           tt                  all figures, 249 s
+pd, trap, 3e-4, trtol 20           ss, 1.2 V; ss_cold  stopped at 52.8 and 139.3 ns
+pd, 1e-4, trtol 20                 ss_cold             stopped at 44.2 ns
+pd, 1e-4, trtol 40                 tt, ss_cold, ff     all rows met, 384 to 408 s
+supply, trap, 3e-4, trtol 20       tt                  idd_ma 0.6526 against 0.6503, 199 s against 430 s
+seq, time step up to 0.5 ns        tt                  figures within 1 ps, 69 s against 116 s
+=================================  ==================  =========================
+
+A stop is deterministic: the same deck stops at the same time to six
+digits, with 1 pF or a clamp diode on the reference node mref that ngspice
+names, with the default solver, and with itl4 = 100. A setting that runs at
+one corner stops at another, and a setting that ran at every corner in one
+CI run (rw at 3e-4) stopped at ss_cold once the deck changed, so a setting
+is adopted only after it has run at every corner. rw takes trtol = 40 at
+reltol = 1e-4, which keeps the Newton tolerance and loosens only the step
+control, and which ran at all five corners. pd keeps the configuration's
+setting: at trtol = 40 it met every row, but the wake figure, the last time
+VBN leaves its band, moved from 42.5 to 52.4 ns at tt and read 95.5 ns at
+ff_hot, so that figure follows the step control. seq takes a time step of
+up to 0.5 ns between its 50 ps output points. supply keeps the
+configuration's setting, since trap stopped rw and pd elsewhere.
 
 13 Open items
 =============

@@ -279,12 +279,15 @@ extraction unless they say schematic.
      - VSA carried different wire loads in different benches, wake was judged
        against a VBN that moves in operation, and the 92 mV VDDP droop was
        never applied to a comparator.
-     - leak, hold and pd take the macro's VSA wire load (51.2 fF) from
-       macro/lugcellmargin.spice. wake_ns runs from the releasing edge to the
+     - Every bench takes the macro's VSA wire load (48.64 fF) from
+       macro/lugcellmargin.spice through scripts/macro_loads.tcl, and access
+       and the screen take the macro's wire on every line across the slices
+       from there too; lcm_bias no longer carries 32 fF of its own on VBN,
+       VCL and VCH, which had doubled the macro's wire. wake_ns runs from the releasing edge to the
        last time VBN leaves the band that it holds over the reads that
        follow. The comp bench finds the code-0 trip point again with the
        comparator's supply 92 mV low.
-     - leak, hold and pd benches; pd figures vbn_band_mv and wake_ns, own
+     - leak, hold, pd, access and screen benches; pd figures vbn_band_mv and wake_ns, own
        row pd_wake; comp bench figure droop_shift_mv, own row comp_droop
        (0.5 mV at most, hand runs).
 

@@ -105,16 +105,29 @@ append text "xbias ibias vbn vcl vch pds pdsn vddp 0 lcm_bias\n"
 append text "xfoot vsa pds pdsn 0 lcm_arraysw\n"
 
 # Columns 0 and 1 have their io, Q loaded by 10 fF. The other neighbours'
-# comparators drive a kit NAND2 as their sense gate.
-append text "\n* sixteen columns, column 0 with the weak cell\n"
-for {set b 0} {$b < $bits} {incr b} {
+# comparators drive a kit NAND2 as their sense gate. Columns 2 to 15 are
+# identical at a corner, so column 2 stands for all 14, with its current on
+# every shared line drawn 14 times (replica_taps in scripts/macro_loads.tcl).
+set copies [expr {$bits - 2}]
+set shared [list wl0 preb wen bal balb vbn vcl vch pdsn {*}$skew vdd vddp vsa vpre se]
+append text "\n* sixteen columns, column 0 with the weak cell, column 2 for columns 2 to 15\n"
+for {set b 0} {$b < 3} {incr b} {
     set kind [expr {$b == 0 ? "screen_column" : "screen_neighbour"}]
-    append text "xs$b [join $wls] preb wen dl$b dlb$b bal balb vbn vcl vch pdsn $skew cout$b vdd vddp vsa 0 vpre $kind\n"
     if {$b < 2} {
+        append text "xs$b [join $wls] preb wen dl$b dlb$b bal balb vbn vcl vch pdsn $skew cout$b vdd vddp vsa 0 vpre $kind\n"
         append text "xio$b 0 lopen dl$b dlb$b cout$b se capclk pds q$b vddp 0 lcm_io\ncq$b q$b 0 10f\n"
     } else {
-        append text "xsense$b sense$b cout$b se vddp 0 sg13g2_nand2_1\nvdl$b dl$b 0 0\nvdlb$b dlb$b 0 0\n"
+        append text [replica_taps $shared $copies]
+        set ports {}
+        foreach net [list {*}$wls preb wen dl$b dlb$b bal balb vbn vcl vch pdsn {*}$skew cout$b vdd vddp vsa 0 vpre] {
+            lappend ports [expr {$net in $shared ? "r_$net" : $net}]
+        }
+        append text "xs$b [join $ports] $kind\n"
+        append text "xsense$b sense$b cout$b r_se r_vddp 0 sg13g2_nand2_1\nvdl$b dl$b 0 0\nvdlb$b dlb$b 0 0\n"
     }
+}
+foreach net [list preb wen bal balb vbn vcl vch pdsn {*}$skew] {
+    append text [format "cw_%-5s %-5s 0 %s ; the macro's wire across its 16 slices\n" $net $net [macro_line_load $net]]
 }
 append text [format "cw_%-5s %-5s 0 %s ; the macro's VSA grid, as in every bench\n" vsa vsa [macro_vsa_load]]
 
@@ -148,7 +161,7 @@ foreach pol {0 1} {
 }
 
 append text "\n* solid data, 0s for one = 0 and 1s for one = 1; bitlines at VPRE\n"
-for {set b 0} {$b < $bits} {incr b} {
+for {set b 0} {$b < 3} {incr b} {
     set line ".ic"
     for {set w 0} {$w < ($b ? 1 : 16)} {incr w} {
         append line " v(xs$b.xcell$w.q)={vdd*one} v(xs$b.xcell$w.qb)={vdd*(1-one)}"
@@ -157,10 +170,10 @@ for {set b 0} {$b < $bits} {incr b} {
 }
 append text "* bitlines precharged, as a guess for the operating point\n"
 set line ".nodeset"
-for {set b 0} {$b < $bits} {incr b} {
+for {set b 0} {$b < 3} {incr b} {
     append line " v(xs$b.bl)={vpre} v(xs$b.blb)={vpre}"
-    if {$b % 8 == 7} { append text "$line\n" ; set line ".nodeset" }
 }
+append text "$line\n"
 append text "* running, as after a power-on PD pulse: the power-down flip-flop holds the run state\n"
 append text ".ic v(pds)=0 v(pdsn)={vdd} v(xctrl.mst)=0 v(xctrl.mstb)={vdd} v(xctrl.pst)=0 v(xctrl.pstb)={vdd}\n"
 append text ".nodeset v(pds)=0 v(pdsn)={vdd} v(xctrl.mst)=0 v(xctrl.mstb)={vdd} v(xctrl.pst)=0 v(xctrl.pstb)={vdd}\n"
