@@ -119,12 +119,12 @@ Parameter                                   Min      Max      Unit
 ==========================================  =======  =======  ======
 t_cyc, CLK period                           10                ns
 t_low, CLK low phase                        5.0               ns
-t_high, CLK high phase                      2.6               ns
+t_high, CLK high phase                      2.5               ns
 t_setup, CE WE A D                          0.5               ns
 t_setup, TM MC MPOL                         1.0               ns
 t_hold, every input                         0.35              ns
 t_cq, CLK falling to Q valid                         0.5      ns
-t_access, shortest high phase plus its Q             3.1      ns
+t_access, shortest high phase plus its Q             3.0      ns
 t_wake, releasing edge to first access      60                ns
 PD setup to CLK rising, entry               0.5               ns
 PD setup to the releasing CLK falling edge  2.5               ns
@@ -132,10 +132,10 @@ PD setup to the releasing CLK falling edge  2.5               ns
 
 The access time is the shortest high phase that reads a 0 and a 1 right at
 code 0 plus the delay from CLK falling to Q at that phase. Its worst figure
-is 3.01 ns at slow process, 1.08 V and -40 C, with a shortest high phase of
-2.54 ns (access bench, extracted leaves with the schematic periphery, CI run
-of commit 85d1676). t_high and t_access above are those figures rounded up.
-t_cq holds at the shortest high phase: Q comes at most 0.475 ns after CLK
+is 2.97 ns at slow process, 1.08 V and -40 C, with a shortest high phase of
+2.50 ns (access bench, extracted leaves with the schematic periphery, CI run
+of commit 10fc6c6). t_high and t_access above are those figures rounded up.
+t_cq holds at the shortest high phase: Q comes at most 0.474 ns after CLK
 falling there (same run, ss_cold, -40 C). PD entering power-down needs the
 same 0.5 ns setup to CLK rising as CE; an edge inside that window is taken in
 that low phase or the next, and an access that has started runs to its end.
@@ -164,7 +164,7 @@ TM    MPOL  Units switched off             The read returns the expected data if
 ====  ====  =============================  ====================================
 
 The thresholds below are the mean of 40 mismatch seeds at each corner, for
-each polarity (bench comp, extracted comparator, CI run of commit 85d1676).
+each polarity (bench comp, extracted comparator, CI run of commit 10fc6c6).
 The specification sets 0, 20, 40 and 60 mV, and code 3 is held to
 60 +/- 20 mV at every corner.
 
@@ -191,26 +191,26 @@ code's differential. The screen bench measures this with a weak cell of about
 4 uA (access devices 0.15/5 um) on a real column among 15 neighbours reading
 solid data: the timed threshold, the weak cell's bitline slope times its extra
 decision time over code 0, is listed below beside the DC threshold of the
-same comparator (screen bench, extracted leaves, CI run of commit 85d1676;
-the ss_cold run stopped and gives no timed figure).
+same comparator (screen bench, extracted leaves, CI run of commit 10fc6c6).
 
-=========================  =====  ======  ======  ======
-Threshold at code 3 (mV)   tt     ff_hot  sf_hot  fs_hot
-=========================  =====  ======  ======  ======
-DC, MPOL 0                 51.6   67.0    72.0    74.8
-timed, MPOL 0              221.0  199.7   154.2   157.6
-DC, MPOL 1                 52.6   67.6    73.1    75.5
-timed, MPOL 1              102.6  138.0   109.9   123.7
-=========================  =====  ======  ======  ======
+=========================  =====  =======  ======  ======  ======
+Threshold at code 3 (mV)   tt     ss_cold  ff_hot  sf_hot  fs_hot
+=========================  =====  =======  ======  ======  ======
+DC, MPOL 0                 51.6   44.3     67.0    72.0    74.8
+timed, MPOL 0              220.1  309.9    198.5   153.1   157.1
+DC, MPOL 1                 52.6   45.0     67.6    73.1    75.5
+timed, MPOL 1              102.5  85.2     137.7   109.6   123.6
+=========================  =====  =======  ======  ======  ======
 
 The timed threshold is well above the DC one, and higher with MPOL = 0,
 whose output must fall at the sink current. A cell passes a read at code k
 when its read current builds the timed threshold before the falling edge.
 At the screen high phase of 3.5 ns and code 3 the weak cell reads its 0
-wrong and a nominal cell right at every corner, ss_cold included (the timed
-read's figures in the run folders; the rows screen_weak_fails and
-screen_nominal_passes give no value while the ss_cold run stops in an
-earlier transient). The plan's aim of
+wrong and a nominal cell right at every corner (rows screen_weak_fails and
+screen_nominal_passes). At ss_cold the timed threshold with MPOL = 0 is the
+highest because the comparator's output, below VDD/2 before the wordline,
+is not lifted across it at code 0, so the code-0 reference is the wordline
+itself (design notes, section 9.2). The plan's aim of
 a timed threshold within 10 mV of the DC one is not met (design notes,
 section 9.3).
 
@@ -231,7 +231,7 @@ must pass at which high phase) is the product's test programme's choice.
 7 Characteristics
 =================
 
-The figures below come from the CI run of commit 85d1676 (extracted bitcell,
+The figures below come from the CI run of commit 10fc6c6 (extracted bitcell,
 precharge, write driver and comparator, schematic periphery). Min and Max
 are the extremes over the five corners, and over -40 and 125 C where the
 bench runs both, with the corner where they occur. The margins are the mean
@@ -242,9 +242,9 @@ and 25 C.
 ======================================  ===================  ========  ====================  ====
 Characteristic                          Min (where)          Typ (tt)  Max (where)           Unit
 ======================================  ===================  ========  ====================  ====
-access time, code 0                                          1.51      3.01 (ss_cold -40)    ns
-shortest high phase, code 0                                  1.25      2.54 (ss_cold -40)    ns
-clock to Q at the shortest high phase                        0.279     0.475 (ss_cold -40)   ns
+access time, code 0                                          1.51      2.97 (ss_cold -40)    ns
+shortest high phase, code 0                                  1.23      2.50 (ss_cold -40)    ns
+clock to Q at the shortest high phase                        0.279     0.474 (ss_cold -40)   ns
 read SNM, mean - 3 sigma                127.8 (ff_hot 125)                                   mV
 write margin, mean - 3 sigma            227.5 (ss_cold -40)                                  mV
 cell read current, nominal              33.5 (ss_cold)       59.8                            uA

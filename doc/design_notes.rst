@@ -696,7 +696,7 @@ and read 1.05 uA at ff_hot; with free bitlines it reads 0.64 uA.
 =========
 
 Every figure in this section was copied from the report and the run folders
-of the CI run of commit 85d1676 on 25 December 2026, on a clean clone
+of the CI run of commit 10fc6c6 on 26 December 2026, on a clean clone
 (`.ci/run`, which calls `make test` and with it `signoff run` on both
 configurations), unless a table names another run. The bitcell, precharge,
 write driver and comparator are simulated from their extraction and the rest
@@ -710,12 +710,12 @@ the macro, with everything that failed in signoff/pending.
 The table gives each locked row's worst figure over its corners, temperatures
 and seeds, as the report states it.
 
-===================  ==================  ============  ======================================  =====================
+===================  ==================  ============  ======================================  =============
 Row                  Limit               Worst figure  Where                                   Status
-===================  ==================  ============  ======================================  =====================
+===================  ==================  ============  ======================================  =============
 rw_typical           >= 512 bits         512 bits      tt                                      met
 rw_corners           >= 512 bits         512 bits      tt                                      met
-access_time          <= 4 ns             3.01144 ns    ss_cold temp=-40                        met
+access_time          <= 4 ns             2.97093 ns    ss_cold temp=-40                        met
 read_snm             >= 100 mV           127.8346 mV   ff_hot temp=125, 3sigma of 40 samples   met
 write_margin         >= 200 mV           227.4983 mV   ss_cold temp=-40, 3sigma of 40 samples  met
 comparator_offset    <= 8 mV             4.292337 mV   fs_hot, sigma of 40 samples             met
@@ -724,7 +724,7 @@ test_threshold_pol1  >= 40 and <= 80 mV  75.22632 mV   fs_hot, mean of 40 sample
 comparator_cmr       <= 0.7 V            0.67 V        ss_cold                                 met
 powerdown_leakage    <= 1 uA             0.641434 uA   ff_hot                                  met
 powerdown_retention  >= 256 bits         256 bits      tt                                      met
-supply_current       <= 1.2 mA           0.6501428 mA  tt                                      met
+supply_current       <= 1.2 mA           0.6503528 mA  tt                                      met
 model_agreement      <= 15 %             --            --                                      pending
 bist_bench           <= 0 failures       --            --                                      pending
 bist_reset           <= 0 outputs        --            --                                      pending
@@ -733,51 +733,54 @@ bist_setup_slow      >= 0 ns             --            --                       
 bist_hold_slow       >= 0 ns             --            --                                      pending
 bist_setup_fast      >= 0 ns             --            --                                      pending
 bist_hold_fast       >= 0 ns             --            --                                      pending
-access_time_stretch  <= 2.5 ns           1.51389 ns    tt                                      met (stretch)
+access_time_stretch  <= 2.5 ns           1.51134 ns    tt                                      met (stretch)
 read_snm_stretch     >= 130 mV           135.743 mV    fs_hot temp=125, 3sigma of 40 samples   met (stretch)
-===================  ==================  ============  ======================================  =====================
+===================  ==================  ============  ======================================  =============
 
 6.2 Own rows
 ------------
 
-The project's own rows (signoff/lugcellmargin.toml), likewise. The screen's
-rows have no value because the ss_cold run of the screen stopped (section
-10); their figures at the other corners are in section 9.2.
+The project's own rows (signoff/lugcellmargin.toml), likewise. The four
+screen rows that are not met carry their three attempts' records
+(doc/attempts, out_of_reach in the configuration) and stand in
+signoff/pending; signoff reported the records as missing files in that run,
+where they were still written as text, and they are files since. Their
+figures at every corner are in section 9.2.
 
-=====================  =======================  ==============  ============================  =======
+=====================  =======================  ==============  ============================  ==============
 Row                    Limit                    Worst figure    Where                         Status
-=====================  =======================  ==============  ============================  =======
+=====================  =======================  ==============  ============================  ==============
 comp_polarity          >= 1 pass                1 pass          tt                            met
 comp_plant_p10         >= 9.7 and <= 10.3 mV    10 mV           tt                            met
 comp_plant_m10         >= -10.3 and <= -9.7 mV  -10 mV          tt                            met
 cmr_high               >= 0.8 V                 0.91 V          fs_hot                        met
 cell_read_current      >= 12 uA                 33.5421 uA      ss_cold                       met
-precharge_restore      <= 4 ns                  1.39487 ns      ss_cold                       met
-write_time             <= 1 ns                  0.406112 ns     ss_cold                       met
-wordline_delay         <= 0.65 ns               0.4566 ns       ss_cold                       met
-clock_to_q             <= 0.5 ns                0.49286 ns      ss_cold                       met
+precharge_restore      <= 4 ns                  1.39361 ns      ss_cold                       met
+write_time             <= 1 ns                  0.40613 ns      ss_cold                       met
+wordline_delay         <= 0.65 ns               0.45676 ns      ss_cold                       met
+clock_to_q             <= 0.5 ns                0.49287 ns      ss_cold                       met
 edge_order             >= 1 pass                1 pass          tt                            met
 latch_reopen           >= 1 pass                1 pass          tt                            met
 skew_held              >= 1 pass                1 pass          tt                            met
 pd_release             >= 1 pass                1 pass          tt                            met
-pd_wake                <= 200 ns                52.8666 ns      fs_hot                        met
+pd_wake                <= 200 ns                95.4367 ns      ff_hot                        met
 pd_stopped_clock       >= 128 bits              128 bits        tt                            met
 pd_preb                >= 1 V                   1.08 V          ss_cold                       met
 retention_array_leak   <= 0.6 uA                0.444986 uA     ff_hot                        met
 retention_held         >= 1 pass                1 pass          tt                            met
 retention_hold_snm     >= 100 mV                268.6541 mV     sf_hot, 3sigma of 10 samples  met
-screen_threshold       <= 10 mV                 --              --                            pending
-screen_polarity        <= 10 mV                 --              --                            pending
-screen_sag             <= 50 mV                 --              --                            pending
-screen_vbn             <= 10 mV                 --              --                            pending
-screen_weak_fails      >= 1 pass                --              --                            pending
-screen_nominal_passes  >= 1 pass                --              --                            pending
+screen_threshold       <= 10 mV                 265.6 mV        ss_cold                       unmet, pending
+screen_polarity        <= 10 mV                 224.7 mV        ss_cold                       unmet, pending
+screen_sag             <= 50 mV                 207.4 mV        fs_hot                        unmet, pending
+screen_vbn             <= 10 mV                 30.03 mV        fs_hot                        unmet, pending
+screen_weak_fails      >= 1 pass                1 pass          tt                            met
+screen_nominal_passes  >= 1 pass                1 pass          tt                            met
 comp_droop             >= -1 and <= 1 mV        0.196 mV        sf_hot                        met
 pd_before_write        >= 1 pass                1 pass          tt                            met
 pd_during_write        >= 1 pass                1 pass          tt                            met
 pd_vsa_settled         >= -5 and <= 5 mV        -0.00635863 mV  fs_hot                        met
-clock_to_q_short       <= 0.5 ns                0.47469 ns      ss_cold temp=-40              met
-=====================  =======================  ==============  ============================  =======
+clock_to_q_short       <= 0.5 ns                0.47424 ns      ss_cold temp=-40              met
+=====================  =======================  ==============  ============================  ==============
 
 6.3 Access time against the budget
 ----------------------------------
@@ -787,28 +790,28 @@ wordline at 50 % (wl_ns), the wordline to the comparator's decision (dec_ns),
 the rest of the shortest high phase (setup_ns: sense gate, capture setup and
 the 100 ps step), the phase itself and CLK falling to Q at that phase.
 
-==================  ====  =======  ======  ======  ======
-Segment (ns)        tt    ss_cold  ff_hot  sf_hot  fs_hot
-==================  ====  =======  ======  ======  ======
-wl_ns, -40 C        0.28  0.46     0.19    0.35    0.38
-dec_ns, -40 C       0.54  1.50     0.43    0.72    0.90
-setup_ns, -40 C     0.41  0.57     0.29    0.45    0.51
-phase_ns, -40 C     1.22  2.54     0.91    1.52    1.79
-q_ns, -40 C         0.28  0.47     0.18    0.35    0.39
-access_ns, -40 C    1.50  3.01     1.08    1.87    2.18
-wl_ns, 125 C        0.29  0.46     0.20    0.35    0.37
-dec_ns, 125 C       0.66  0.96     0.61    0.73    0.78
-setup_ns, 125 C     0.40  0.48     0.37    0.37    0.47
-phase_ns, 125 C     1.36  1.89     1.18    1.44    1.62
-q_ns, 125 C         0.28  0.46     0.20    0.34    0.39
-access_ns, 125 C    1.64  2.35     1.38    1.78    2.01
-==================  ====  =======  ======  ======  ======
+================  ====  =======  ======  ======  ======
+Segment (ns)      tt    ss_cold  ff_hot  sf_hot  fs_hot
+================  ====  =======  ======  ======  ======
+wl_ns, -40 C      0.27  0.44     0.18    0.34    0.36
+dec_ns, -40 C     0.53  1.49     0.43    0.71    0.89
+setup_ns, -40 C   0.41  0.57     0.30    0.44    0.51
+phase_ns, -40 C   1.20  2.50     0.90    1.50    1.76
+q_ns, -40 C       0.28  0.47     0.18    0.35    0.39
+access_ns, -40 C  1.48  2.97     1.08    1.85    2.15
+wl_ns, 125 C      0.27  0.43     0.19    0.33    0.35
+dec_ns, 125 C     0.66  0.94     0.61    0.72    0.77
+setup_ns, 125 C   0.40  0.49     0.37    0.37    0.47
+phase_ns, 125 C   1.33  1.86     1.16    1.42    1.59
+q_ns, 125 C       0.28  0.46     0.20    0.34    0.39
+access_ns, 125 C  1.62  2.32     1.37    1.76    1.98
+================  ====  =======  ======  ======  ======
 
 The plan's budget at the worst corner is 0.65 ns to the wordline, 0.70 ns
 to 100 mV of differential, 1.10 ns for the comparator, 0.30 ns for the sense
 gate and capture setup and 0.50 ns from the falling edge to Q, 3.25 ns in
 all against the 4.0 ns limit. At the worst corner, ss_cold at -40 C, the
-access time is 3.01 ns: 0.46 ns to the wordline, 1.50 ns to the comparator's
+access time is 2.97 ns: 0.44 ns to the wordline, 1.49 ns to the comparator's
 decision (budget 1.80 ns for the differential and the comparator together),
 0.57 ns of setup and step (budget 0.30 ns) and 0.47 ns to Q (budget 0.50 ns).
 The comparator is slower than in the first circuit (0.9 ns more at ss_cold),
@@ -884,6 +887,12 @@ step from balance crosses VDD/2 within 1.5 ns only from 0.74 V up, so no
 common mode from 0.70 V passes there. The specification sets the 0.7 V
 common mode at slow and cold, where it holds (0.67 V), but the case is a
 miss at a crossing and stands in signoff/pending (crossing_cmr_ss_hot).
+Hand runs of the comp bench at that crossing on the netlists of commit
+10fc6c6 (`signoff sim crossings/crossings.toml comp --samples 0 --corner
+ss_bcs_hot`) read 0.74 V with the extracted comparator and 0.68 V with its
+schematic: the step is slower through the drawn D and X nodes, which carry
+about 11 fF of wire each. Shorter D and X routing in the drawing is the
+next step; it is not tried yet.
 
 6.7 Access time on mismatch seeds
 ---------------------------------
@@ -1118,35 +1127,40 @@ takes the figures from the waveforms and has its own tests.
 -----------
 
 The table gives the screen's figures at each corner from the CI run of
-commit 85d1676 (extracted leaves, schematic periphery). The ss_cold run
-stopped in its code-0 run with solid 1s (section 10); its DC thresholds and
-its timed read at 3.5 ns are in the run folder and given here.
-
-=========================  =====  ======  ======  ======  =======
-Figure                     tt     ff_hot  sf_hot  fs_hot  ss_cold
-=========================  =====  ======  ======  ======  =======
-weak cell slope (mV/ns)    102    103     46      55      --
-DC thr, code 1, MPOL 0     14.1   18.5    20.3    21.5    12.1
-DC thr, code 2, MPOL 0     33.6   43.8    47.5    49.6    28.9
-DC thr, code 3, MPOL 0     51.6   67.0    72.0    74.8    44.3
-DC thr, code 3, MPOL 1     52.6   67.6    73.1    75.5    45.0
-timed thr, code 1, MPOL 0  96.7   75.3    66.6    77.5    --
-timed thr, code 2, MPOL 0  171.9  148.9   116.7   126.1   --
-timed thr, code 3, MPOL 0  221.0  199.7   154.2   157.6   --
-timed thr, code 1, MPOL 1  39.1   46.8    48.2    58.7    --
-timed thr, code 3, MPOL 1  102.6  138.0   109.9   123.7   --
-thr_error_mv               169.3  132.7   82.2    82.8    --
-polarity_mv                118.4  61.7    44.4    33.9    --
-sag_mv                     189.3  129.7   194.1   208.1   --
-vbn_mv                     28.2   25.7    29.2    30.0    --
-weak cell fails at 3.5 ns  yes    yes     yes     yes     yes
-nominal passes at 3.5 ns   yes    yes     yes     yes     yes
-=========================  =====  ======  ======  ======  =======
+commit 10fc6c6 (extracted leaves, schematic periphery, columns 2 to 15 as one
+copy).
+============================  =====  =======  ======  ======  ======
+Figure                        tt     ss_cold  ff_hot  sf_hot  fs_hot
+============================  =====  =======  ======  ======  ======
+weak cell slope (mV/ns)       102    73       102     46      54
+DC thr, code 1, MPOL 0        14.1   12.1     18.5    20.3    21.5
+DC thr, code 2, MPOL 0        33.6   28.9     43.8    47.5    49.6
+DC thr, code 3, MPOL 0        51.6   44.3     67.0    72.0    74.8
+DC thr, code 3, MPOL 1        52.6   45.0     67.6    73.1    75.5
+timed thr, code 1, MPOL 0     95.8   250.1    74.2    66.0    77.2
+timed thr, code 2, MPOL 0     171.2  285.1    147.9   115.8   125.7
+timed thr, code 3, MPOL 0     220.1  309.9    198.5   153.1   157.1
+timed thr, code 1, MPOL 1     38.7   43.1     46.2    47.9    58.4
+timed thr, code 3, MPOL 1     102.5  85.2     137.7   109.6   123.6
+code-0 decision, MPOL 0 (ns)  1.60   0.00     1.94    2.47    2.35
+thr_error_mv                  168.4  265.6    131.5   81.1    82.3
+polarity_mv                   117.6  224.7    60.8    43.5    33.5
+sag_mv                        188.4  185.2    129.2   193.1   207.4
+vbn_mv                        28.1   24.9     25.7    29.2    30.0
+weak cell fails at 3.5 ns     yes    yes      yes     yes     yes
+nominal passes at 3.5 ns      yes    yes      yes     yes     yes
+============================  =====  =======  ======  ======  ======
 
 Thresholds are in mV. The DC thresholds of the servoed copies agree with the
 comp bench's nominal runs to 0.5 mV. The weak cell's code-0 decision comes
 1.6 to 2.5 ns after the wordline, and at code 3 with expected data 0 it needs
-up to 6 ns of high phase.
+up to 6 ns of high phase. At ss_cold with expected data 0 the output sits at
+0.37 V before the wordline, below VDD/2, and the wordline's kick lifts it
+only to 0.46 V, so it never crosses and the code-0 decision time reads 0
+(screen_c0_p0.txt of that run); at tt the kick takes it from 0.49 to 0.65 V,
+across VDD/2 and back. The ss_cold timed thresholds of that polarity
+therefore hold the whole recovery from the kick, and the code-0 reference
+of the measurement depends on whether the kick crosses VDD/2.
 
 9.3 Attempts
 ------------
@@ -1394,6 +1408,13 @@ the cells as they stand, except where the table says otherwise.
        times (section 9.1): the deck then ran at ss_cold with every figure
        (`signoff sim ... screen --corner ss_cold`), in 164 s against 480 s.
        The cause is not known, so a later change may bring it back
+   * - pd_wake read 95.4 ns at ff_hot in the CI run of commit 10fc6c6,
+       against 42.5 to 52.6 ns at the other corners
+     - meas keeps seven digits, so the band's lowest point, at 112.6 ns,
+       lay 10 to 50 nV below the band's rounded minimum and counted as
+       outside it; the last point truly outside was at 60.1 ns (VBN written
+       at full precision by a hand run of that deck)
+     - The band is widened by 1 uV before the comparison
    * - 'timestep too small' at the bench's reference node mref, in rw at
        reltol = 5e-4, in rw at ss with trap integration, and in pd at ss_cold
        with trtol = 20 (section 12)
@@ -1444,7 +1465,56 @@ which led to attempt 2. The scratch decks of attempts 0 and 1 are not kept.
 12.1 Per bench
 --------------
 
-CPUTABLE
+The table gives the time of every run of the CI run of commit 10fc6c6, in
+seconds, summed over the runs of each bench at each corner (the number of
+runs in brackets where there is more than one: temperatures and seeds), and
+the same sum from the CI run of commit 85d1676 in the last column. Each run
+is one ngspice process on one thread, and signoff ran eight at a time on the
+eight cores, so a run's time from its deck being written to the last file of
+its folder being closed stands for its CPU time.
+
+===============  ========  ========  ========  ========  ========  =====  ======
+Bench, s (runs)  tt        ss_cold   ff_hot    sf_hot    fs_hot    all    before
+===============  ========  ========  ========  ========  ========  =====  ======
+access           212 (3)   141 (2)   128 (2)   127 (2)   129 (2)   736    3705
+cell             33 (81)   34 (81)   38 (81)   37 (81)   38 (81)   181    190
+cmr              8         7         5         5         7         32     31
+comp             212 (41)  189 (41)  110 (41)  112 (41)  182 (41)  805    1454
+hold             188 (10)  189 (10)  127 (10)  124 (10)  139 (10)  766    719
+leak             55        55        53        49        50        263    249
+pd               621       648       584       556       586       2996   3136
+prechg           10        10        10        9         10        49     51
+rw               1132      1178      1059      1036      1050      5455   7797
+screen           176       162       143       149       185       815    1764
+seq              66        81        62        56        61        326    534
+supply           433       --        --        --        --        433    445
+all benches                                                        12856  20075
+===============  ========  ========  ========  ========  ========  =====  ======
+
+`/usr/bin/time` on the whole `.ci/run` counted 215 minutes of CPU (12844 s
+user and 57 s system) and 28.6 minutes of wall time; the layout, the slice's
+configuration, the kit-rule script and the unit tests take about 2 minutes
+of that. The run is inside the 30-minute aim on eight cores, and 15 minutes
+above the 200 CPU-minutes that a two-core machine allows within
+120 minutes; on two cores its 215 minutes would take at least 108 minutes of
+wall time. The model and the self-test, not built yet, will add
+about 10 minutes more. What brought the 303 minutes down:
+
+- access and the screen: the load columns as one copy with their line
+  currents drawn 15 and 14 times (sections 7.2 and 9.1), 3705 to 736 s and
+  1764 to 815 s;
+- comp: a mismatch run measures the offset and the six thresholds only, and
+  the plants, the droop and the common-mode search run in the nominal run
+  (two equal NMOS diodes in the deck tell the two apart), 1454 to 805 s;
+- rw: reltol = 1e-4 with trtol = 40 and one idle cycle, 7797 to 5455 s;
+- seq: a time step of up to 0.5 ns between 50 ps output points, 534 to 326 s.
+
+The next steps are pd (2996 s), whose wake figure follows the step control
+at trtol = 40 (section 12.2), hold (766 s), whose two butterfly sweeps
+solve the whole array at each of 120 points (a 40 mV step moved the hold
+SNM at tt by 3.8 mV, from 429.8 to 426.0 mV, in a hand run), and supply
+(433 s), which ran in 199 s at trap, 3e-4, trtol = 20 with idd within
+0.35 %.
 
 12.2 Tolerance trials
 ---------------------
@@ -1510,15 +1580,25 @@ three benches, and their two planted faults. Besides these:
 - The screen's rows are not met (section 9.3): the timed threshold and the
   polarities' agreement are bounded by the output's recovery at the sink
   current, and the sag and the VBN excursion wait for the next steps named
-  there (a wider NMOS clamp drawn, and a bias line of its own for M7).
-- The screen stops at ss_cold in the code-0 run with solid 1s (section 10),
-  so its rows have no value there.
+  there (a wider NMOS clamp drawn, and a bias line of its own for M7). Each
+  carries its three attempts' records in doc/attempts.
+- The screen's operating points depend on the runs before them (section 10):
+  it runs at every corner with columns 2 to 15 as one copy, but dynamic gmin
+  stepping fails in some runs at tt and fs_hot before true gmin stepping
+  succeeds, and the cause is not known.
+- The screen's code-0 reference at ss_cold with expected data 0 is the
+  wordline itself, since the output's kick does not cross VDD/2 there
+  (section 9.2).
 - The comparator misses comparator_cmr at the crossing of slow process,
-  1.08 V and 125 C (section 6.6).
+  1.08 V and 125 C with its extracted netlist (0.74 V); the schematic
+  comparator reads 0.68 V there, and the drawn D and X nodes carry about
+  11 fF of wire each (section 6.6 and signoff/pending).
 - VDS1 at fs_hot is 0.22 V against the plan's 0.3 V (section 3.3).
-- The whole CI run takes more than the 200 CPU-minutes that a two-core
-  machine allows within 120 minutes (section 12); rw alone takes about
-  two hours of CPU.
+- The whole CI run takes 215 CPU-minutes, above the 200 that a two-core
+  machine allows within 120 minutes (section 12); rw takes 91 and pd 50.
+- Every macro bench stops with 'timestep too small' at some corner when its
+  tolerances are loosened, at a point that the node ngspice names does not
+  locate (section 12.2).
 - The decoder, control, io and bias are not drawn, so the macro's area and
   the periphery's extracted figures are not known.
 - The seq bench has two io bits. The other 14 are gate loads on LOPEN, SE,

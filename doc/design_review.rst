@@ -112,7 +112,7 @@ The findings of the first review are listed below.
        still leaked 1.27 uA at ff_hot, so its ground VSA is raised by a footer
        with a retention diode in power-down.
      - pd bench figure leak_ua, locked row powerdown_leakage at ff_hot
-       (0.641 uA, CI run of commit 85d1676); leak bench, own rows
+       (0.641 uA, CI run of commit 10fc6c6); leak bench, own rows
        retention_array_leak and retention_held; hold bench, own row
        retention_hold_snm at every corner; each part's leakage in the design
        notes.
@@ -122,20 +122,22 @@ The findings of the first review are listed below.
        to 4.5 ns.
      - The budget was re-split with a kickback segment and a sense gate
        before the capture flip-flop.
-     - access bench, locked row access_time, 3.01 ns at worst (ss_cold,
-       -40 C, CI run of commit 85d1676, extracted leaves); its segments
-       against the budget in the design notes, section 6.3. Q comes 0.475 ns
+     - access bench, locked row access_time, 2.97 ns at worst (ss_cold,
+       -40 C, CI run of commit 10fc6c6, extracted leaves); its segments
+       against the budget in the design notes, section 6.3. Q comes 0.474 ns
        after CLK falling at the shortest high phase (own row
        clock_to_q_short).
    * - R12
      - high
      - 26 whole-macro transients needed over 40 minutes of CI.
-     - access runs on one column with the rest of the array as loads; rw, pd
-       and supply keep the whole macro.
+     - access runs on one column with the rest of the array as loads, the
+       15 load columns as one copy whose line currents are drawn 15 times;
+       the screen likewise stands one copy for 14 neighbours; rw, pd and
+       supply keep the whole macro, rw at trtol = 40.
      - CPU time per bench and corner in the design notes, section "CPU
-       time", from the CI run of commit 85d1676. That run took 47 minutes
-       on eight cores and 303 CPU-minutes, so neither the 30-minute aim nor
-       the 200 CPU-minute budget is met.
+       time", from the CI run of commit 10fc6c6. That run took 28.6 minutes
+       on eight cores and 215 CPU-minutes (303 before), so the 30-minute
+       aim is met and the 200 CPU-minute budget is not.
    * - R13
      - high
      - Sized for 0.7 V at ss_cold, M1 left saturation at 0.8 V at fs_hot.
@@ -343,7 +345,11 @@ are listed below.
        would add 270.
      - pd is one transient from the power-down state, access one
        decision-time transient and two confirming reads, the screen one
-       transient a code and polarity with the wordline held on, and rw runs
-       at reltol = 3e-4. The whole CI run still takes more than 200
-       CPU-minutes (design notes, section 12).
+       transient a code and polarity with the wordline held on, the load
+       columns of access and the screen one copy each with their line
+       currents drawn 15 or 14 times, comp's mismatch runs without the
+       nominal-only cases, and rw at reltol = 1e-4 with trtol = 40 (3e-4
+       stopped at ss_cold once the deck changed). The CI run of commit
+       10fc6c6 took 215 CPU-minutes, still above 200 (design notes,
+       section 12).
      - CPU time per bench from the CI run, design notes section 12.

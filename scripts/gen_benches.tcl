@@ -448,8 +448,10 @@ append text "let vbn_lo_v = min(band_lo_1, band_lo_2)\nlet vbn_hi_v = max(band_h
 append text "let vbn_band_mv = (vbn_hi_v - vbn_lo_v) * 1e3\n"
 
 append text "\n* wake: from the releasing edge to the last point with VBN outside the\n"
-append text "* band, up to the end of the reads that follow\n"
-append text "let outside = (v(xdut.vbn) lt vbn_lo_v) | (v(xdut.vbn) gt vbn_hi_v)\n"
+append text "* band, up to the end of the reads that follow. meas keeps seven digits,\n"
+append text "* so the band's own extreme can lie a few tens of nV outside it: the band is\n"
+append text "* widened by 1 uV, far below its 16 to 25 mV\n"
+append text "let outside = (v(xdut.vbn) lt vbn_lo_v - 1u) | (v(xdut.vbn) gt vbn_hi_v + 1u)\n"
 foreach k {1 2} edge_time [list $edge_1 $edge_2] judge [list $judge_1 $judge_2] {
     append text "meas tran release_$k when v(clk)=\$&half fall=1 from=[ns $edge_time]\n"
     append text "let window = (time ge release_$k) & (time le [format %.6g $judge])\n"

@@ -34,24 +34,27 @@ before they fail in the field.
 ## 2 Results
 
 The table gives each locked row's worst figure over its corners from the CI
-run of commit 85d1676 on 25 December 2026 (`.ci/run` on a clean clone, which
+run of commit 10fc6c6 on 26 December 2026 (`.ci/run` on a clean clone, which
 runs `signoff run` on both configurations), copied from that run's report.
 The bitcell, precharge, write driver and comparator are drawn and every bench
 simulates them from their extraction; the bias, decoder, control, io and
 footer are still schematics, so each figure comes from extracted leaves with
 a schematic periphery, as the last column says. That run ended SIGNOFF PASS
 for the drawn slice (`signoff/lcm_colslice.toml`: DRC, LVS, extraction and
-the far cell's read, 1.40 ns at worst against 1.8 ns) and SIGNOFF OPEN for
-the macro: every locked transistor row is met, and the rows of the parts not
-built yet (the model and the March C- controller) and the margin screen's
-own rows, which are not met, stand in `signoff/pending`. The figures at
-every corner and the project's own rows are in the design notes, section 6.
+the far cell's read, 1.41 ns at worst against 1.8 ns) and SIGNOFF OPEN for
+the macro: every locked transistor
+row is met, and the rows of the parts not built yet (the model and the
+March C- controller) and four of the margin screen's own rows, which are not
+met after three recorded attempts each, stand in `signoff/pending`. The
+whole `.ci/run` took 28.6 minutes on eight cores and 215 CPU-minutes, above
+the 200 that a two-core machine allows. The figures at every corner and the
+project's own rows are in the design notes, section 6.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | rw_typical | at least 512 bits | 512 bits | tt | met, extracted leaves, schematic periphery |
 | rw_corners | at least 512 bits | 512 bits | tt | met, extracted leaves, schematic periphery |
-| access_time | at most 4 ns | 3.01144 ns | ss_cold temp=-40 | met, extracted leaves, schematic periphery |
+| access_time | at most 4 ns | 2.97093 ns | ss_cold temp=-40 | met, extracted leaves, schematic periphery |
 | read_snm | at least 100 mV | 127.8346 mV | ff_hot temp=125, 3sigma of 40 samples | met, extracted bitcell |
 | write_margin | at least 200 mV | 227.4983 mV | ss_cold temp=-40, 3sigma of 40 samples | met, extracted bitcell |
 | comparator_offset | at most 8 mV | 4.292337 mV | fs_hot, sigma of 40 samples | met, extracted comparator, schematic bias |
@@ -60,7 +63,7 @@ every corner and the project's own rows are in the design notes, section 6.
 | comparator_cmr | at most 0.7 V | 0.67 V | ss_cold | met, extracted comparator, schematic bias |
 | powerdown_leakage | at most 1 uA | 0.641434 uA | ff_hot | met, extracted leaves, schematic periphery |
 | powerdown_retention | at least 256 bits | 256 bits | tt | met, extracted leaves, schematic periphery |
-| supply_current | at most 1.2 mA | 0.6501428 mA | tt | met, extracted leaves, schematic periphery |
+| supply_current | at most 1.2 mA | 0.6503528 mA | tt | met, extracted leaves, schematic periphery |
 | model_agreement | at most 15 % | -- | -- | not built yet; in `signoff/pending` |
 | bist_bench | at most 0 failures | -- | -- | not built yet; in `signoff/pending` |
 | bist_reset | at most 0 outputs | -- | -- | not built yet; in `signoff/pending` |
@@ -69,7 +72,7 @@ every corner and the project's own rows are in the design notes, section 6.
 | bist_hold_slow | at least 0 ns | -- | -- | not built yet; in `signoff/pending` |
 | bist_setup_fast | at least 0 ns | -- | -- | not built yet; in `signoff/pending` |
 | bist_hold_fast | at least 0 ns | -- | -- | not built yet; in `signoff/pending` |
-| access_time_stretch | at most 2.5 ns | 1.51389 ns | tt | met (stretch), extracted leaves, schematic periphery |
+| access_time_stretch | at most 2.5 ns | 1.51134 ns | tt | met (stretch), extracted leaves, schematic periphery |
 | read_snm_stretch | at least 130 mV | 135.743 mV | fs_hot temp=125, 3sigma of 40 samples | met (stretch), extracted bitcell |
 
 ## 3 Use
