@@ -1411,7 +1411,7 @@ the cells as they stand, except where the table says otherwise.
    * - pd_wake read 95.4 ns at ff_hot in the CI run of commit 10fc6c6,
        against 42.5 to 52.6 ns at the other corners
      - meas keeps seven digits, so the band's lowest point, at 112.6 ns,
-       lay 10 to 50 nV below the band's rounded minimum and counted as
+       lay 35 nV below the band's rounded minimum and counted as
        outside it; the last point truly outside was at 60.1 ns (VBN written
        at full precision by a hand run of that deck)
      - The band is widened by 1 uV before the comparison
@@ -1509,8 +1509,8 @@ about 10 minutes more. What brought the 303 minutes down:
 - rw: reltol = 1e-4 with trtol = 40 and one idle cycle, 7797 to 5455 s;
 - seq: a time step of up to 0.5 ns between 50 ps output points, 534 to 326 s.
 
-The next steps are pd (2996 s), whose wake figure follows the step control
-at trtol = 40 (section 12.2), hold (766 s), whose two butterfly sweeps
+The next steps are pd (2996 s), at trtol = 40 with the widened band
+(section 12.2), hold (766 s), whose two butterfly sweeps
 solve the whole array at each of 120 points (a 40 mV step moved the hold
 SNM at tt by 3.8 mV, from 429.8 to 426.0 mV, in a hand run), and supply
 (433 s), which ran in 199 s at trap, 3e-4, trtol = 20 with idd within
@@ -1565,8 +1565,10 @@ is adopted only after it has run at every corner. rw takes trtol = 40 at
 reltol = 1e-4, which keeps the Newton tolerance and loosens only the step
 control, and which ran at all five corners. pd keeps the configuration's
 setting: at trtol = 40 it met every row, but the wake figure, the last time
-VBN leaves its band, moved from 42.5 to 52.4 ns at tt and read 95.5 ns at
-ff_hot, so that figure follows the step control. seq takes a time step of
+VBN leaves its band, moved from 42.5 to 52.4 ns at tt. Those runs still
+compared VBN with the rounded band (section 10), which also gave 95.4 ns at
+ff_hot at the configuration's setting, so the trial is worth repeating with
+the widened band. seq takes a time step of
 up to 0.5 ns between its 50 ps output points. supply keeps the
 configuration's setting, since trap stopped rw and pd elsewhere.
 
