@@ -326,8 +326,11 @@ lappend cycles [cycle]
 set from [rise_time [expr {$idle + $warm}]]
 set to [rise_time [expr {$idle + $warm + $measured}]]
 
+# supply runs at tt alone and integrates current over whole cycles, where
+# trapezoidal integration at reltol = 3e-4 and trtol = 20 read idd_ma within
+# 0.35 % of gear at 1e-4 in half the time (design notes, tolerance trials).
 set text [header supply.sp "* supply: alternating writes and reads at 100 MHz"]
-append text [common_params]
+append text [common_params "method=trap reltol=3e-4 trtol=20"]
 append text [dut_text $cycles]
 append text "\n* running from the start, as rw, array holding a pattern\n"
 append text "vpd pd_src 0 0\nrpd pd_src pd 1k\n"
@@ -405,11 +408,11 @@ set edge_2    [expr {[rise_time $wake_2] + $period / 2 - 1e-9}]
 set judge_1   [lindex $band_1 1]
 set judge_2   [lindex $band_2 1]
 
-# pd keeps the configuration's 1e-4: at 3e-4 the ss_cold run stopped with
-# 'timestep too small' at the bench's reference node (design notes, design
-# failures).
+# pd keeps the configuration's reltol of 1e-4 (at 3e-4 the ss_cold run
+# stopped with 'timestep too small', design notes, design failures) and, as
+# rw, loosens only the step control to trtol = 40.
 set text [header pd.sp "* pd: held pattern through power-down and wake"]
-append text [common_params]
+append text [common_params trtol=40]
 append text [dut_text $cycles]
 append text "\n* PD high from the start\n"
 append text [source_line pd pd $points]
