@@ -192,8 +192,8 @@ proc header {name title} {
 
 # The whole macro is about 4400 PSP devices and 15000 unknowns. These decks
 # take the KLU sparse solver, which halves the run time against the default
-# one, and keep the configuration's reltol of 1e-4, which no run of the
-# project has stopped at. Looser settings stopped some corner with 'timestep
+# one. rw and pd keep the configuration's reltol of 1e-4, which no run of
+# the project has stopped at; supply, at tt alone, runs looser (below). Looser settings stopped some corner with 'timestep
 # too small' (design notes, section 12). A deck's own options follow the
 # configuration's. The output step is 0.5 ns.
 proc common_params {{options {}}} {
