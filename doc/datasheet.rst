@@ -140,8 +140,8 @@ falling there (same run, ss_cold, -40 C). PD entering power-down needs the
 same 0.5 ns setup to CLK rising as CE; an edge inside that window is taken in
 that low phase or the next, and an access that has started runs to its end.
 t_wake covers the bias line, which stays inside the band it holds in
-operation from at most 52.9 ns after the releasing edge (pd bench, fs_hot,
-same run).
+operation from at most 44.0 ns after the releasing edge (pd bench, ss_cold,
+CI run of commit da225e3).
 
 6 Margin-screen test mode
 =========================
@@ -232,7 +232,9 @@ must pass at which high phase) is the product's test programme's choice.
 =================
 
 The figures below come from the CI run of commit 10fc6c6 (extracted bitcell,
-precharge, write driver and comparator, schematic periphery). Min and Max
+precharge, write driver and comparator, schematic periphery), and the supply
+current and the wake from that of commit da225e3, whose pd and supply benches
+run at looser step control. Min and Max
 are the extremes over the five corners, and over -40 and 125 C where the
 bench runs both, with the corner where they occur. The margins are the mean
 less three sigma of 40 seeds (10 for the hold SNM), the offset is the sigma
@@ -255,9 +257,9 @@ lowest common mode (cmr_low_v)                                         0.67 (ss_
 highest common mode (cmr_high_v)        0.91 (fs_hot)                                        V
 clock to Q, 5 ns high phase (seq)                                      0.493 (ss_cold)       ns
 CLK to wordline (seq)                                                  0.457 (ss_cold)       ns
-supply current, 100 MHz                                      0.650     0.650 (tt)            mA
+supply current, 100 MHz                                      0.653     0.653 (tt)            mA
 power-down leakage on VDD                                    0.0044    0.641 (ff_hot)        uA
-wake, VBN inside its band                                    47.9      52.9 (fs_hot)         ns
+wake, VBN inside its band                                    42.4      44.0 (ss_cold)        ns
 hold SNM in power-down, mean - 3 sigma  268.7 (sf_hot)                                       mV
 bitline capacitance (prechg)                                 30.0      32.4 (ff_hot)         fF
 ======================================  ===================  ========  ====================  ====

@@ -678,9 +678,9 @@ diode.
 PDS falls at the releasing CLK falling edge, the header restores VDDP within
 3.5 ns and the footer pulls VSA to VSS within 0.3 ns. The bias line VBN is the
 slowest node. The pd bench takes the wake from the releasing edge to the
-last time VBN leaves the band it holds over the reads that follow (17.6 to
-24.0 mV wide), worst of the two wakes: 42.5 to 52.5 ns over the corners
-(hand runs of the pd bench, schematic periphery). t_wake, counted from the
+last time VBN leaves the band it holds over the reads that follow (16.5 to
+24.4 mV wide), worst of the two wakes: 42.4 to 44.0 ns over the corners
+(CI run of commit da225e3, schematic periphery). t_wake, counted from the
 first CLK falling edge after PD falls, is 60 ns in the datasheet; reads 25 ns
 after the release still returned all 256 bits, because a read needs VBN
 close to its band, not inside it.
@@ -698,7 +698,10 @@ and read 1.05 uA at ff_hot; with free bitlines it reads 0.64 uA.
 Every figure in this section was copied from the report and the run folders
 of the CI run of commit 10fc6c6 on 26 December 2026, on a clean clone
 (`.ci/run`, which calls `make test` and with it `signoff run` on both
-configurations), unless a table names another run. The bitcell, precharge,
+configurations), unless a table names another run. The pd and supply figures
+come from the CI run of commit da225e3 the same day, which changed only those
+two benches' step control (section 12.2); every other figure of that run
+equals the one given here. The bitcell, precharge,
 write driver and comparator are simulated from their extraction and the rest
 from the schematic. Mismatch figures use the configuration's seeds, the same
 in every run. That run ended SIGNOFF PASS for the slice and SIGNOFF OPEN for
@@ -724,7 +727,7 @@ test_threshold_pol1  >= 40 and <= 80 mV  75.22632 mV   fs_hot, mean of 40 sample
 comparator_cmr       <= 0.7 V            0.67 V        ss_cold                                 met
 powerdown_leakage    <= 1 uA             0.641434 uA   ff_hot                                  met
 powerdown_retention  >= 256 bits         256 bits      tt                                      met
-supply_current       <= 1.2 mA           0.6503528 mA  tt                                      met
+supply_current       <= 1.2 mA           0.6525795 mA  tt                                      met
 model_agreement      <= 15 %             --            --                                      pending
 bist_bench           <= 0 failures       --            --                                      pending
 bist_reset           <= 0 outputs        --            --                                      pending
@@ -763,7 +766,7 @@ edge_order             >= 1 pass                1 pass          tt              
 latch_reopen           >= 1 pass                1 pass          tt                            met
 skew_held              >= 1 pass                1 pass          tt                            met
 pd_release             >= 1 pass                1 pass          tt                            met
-pd_wake                <= 200 ns                95.4367 ns      ff_hot                        met
+pd_wake                <= 200 ns                44.0422 ns      ss_cold                       met
 pd_stopped_clock       >= 128 bits              128 bits        tt                            met
 pd_preb                >= 1 V                   1.08 V          ss_cold                       met
 retention_array_leak   <= 0.6 uA                0.444986 uA     ff_hot                        met
@@ -1414,7 +1417,8 @@ the cells as they stand, except where the table says otherwise.
        lay 35 nV below the band's rounded minimum and counted as
        outside it; the last point truly outside was at 60.1 ns (VBN written
        at full precision by a hand run of that deck)
-     - The band is widened by 1 uV before the comparison
+     - The band is widened by 1 uV before the comparison. The CI run of
+       commit da225e3 read 42.4 to 44.0 ns over the five corners
    * - 'timestep too small' at the bench's reference node mref, in rw at
        reltol = 5e-4, in rw at ss with trap integration, and in pd at ss_cold
        with trtol = 20 (section 12)
@@ -1491,14 +1495,11 @@ supply           433       --        --        --        --        433    445
 all benches                                                        12856  20075
 ===============  ========  ========  ========  ========  ========  =====  ======
 
-`/usr/bin/time` on the whole `.ci/run` counted 215 minutes of CPU (12844 s
-user and 57 s system) and 28.6 minutes of wall time; the layout, the slice's
-configuration, the kit-rule script and the unit tests take about 2 minutes
-of that. The run is inside the 30-minute aim on eight cores, and 15 minutes
-above the 200 CPU-minutes that a two-core machine allows within
-120 minutes; on two cores its 215 minutes would take at least 108 minutes of
-wall time. The model and the self-test, not built yet, will add
-about 10 minutes more. What brought the 303 minutes down:
+`/usr/bin/time` on the whole `.ci/run` of commit 10fc6c6 counted
+215 minutes of CPU (12844 s user and 57 s system) and 28.6 minutes of wall
+time; the layout, the slice's configuration, the kit-rule script and the
+unit tests take about 2 minutes of that. What brought the 303 minutes of the
+run before down:
 
 - access and the screen: the load columns as one copy with their line
   currents drawn 15 and 14 times (sections 7.2 and 9.1), 3705 to 736 s and
@@ -1509,12 +1510,20 @@ about 10 minutes more. What brought the 303 minutes down:
 - rw: reltol = 1e-4 with trtol = 40 and one idle cycle, 7797 to 5455 s;
 - seq: a time step of up to 0.5 ns between 50 ps output points, 534 to 326 s.
 
-The next steps are pd (2996 s), at trtol = 40 with the widened band
-(section 12.2), hold (766 s), whose two butterfly sweeps
-solve the whole array at each of 120 points (a 40 mV step moved the hold
-SNM at tt by 3.8 mV, from 429.8 to 426.0 mV, in a hand run), and supply
-(433 s), which ran in 199 s at trap, 3e-4, trtol = 20 with idd within
-0.35 %.
+Commit da225e3 then ran pd at trtol = 40 and supply at trapezoidal
+integration (section 12.2). `/usr/bin/time` on the whole `.ci/run` of that
+commit counted 197.4 minutes of CPU (11789 s user and 54 s system) and
+30.0 minutes of wall time, inside the 200 CPU-minutes that a two-core
+machine allows within 120 minutes. The run's folders give pd 2233 s (398 to
+466 s a corner) and supply 317 s. During that run the machine also carried
+other jobs of this change (hand runs of the model's decks and two helper
+processes on one core each), so its run times are stretched: they add up
+to 13149 s against 11843 s of CPU, and the table above stays the reference
+per bench.
+
+The hold bench is not changed: its time goes to the operating point of the
+whole array (76 iterations, 7.5 s at tt by hand) and its two sweeps (18 s),
+and a 40 mV step saved 5 s of a 30 s run at tt, at 6.1 mV lower hold SNM.
 
 12.2 Tolerance trials
 ---------------------
@@ -1552,7 +1561,9 @@ pd, trap, 3e-4, trtol 20           tt                  all figures, 249 s
 pd, trap, 3e-4, trtol 20           ss, 1.2 V; ss_cold  stopped at 52.8 and 139.3 ns
 pd, 1e-4, trtol 20                 ss_cold             stopped at 44.2 ns
 pd, 1e-4, trtol 40                 tt, ss_cold, ff     all rows met, 384 to 408 s
+pd, 1e-4, trtol 40, widened band   all five            all rows met, wake 42.4 to 44.0 ns, 334 to 388 s
 supply, trap, 3e-4, trtol 20       tt                  idd_ma 0.6526 against 0.6503, 199 s against 430 s
+supply, trap, 3e-4, trtol 20       tt, this change     idd_ma 0.6526, 256 s (with other jobs running)
 seq, time step up to 0.5 ns        tt                  figures within 1 ps, 69 s against 116 s
 =================================  ==================  =========================
 
@@ -1563,14 +1574,15 @@ one corner stops at another, and a setting that ran at every corner in one
 CI run (rw at 3e-4) stopped at ss_cold once the deck changed, so a setting
 is adopted only after it has run at every corner. rw takes trtol = 40 at
 reltol = 1e-4, which keeps the Newton tolerance and loosens only the step
-control, and which ran at all five corners. pd keeps the configuration's
-setting: at trtol = 40 it met every row, but the wake figure, the last time
-VBN leaves its band, moved from 42.5 to 52.4 ns at tt. Those runs still
-compared VBN with the rounded band (section 10), which also gave 95.4 ns at
-ff_hot at the configuration's setting, so the trial is worth repeating with
-the widened band. seq takes a time step of
-up to 0.5 ns between its 50 ps output points. supply keeps the
-configuration's setting, since trap stopped rw and pd elsewhere.
+control, and which ran at all five corners. pd takes the same setting: its
+first trial at trtol = 40 moved the wake from 42.5 to 52.4 ns at tt, but
+those runs still compared VBN with the rounded band (section 10). With the
+widened band it met every row at all five corners, with the wake at 42.4 to
+44.0 ns (`signoff sim ... pd`, hand run of this change). seq takes a time
+step of up to 0.5 ns between its 50 ps output points. supply, which runs at
+tt alone and averages current over whole cycles, takes trapezoidal
+integration at reltol = 3e-4 and trtol = 20, which read idd_ma within
+0.34 % of gear at 1e-4 in both trials.
 
 13 Open items
 =============
@@ -1596,8 +1608,9 @@ three benches, and their two planted faults. Besides these:
   comparator reads 0.68 V there, and the drawn D and X nodes carry about
   11 fF of wire each (section 6.6 and signoff/pending).
 - VDS1 at fs_hot is 0.22 V against the plan's 0.3 V (section 3.3).
-- The whole CI run takes 215 CPU-minutes, above the 200 that a two-core
-  machine allows within 120 minutes (section 12); rw takes 91 and pd 50.
+- The whole CI run takes 197 CPU-minutes, 3 below the 200 that a two-core
+  machine allows within 120 minutes (section 12), before the model and the
+  self-test add theirs; rw alone takes 91.
 - Every macro bench stops with 'timestep too small' at some corner when its
   tolerances are loosened, at a point that the node ngspice names does not
   locate (section 12.2).

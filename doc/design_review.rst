@@ -133,11 +133,14 @@ The findings of the first review are listed below.
      - access runs on one column with the rest of the array as loads, the
        15 load columns as one copy whose line currents are drawn 15 times;
        the screen likewise stands one copy for 14 neighbours; rw, pd and
-       supply keep the whole macro, rw at trtol = 40.
+       supply keep the whole macro, rw and pd at trtol = 40, supply at
+       trapezoidal integration.
      - CPU time per bench and corner in the design notes, section "CPU
-       time", from the CI run of commit 10fc6c6. That run took 28.6 minutes
-       on eight cores and 215 CPU-minutes (303 before), so the 30-minute
-       aim is met and the 200 CPU-minute budget is not.
+       time", from the CI run of commit 10fc6c6 (215 CPU-minutes). The CI
+       run of commit da225e3 took 30.0 minutes on eight cores and
+       197.4 CPU-minutes (303 before these changes), inside both the
+       30-minute aim and the 200 CPU-minute budget, before the model and
+       the self-test are built.
    * - R13
      - high
      - Sized for 0.7 V at ss_cold, M1 left saturation at 0.8 V at fs_hot.
@@ -349,7 +352,7 @@ are listed below.
        columns of access and the screen one copy each with their line
        currents drawn 15 or 14 times, comp's mismatch runs without the
        nominal-only cases, and rw at reltol = 1e-4 with trtol = 40 (3e-4
-       stopped at ss_cold once the deck changed). The CI run of commit
-       10fc6c6 took 215 CPU-minutes, still above 200 (design notes,
-       section 12).
+       stopped at ss_cold once the deck changed), pd likewise at
+       trtol = 40 and supply at trapezoidal integration. The CI run of
+       commit da225e3 took 197.4 CPU-minutes (design notes, section 12).
      - CPU time per bench from the CI run, design notes section 12.

@@ -193,9 +193,10 @@ proc header {name title} {
 # The whole macro is about 4400 PSP devices and 15000 unknowns. These decks
 # take the KLU sparse solver, which halves the run time against the default
 # one. rw and pd keep the configuration's reltol of 1e-4, which no run of
-# the project has stopped at; supply, at tt alone, runs looser (below). Looser settings stopped some corner with 'timestep
-# too small' (design notes, section 12). A deck's own options follow the
-# configuration's. The output step is 0.5 ns.
+# the project has stopped at, and supply, at tt alone, runs looser (below).
+# Looser settings stopped some corner with 'timestep too small' (design
+# notes, section 12). A deck's own options follow the configuration's. The
+# output step is 0.5 ns.
 proc common_params {{options {}}} {
     set text "\n.include ../macro/lugcellmargin.spice\n"
     append text ".param vdd=1.2 vpre=0.8 ibias=10u clock_on=1 stopped=0 upper=0\n"

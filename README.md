@@ -34,7 +34,7 @@ before they fail in the field.
 ## 2 Results
 
 The table gives each locked row's worst figure over its corners from the CI
-run of commit 10fc6c6 on 26 December 2026 (`.ci/run` on a clean clone, which
+run of commit da225e3 on 26 December 2026 (`.ci/run` on a clean clone, which
 runs `signoff run` on both configurations), copied from that run's report.
 The bitcell, precharge, write driver and comparator are drawn and every bench
 simulates them from their extraction; the bias, decoder, control, io and
@@ -46,7 +46,7 @@ the macro: every locked transistor
 row is met, and the rows of the parts not built yet (the model and the
 March C- controller) and four of the margin screen's own rows, which are not
 met after three recorded attempts each, stand in `signoff/pending`. The
-whole `.ci/run` took 28.6 minutes on eight cores and 215 CPU-minutes, above
+whole `.ci/run` took 30.0 minutes on eight cores and 197 CPU-minutes, inside
 the 200 that a two-core machine allows. The figures at every corner and the
 project's own rows are in the design notes, section 6.
 
@@ -63,7 +63,7 @@ project's own rows are in the design notes, section 6.
 | comparator_cmr | at most 0.7 V | 0.67 V | ss_cold | met, extracted comparator, schematic bias |
 | powerdown_leakage | at most 1 uA | 0.641434 uA | ff_hot | met, extracted leaves, schematic periphery |
 | powerdown_retention | at least 256 bits | 256 bits | tt | met, extracted leaves, schematic periphery |
-| supply_current | at most 1.2 mA | 0.6503528 mA | tt | met, extracted leaves, schematic periphery |
+| supply_current | at most 1.2 mA | 0.6525795 mA | tt | met, extracted leaves, schematic periphery |
 | model_agreement | at most 15 % | -- | -- | not built yet; in `signoff/pending` |
 | bist_bench | at most 0 failures | -- | -- | not built yet; in `signoff/pending` |
 | bist_reset | at most 0 outputs | -- | -- | not built yet; in `signoff/pending` |
