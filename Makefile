@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 GENERATED := macro/lcm_colslice.spice macro/lugcellmargin.spice benches/screen.sp \
              benches/rw.sp benches/rw.expect benches/supply.sp \
              benches/pd.sp benches/pd_low.expect benches/pd_high.expect \
-             benches/access.sp benches/leak.sp benches/hold.sp
+             benches/access.sp benches/leak.sp benches/hold.sp benches/model_path.sp
 
 .PHONY: all netlists check-generated unit sim test signoff pending clean
 
@@ -89,7 +89,7 @@ kitrules: layout
 # ------------------------------------------------------------------------------
 # The access search on 10 mismatch seeds at ss_cold, and each block's shortest
 # bench at the crossings of the specification's ranges.
-.PHONY: access-seeds crossings
+.PHONY: access-seeds crossings plots
 
 access-seeds: netlists layout
 	$(SIGNOFF) sim $(CONFIG) access --corner ss_cold --samples 10 -j $(JOBS) --out build/access_seeds
@@ -101,3 +101,9 @@ crossings: netlists layout
 	    --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/macro
 	$(SIGNOFF) sim crossings/slice_crossings.toml slice \
 	    --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/slice
+
+# The datasheet's curves from the last sign-off run's folder
+RUN_SPEC ?= build/signoff/lugcellmargin/spec
+
+plots: doc/slice_layout.png
+	python3 scripts/datasheet_plots.py $(RUN_SPEC) doc

@@ -20,8 +20,9 @@ Power-down keeps the array's data with the periphery switched off.
 The bitcell, precharge, write driver and comparator are drawn as one column
 slice, and every figure comes from simulations that take those cells from
 their extraction and the decoder, control, io, bias and footer from their
-schematics (bench and run named with each table). The timed SystemVerilog
-model of the macro is not built yet.
+schematics (bench and run named with each table). A timed, real-number
+SystemVerilog model of the macro (section 9) serves a chip's simulations, and
+a March C- self-test controller (section 10) runs the margin screen on chip.
 
 2 Pins
 ======
@@ -179,7 +180,12 @@ code 3, MPOL 0  52.6  45.7     67.9    73.4    76.2
 code 3, MPOL 1  52.5  45.2     67.2    72.9    75.2
 ==============  ====  =======  ======  ======  ======
 
-The threshold grows with temperature, so a code screens harder when hot.
+The threshold grows with temperature, so a code screens harder when hot. The
+plot shows the table against the code, with the code-3 window shaded
+(scripts/datasheet_plots.py from the same run).
+
+.. image:: screen_window.png
+   :width: 420px
 
 6.2 Screen window
 -----------------
@@ -217,16 +223,23 @@ section 9.3).
 6.3 Tester's procedure
 ----------------------
 
-The tester runs March C- with solid backgrounds: (w0), up (r0, w1), up
-(r1, w0), down (r0, w1), down (r1, w0), (r0). Each pass is run at codes 0 to
-3 in turn, with TM high and MPOL equal to the data that each read expects, so
-MPOL follows the element (0 for r0, 1 for r1). TM, MC and MPOL are sampled with
-the address, so they may change with it from one cycle to the next, and they
-need a setup of 1.0 ns. The clock runs at the chosen high phase with a low
-phase of at least 5 ns. For each address the tester records the lowest code at
-which a read fails. A cell that fails at code 0 is a hard fail, and a cell
-that first fails at code 1 to 3 is weak. The screen limit (which code a part
-must pass at which high phase) is the product's test programme's choice.
+The screen is a March C- test with solid backgrounds, run once at each
+margin code. The on-chip controller of section 10 follows the same steps.
+
+1. Choose the screen's high phase. The clock runs at that high phase with a
+   low phase of at least 5 ns; at 100 MHz and a 5 ns high phase the whole
+   screen takes 642 cycles.
+2. For each code from 0 to 3, run the elements (w0), up (r0, w1), up (r1,
+   w0), down (r0, w1), down (r1, w0), (r0) over the 16 words. Code 0 runs
+   with TM low. Codes 1 to 3 run with TM high and MC equal to the code.
+3. On every read, set MPOL to the data that the read expects, 0 for r0 and 1
+   for r1. TM, MC and MPOL are sampled with the address and need a setup of
+   1.0 ns, so they may change with it from one cycle to the next.
+4. Compare Q after each read's falling edge with the expected solid word.
+   For each address record the lowest code at which any bit failed.
+5. An address that fails at code 0 holds a hard fail. One that first fails
+   at code 1, 2 or 3 holds a weak cell, and the code tells how weak. Which
+   code a part must pass at which high phase is the test programme's choice.
 
 7 Characteristics
 =================
@@ -276,3 +289,96 @@ at the bottom and the far bitcell at the top.
 
 .. image:: slice_layout.png
    :width: 120px
+
+9 Timed model
+=============
+
+model/lugcellmargin.sv is a timed, real-number SystemVerilog model of the
+macro with the same pins, for a chip's simulations in Icarus or any
+simulator of the same language level. It is written as the read's
+equations. After CLK rises, the selected wordline reaches 50 % at T_WL_NS.
+Each bit's differential then grows at I_CELL_UA times the cell's current
+scale over C_BL_FF. The bit is decided when the differential has built the
+code's threshold for the latched MPOL and T_COMP_NS more has passed, plus
+T_RECOVER_NS in test mode for a cell that holds the expected data, whose
+comparator starts from the wrong rail. A bit decided T_CAPTURE_NS or more
+before CLK falls is captured right. Otherwise it reads NOT MPOL in test mode
+and X in a normal read. Q follows T_CQ_NS after CLK falls. Writes, power-down,
+the release and t_wake, setup and hold are modelled as sections 4 and 5 give
+them: a violation, an access before t_wake or a supply pin that is not
+1 and 0 gives X. The tasks set_cell_scale, set_stuck and clear_faults plant
+weak and stuck cells.
+
+The parameters come from block simulations at each corner (bench model, the
+drawn leaves extracted, the rest schematic): the cell's read current from
+one bitcell, the bitline capacitance from a column driven by a 10 uA sink,
+the thresholds from the comparator's DC sweeps, the decision and recovery
+times from a column read after a read of the opposite data, and the
+wordline delay, capture time and clock to Q from the control, decoder and io.
+The same bench then finds the model's access time in Icarus by the access
+bench's definition and runs the access deck on the transistors. The table
+gives the figures of the hand runs of the model bench at the five corners
+(``signoff sim signoff/... model``) of this version. The model's defaults
+are the tt column.
+
+================  ======  =======  ======  ======  ======
+Parameter         tt      ss_cold  ff_hot  sf_hot  fs_hot
+================  ======  =======  ======  ======  ======
+T_WL_NS           0.269   0.444    0.190   0.329   0.354
+I_CELL_UA         59.8    33.5     77.8    36.2    45.7
+C_BL_FF           33.3    37.1     37.8    38.4    39.1
+THR_C1 (mV)       13.9    12.0     18.4    20.1    21.3
+THR_C2 (mV)       33.3    28.6     43.4    47.0    49.1
+THR_C3 (mV)       51.2    43.9     66.4    71.3    74.1
+T_COMP_NS         1.024   2.255    1.091   1.149   1.347
+T_RECOVER_NS      0.834   0        0.493   0.719   0.775
+T_CAPTURE_NS      -0.111  -0.171   -0.090  -0.130  -0.171
+T_CQ_NS           0.277   0.474    0.194   0.332   0.379
+model access, ns  1.559   3.103    1.486   1.781   2.010
+transistors, ns   1.511   2.971    1.366   1.755   1.980
+error             3.1 %   4.4 %    8.8 %   1.4 %   1.5 %
+================  ======  =======  ======  ======  ======
+
+The thresholds are those for MPOL 0 and are within 1.1 mV of those for
+MPOL 1. They are the nominal comparator's, without mismatch. The model runs
+at the corner's temperature (-40 C at ss_cold, 125 C at the hot corners),
+where the transistor figure is the access bench's at the same temperature.
+At ss_cold a test-mode read decides 0.67 ns sooner than a code-0 read of a
+0, which starts with the comparator's output on the wrong side, so the model
+takes no recovery there.
+
+.. image:: access_corners.png
+   :width: 420px
+
+10 March C- self-test controller
+================================
+
+rtl/lcm_bist.sv is a synthesisable March C- controller that screens the
+macro on chip as section 6.3 describes. It runs on the macro's clock and
+launches every command at CLK falling, which gives the macro 5 ns of setup
+and hold at 100 MHz. It checks Q at the next CLK rising. A run takes 640
+commands and ends 642 cycles after start.
+
+===========  =========  ====================================================
+Pin          Direction  Function
+===========  =========  ====================================================
+clk          input      the macro's CLK
+rst          input      synchronous reset, active high
+start        input      starts a run while idle
+done         output     high from the end of a run until the next start
+fail         output     high with done when any address failed
+map_addr     input      address of the fail map to read
+map_fail     output     that address failed at some code
+map_code     output     the lowest code at which it failed (2 bits)
+mem_*        output     CE, WE, A, D, TM, MC and MPOL to the macro
+mem_q        input      the macro's Q
+===========  =========  ====================================================
+
+The controller went through the kit's OpenROAD flow (bench bist_flow) on a
+180 by 180 um die with 423 cells. Routing ended with no violation. With a
+5 % derate, setup and hold slack are 2.34 and 0.44 ns at the slow corner
+(1.08 V, 125 C) and 2.75 and 0.19 ns at the fast corner (1.32 V, -40 C).
+Its reset test finds no unknown output after reset on the RTL or on the
+synthesised netlist, and its testbench around the model returns exactly
+the planted fail maps (tests/cases/bist). These figures come from hand runs
+of the three benches of this version.

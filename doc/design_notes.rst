@@ -1556,12 +1556,15 @@ rw, 1e-4, trtol 20                 ss_cold             stopped at 184.6 ns
 rw, 1e-4, trtol 40 (adopted)       tt, ss_cold         512 bits, 1138 s, 1192 s
 rw, 1e-4, trtol 40 (adopted)       sf_hot, fs_hot      512 bits, 1008 s, 1023 s
 rw, 1e-4, trtol 40 (adopted)       ff_hot              512 bits, 1055 s
+rw, 1e-4, trtol 40, step to 2 ns   tt                  stopped at 273.4 ns
 pd, reltol 1e-4 (as in CI)         tt, ss_cold, fs     all figures, 616, 693, 616 s
 pd, trap, 3e-4, trtol 20           tt                  all figures, 249 s
 pd, trap, 3e-4, trtol 20           ss, 1.2 V; ss_cold  stopped at 52.8 and 139.3 ns
 pd, 1e-4, trtol 20                 ss_cold             stopped at 44.2 ns
 pd, 1e-4, trtol 40                 tt, ss_cold, ff     all rows met, 384 to 408 s
 pd, 1e-4, trtol 40, widened band   all five            all rows met, wake 42.4 to 44.0 ns, 334 to 388 s
+pd, 1e-4, trtol 40, step to 2 ns   tt                  all rows met, 347 s against 384 s
+pd, 1e-4, trtol 40, step to 2 ns   ss_cold             stopped at 43.4 ns
 supply, trap, 3e-4, trtol 20       tt                  idd_ma 0.6526 against 0.6503, 199 s against 430 s
 supply, trap, 3e-4, trtol 20       tt, this change     idd_ma 0.6526, 256 s (with other jobs running)
 seq, time step up to 0.5 ns        tt                  figures within 1 ps, 69 s against 116 s
@@ -1584,12 +1587,134 @@ tt alone and averages current over whole cycles, takes trapezoidal
 integration at reltol = 3e-4 and trtol = 20, which read idd_ma within
 0.34 % of gear at 1e-4 in both trials.
 
-13 Open items
+13 Timed model
+==============
+
+13.1 Equations
+--------------
+
+model/lugcellmargin.sv models a read as the datasheet's section 9 gives it:
+the wordline at T_WL_NS, the differential growing at I_CELL_UA times the
+cell's scale over C_BL_FF, the decision when it has built the code's
+threshold plus T_COMP_NS (and T_RECOVER_NS in test mode for a cell holding
+the expected data), and a capture if the decision comes at least
+T_CAPTURE_NS before CLK falls. tests/test_model.tcl holds it to known
+answers: the shortest high phase for two parameter sets within 5 ps, a weak
+cell at a twentieth of the read current right at code 0 and wrong at code 3
+only when MPOL equals its data, stuck cells, power-down, the wake window,
+setup and hold violations, and a $fatal for unusable parameters.
+
+13.2 Characterisation
+---------------------
+
+scripts/model_bench.tcl runs six decks at each corner behind the corner's
+header and the extracted leaves:
+
+==============  ==============================================================
+Deck            Parameters
+==============  ==============================================================
+model_cell      I_CELL_UA: one bitcell holding 0, BL and BLB at VPRE, WL at VDD
+model_bitline   C_BL_FF: the slice with every wordline off, a 10 uA sink on
+                BL, charge over the BLB - BL differential built from 1.1 to
+                1.6 ns, with the comparator on its inputs
+model_comp      THR_*: the comparator's DC sweeps at each code and polarity,
+                nominal, as the comp bench makes them
+model_column    T_COMP_NS, T_RECOVER_NS: the slice, its io and 15 cells on
+                each wordline, a read after a read of the opposite data, to
+                the io master's crossing
+model_path      T_WL_NS, T_CAPTURE_NS, T_CQ_NS: control, decoder and io with
+                the access deck's loads, COUT driven 1 ns after CLK rises
+access          the transistors' access time, as the access bench runs it
+==============  ==============================================================
+
+The model's access time is then searched in Icarus by the access bench's
+definition (benches/model_access_tb.sv): the shortest high phase that reads
+a 0 and a 1 after a warm-up read of the opposite data, to 1 ps, plus one
+0.1 ns step, plus Q's delay at that phase. The capture time is negative,
+because a read is taken if the io's master crosses before CAPCLK rises,
+which follows CLK falling by 0.09 to 0.17 ns.
+
+13.3 Agreement
+--------------
+
+The model's access time against the transistors' at each corner, from hand
+runs of the model bench of this version at the five corners
+(``signoff sim ... model``), is in the datasheet's section 9: 1.4 to 8.8 %
+against the 15 % of model_agreement, worst at ff_hot where the model reads
+1.486 ns against 1.366 ns. The own row model_access_budget holds the model's
+access time at ss_cold to the access budget's total of 3.25 ns (3.103 ns).
+
+Three attempts led there. A comparator deck driven by an ideal ramp at the
+nominal slope, with the decision taken at OUT crossing VDD/2, gave
+T_COMP_NS = 0.44 ns at tt and a model access time of 1.076 ns against
+1.511 ns (29 %). Taking the decision at the io's master through the real io
+gave 0.65 ns and 21 %. The transistors' read of a 0 follows a read of a 1,
+and the comparator's output starts from that read's side: it takes
+0.98 ns from the wordline to the master in the access deck. The column deck
+therefore reads the opposite data first, which gave 1.02 ns and 3.1 %.
+
+13.4 Planted fault
+------------------
+
+tests/faults/model_wl_driver.patch types the wordline driver's pull-up
+0.6 um wide instead of 4 um. By hand at ss_cold, the wordline's delay rose
+from 0.444 to 0.650 ns and the model's access time from 3.103 to 3.309 ns,
+past model_access_budget, and the transistors' from 2.971 to 3.309 ns. At
+1 um and 0.7 um the model read 3.201 and 3.269 ns. At 0.4 um the access
+search itself stopped, because the high phase taken from the decision time
+read wrong, which would make the fault's run an error rather than a caught
+fault.
+
+13.5 Run time
+-------------
+
+By hand at ss_cold the decks took 0.4 s (cell), 3.7 s (bitline), 9.6 s
+(comp), 82 s (column) and 53 s (path) with a 5 ps time step, and 64 s for
+the access deck. A 0.1 ns longest step brought the column deck to 10 s at
+tt (T_COMP_NS 1.0214 against 1.0240 ns) and the path deck, one transient in
+place of two, to 16 s (clock to Q 0.2770 against 0.2771 ns).
+
+14 Self-test controller
+=======================
+
+rtl/lcm_bist.sv runs March C- at codes 0 to 3 as the datasheet's section 10
+gives it. Commands leave at CLK falling, which gives the macro half a cycle
+of setup and hold with no hold buffers, and Q is checked at the next CLK
+rising, 4.5 ns after it is valid. The expected value, word and code of each
+read ride one pipeline stage. The kit's library has no falling-edge
+flip-flop, so synthesis puts one inverter on the clock of the 11 launching
+flip-flops.
+
+The benches are command benches on no corner:
+
+==========  ==================================================================
+Bench       What it runs
+==========  ==================================================================
+bist        the controller around the model at its tt defaults, once for each
+            case in tests/cases/bist (clean, a weak cell failing from code 3,
+            one from code 2, a stuck cell, and a mix in three words); a weak
+            cell sits at the geometric mean of the current scales at which
+            it would pass the code below and the code itself
+bist_reset  the flow's synthesis, then Icarus on the RTL and on the netlist
+            with the kit's cell models: every output checked for X or Z each
+            cycle for 220 cycles after reset
+bist_flow   the kit's OpenROAD flow on a 180 by 180 um die, then one
+            OpenROAD session per corner on the routed design with the flow's
+            parasitics and the SDC with a 5 % derate
+==========  ==================================================================
+
+By hand, bist read every case's map right, bist_reset found no unknown
+output on either view, and bist_flow routed with no violation and slack of
+2.34 and 0.44 ns (setup and hold, slow) and 2.75 and 0.19 ns (fast). The
+planted fault tests/faults/march_drop.patch skips up (r1, w0) and gave 79
+wrong map entries over the five cases. The flow took 373 s of CPU on one
+core, 255 s of it in pin access, which the flow runs in global routing and
+again in detailed routing.
+
+15 Open items
 =============
 
-The parts below are not built yet and stand in signoff/pending: the timed
-SystemVerilog model and its agreement row, the March C- controller with its
-three benches, and their two planted faults. Besides these:
+Every part that the specification names is built. What stays open:
 
 - The screen's rows are not met (section 9.3): the timed threshold and the
   polarities' agreement are bounded by the output's recovery at the sink
@@ -1608,9 +1733,8 @@ three benches, and their two planted faults. Besides these:
   comparator reads 0.68 V there, and the drawn D and X nodes carry about
   11 fF of wire each (section 6.6 and signoff/pending).
 - VDS1 at fs_hot is 0.22 V against the plan's 0.3 V (section 3.3).
-- The whole CI run takes 197 CPU-minutes, 3 below the 200 that a two-core
-  machine allows within 120 minutes (section 12), before the model and the
-  self-test add theirs; rw alone takes 91.
+- CPU time: section 12 gives the whole CI run's; rw alone takes about 91
+  minutes of it.
 - Every macro bench stops with 'timestep too small' at some corner when its
   tolerances are loosened, at a point that the node ngspice names does not
   locate (section 12.2).

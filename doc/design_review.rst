@@ -183,8 +183,9 @@ that shows them. They are listed below.
        read it belongs to.
      - TM, MC and MPOL are latched with the address.
      - seq bench (changes them just after the hold time of a read); the
-       screen bench sets them through the control path. The model is not
-       built yet (signoff/pending).
+       screen bench sets them through the control path. The model latches
+       them with A and checks their 1.0 ns setup (tests/test_model.tcl: a
+       TM change 0.7 ns before CLK rising gives X on Q).
    * - C3
      - high
      - With CLK stopped low, PD falling never released power-down, and the

@@ -31,6 +31,23 @@ before they fail in the field.
                                    IBIAS --> lcm_bias ----+
 ```
 
+Beside the transistors, two views in SystemVerilog serve a chip around the
+macro:
+
+```
+        +-------------------+   mem_ce mem_we mem_a mem_d    +-----------------------+
+ start->| lcm_bist          |   mem_tm mem_mc mem_mpol       | lugcellmargin (model) |
+ rst -->| March C- at codes |------------------------------->| timed, real-number,   |
+ done <-| 0 to 3, fail map  |<-------------------------------| same pins as the      |
+ fail <-| 16 x 3 bits       |   mem_q                        | macro, parameters     |
+        +-------------------+                                | from the model bench  |
+                                                             +-----------------------+
+```
+
+The controller is synthesisable and goes through the kit's OpenROAD flow;
+the model takes its parameters at each corner from block simulations of the
+transistors and is held to the access bench by the row model_agreement.
+
 ## 2 Results
 
 The table gives each locked row's worst figure over its corners from the CI
@@ -87,10 +104,12 @@ module in `$PYTHON_EXE`) and signoff:
 | `make layout`        | draws the bitcell, precharge, write driver, comparator and column slice in Magic into build/gds/ |
 | `make kitrules`      | measures LU.b and the wide-metal spacing on the slice's GDS with the project's own script |
 | `make test`          | regenerates the netlists and benches, runs the measurement tests, prints `signoff/pending`, draws the slice, measures the two kit rules and runs `signoff run` on every configuration in `signoff/` |
+| `make plots`         | the datasheet's plots from the last sign-off run's folder (needs matplotlib) |
 | `make access-seeds`  | one-off: the access bench on 10 mismatch seeds at ss_cold |
 | `make crossings`     | one-off: each block's shortest bench at the crossings of the specification's ranges |
 
-`.ci/run` installs what it uses and calls `make test`.
+`.ci/run` installs what it uses and calls `make test`. The self-test benches
+also need Icarus, Yosys, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME`.
 
 ## 4 Sign-off
 
@@ -111,9 +130,12 @@ everything that failed stands in `signoff/pending`.
 |-------------|----------|
 | cells/      | one hand-written SPICE subcircuit a leaf block, with `lcm_arraysw` the array source footer and its retention diode |
 | macro/      | the column slice and the macro, typed out by `scripts/gen_macro.tcl` |
-| benches/    | ngspice testbenches and their measurement scripts; rw, pd, supply and access are typed out by `scripts/gen_benches.tcl`, leak and hold by `scripts/gen_retention.tcl`, screen by `scripts/gen_screen.tcl` |
-| scripts/    | generators, the Magic drawing scripts, the kit-rule script and the kit-figure extractor |
-| tests/      | tests of the project's own measurements; inputs in tests/cases/, planted faults in tests/faults/ |
+| benches/    | ngspice testbenches, Icarus testbenches and their measurement scripts; rw, pd, supply, access and model_path are typed out by `scripts/gen_benches.tcl`, leak and hold by `scripts/gen_retention.tcl`, screen by `scripts/gen_screen.tcl` |
+| scripts/    | generators, the Magic drawing scripts, the kit-rule script, the kit-figure extractor, the command benches (model, bist, bist_reset, bist_flow) and the datasheet's plot script |
+| model/      | the timed, real-number SystemVerilog model of the macro |
+| rtl/        | the March C- self-test controller |
+| flow/       | the controller's configuration and constraints for the kit's OpenROAD flow |
+| tests/      | tests of the project's own measurements and of the model; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/    | the configurations, the locked limits and the pending list |
 | crossings/  | configurations for the one-off crossing runs |
 | doc/        | design notes, design review table, datasheet and the slice's picture |
