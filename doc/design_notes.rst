@@ -1557,6 +1557,8 @@ rw, 1e-4, trtol 40 (adopted)       tt, ss_cold         512 bits, 1138 s, 1192 s
 rw, 1e-4, trtol 40 (adopted)       sf_hot, fs_hot      512 bits, 1008 s, 1023 s
 rw, 1e-4, trtol 40 (adopted)       ff_hot              512 bits, 1055 s
 rw, 1e-4, trtol 40, step to 2 ns   tt                  stopped at 273.4 ns
+rw, 1e-4, trtol 80                 sf_hot              stopped at 193.7 ns
+access, 1e-4, trtol 40             sf_hot, -40 C       stopped at 21.4 ns
 pd, reltol 1e-4 (as in CI)         tt, ss_cold, fs     all figures, 616, 693, 616 s
 pd, trap, 3e-4, trtol 20           tt                  all figures, 249 s
 pd, trap, 3e-4, trtol 20           ss, 1.2 V; ss_cold  stopped at 52.8 and 139.3 ns
