@@ -299,10 +299,12 @@ write_deck [file join $root benches leak.sp] "[join $deck \n]\n"
 # ------------------------------------------------------------------------------
 # hold.sp
 # ------------------------------------------------------------------------------
-# The whole array sits in power-down on the footer, and an operating point
-# gives VSA for this corner and seed. A separate cell on its own VSA source,
-# set to that value, then gives the butterfly, so the forcing current of the
-# sweep cannot move VSA.
+# The whole array sits in power-down on the footer and sets VSA for this
+# corner and seed. A separate cell, whose VSA follows the array's through a
+# unity-gain source, gives the butterfly, so the forcing current of the
+# sweep cannot move VSA. Each sweep's first point solves the whole array as
+# an operating point would (76 Newton iterations at tt), so there is no
+# separate operating point: the array is checked at the first point.
 set deck [banner "lugcellmargin bitcell hold margin in retention" hold.sp \
     "bitcell hold SNM at the power-down VSA"]
 lappend deck ""
@@ -345,7 +347,7 @@ lappend deck [ruled "Cell under test"]
 lappend deck "* Both bitlines at VSS, the worst case for the high node, because the"
 lappend deck "* floating bitlines settle near VSS at every hot corner."
 lappend deck "xh blh blbh wlh vdd vsah 0 lcm_bitcell"
-lappend deck "vsah vsah 0 0"
+lappend deck "esah vsah 0 vsa 0 1"
 lappend deck "vwlh  wlh  0 0"
 lappend deck "vblh  blh  0 0"
 lappend deck "vblbh blbh 0 0"
@@ -357,11 +359,12 @@ lappend deck "rq   forceq  xh.q  1m"
 lappend deck "rqb  forceqb xh.qb 1e12"
 lappend deck ""
 lappend deck [ruled "Analysis"]
-lappend deck "* The operating point must keep every cell at its stored value. With the"
-lappend deck "* default 100 direct iterations it fell back to gmin stepping at ss_cold"
-lappend deck "* for one seed, which lost the nodesets and left all 256 cells at their"
-lappend deck "* metastable point (VSA 0.40 V instead of 0.20 V); 1000 keep it on the"
-lappend deck "* nodesets, and the check below stops the run if any cell is unresolved."
+lappend deck "* The first point must keep every cell at its stored value. With the"
+lappend deck "* default 100 direct iterations the operating point fell back to gmin"
+lappend deck "* stepping at ss_cold for one seed, which lost the nodesets and left all"
+lappend deck "* 256 cells at their metastable point (VSA 0.40 V instead of 0.20 V); 1000"
+lappend deck "* keep it on the nodesets, and the check below stops the run if any cell"
+lappend deck "* is unresolved."
 lappend deck ".options itl1=1000"
 lappend deck ".control"
 lappend deck "save v(vsa) v(xh.q) v(xh.qb)"
@@ -373,27 +376,24 @@ foreach {high low} [high_low_nodes] {
         set saved {}
     }
 }
-lappend deck "op"
-lappend deck "let wrong = 0"
-foreach {high low} [high_low_nodes] {
-    lappend deck "if v($high) - v($low) < 0.5" "  let wrong = wrong + 1" "end"
-}
-lappend deck "if wrong > 0"
-lappend deck "  echo \"Error: hold: \$&wrong cells not at their stored value at the operating point\""
-lappend deck "  quit 1"
-lappend deck "end"
-lappend deck "let vsa_op = v(vsa)"
 lappend deck "let supply = @vdd\[dc\]"
-lappend deck "alter vsah dc = \$&vsa_op"
-lappend deck ""
-lappend deck "* held as strings, because each dc sweep opens a new plot"
-lappend deck "set vsa_hold = \$&vsa_op"
+lappend deck "* held as a string, because each dc sweep opens a new plot"
 lappend deck "set supply_hold = \$&supply"
 lappend deck ""
 lappend deck "* butterfly, q forced"
 lappend deck "* 20 mV steps, because every point solves the whole array. They read the"
 lappend deck "* hold SNM 0.5 mV low against 2 mV steps at ff_hot."
 lappend deck "dc vq 0 \$supply_hold 20m"
+lappend deck "let wrong = 0"
+foreach {high low} [high_low_nodes] {
+    lappend deck "if v($high)\[0\] - v($low)\[0\] < 0.5" "  let wrong = wrong + 1" "end"
+}
+lappend deck "if wrong > 0"
+lappend deck "  echo \"Error: hold: \$&wrong cells not at their stored value at the first point\""
+lappend deck "  quit 1"
+lappend deck "end"
+lappend deck "let vsa_op = v(vsa)\[0\]"
+lappend deck "set vsa_hold = \$&vsa_op"
 lappend deck "wrdata snm_qb.dat v(xh.qb)"
 lappend deck ""
 lappend deck "* butterfly, qb forced"
