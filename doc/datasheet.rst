@@ -24,6 +24,19 @@ schematics (bench and run named with each table). A timed, real-number
 SystemVerilog model of the macro (section 9) serves a chip's simulations, and
 a March C- self-test controller (section 10) runs the margin screen on chip.
 
+The figures come from the views below.
+
+===========================================  ================================================
+Figures                                      View
+===========================================  ================================================
+timing, screen, power, leakage, retention    transistors: drawn leaves extracted, periphery
+                                             (decoder, control, io, bias, footer) schematic
+slice area, DRC, LVS                         drawn column slice
+model parameters and access time             model, characterised from the transistors above
+self-test fail maps                          controller RTL around the model
+self-test reset, timing and routing          controller RTL, synthesised netlist, routed layout
+===========================================  ================================================
+
 2 Pins
 ======
 
@@ -317,9 +330,8 @@ times from a column read after a read of the opposite data, and the
 wordline delay, capture time and clock to Q from the control, decoder and io.
 The same bench then finds the model's access time in Icarus by the access
 bench's definition and runs the access deck on the transistors. The table
-gives the figures of the hand runs of the model bench at the five corners
-(``signoff sim signoff/... model``) of this version. The model's defaults
-are the tt column.
+gives the figures of the CI run of commit 0ba02c5 (bench model at the five
+corners). The model's defaults are the tt column.
 
 ================  ======  =======  ======  ======  ======
 Parameter         tt      ss_cold  ff_hot  sf_hot  fs_hot
@@ -330,22 +342,24 @@ C_BL_FF           33.3    37.1     37.8    38.4    39.1
 THR_C1 (mV)       13.9    12.0     18.4    20.1    21.3
 THR_C2 (mV)       33.3    28.6     43.4    47.0    49.1
 THR_C3 (mV)       51.2    43.9     66.4    71.3    74.1
-T_COMP_NS         1.024   2.255    1.091   1.149   1.347
-T_RECOVER_NS      0.834   0        0.493   0.719   0.775
+T_COMP_NS         1.021   2.256    1.094   1.149   1.345
+T_RECOVER_NS      0.843   0        0.497   0.730   0.780
 T_CAPTURE_NS      -0.111  -0.171   -0.090  -0.130  -0.171
-T_CQ_NS           0.277   0.474    0.194   0.332   0.379
-model access, ns  1.559   3.103    1.486   1.781   2.010
+T_CQ_NS           0.277   0.470    0.194   0.332   0.377
+model access, ns  1.557   3.100    1.488   1.782   2.007
 transistors, ns   1.511   2.971    1.366   1.755   1.980
-error             3.1 %   4.4 %    8.8 %   1.4 %   1.5 %
+error             3.0 %   4.3 %    8.9 %   1.5 %   1.3 %
 ================  ======  =======  ======  ======  ======
 
 The thresholds are those for MPOL 0 and are within 1.1 mV of those for
 MPOL 1. They are the nominal comparator's, without mismatch. The model runs
 at the corner's temperature (-40 C at ss_cold, 125 C at the hot corners),
 where the transistor figure is the access bench's at the same temperature.
-At ss_cold a test-mode read decides 0.67 ns sooner than a code-0 read of a
+At ss_cold a test-mode read decides 0.66 ns sooner than a code-0 read of a
 0, which starts with the comparator's output on the wrong side, so the model
-takes no recovery there.
+takes no recovery there. The plot below shows the access time at each
+corner, from the access bench at -40 and 125 C and from the model at the
+corner's temperature (scripts/datasheet_plots.py from the same run).
 
 .. image:: access_corners.png
    :width: 420px
@@ -380,5 +394,6 @@ The controller went through the kit's OpenROAD flow (bench bist_flow) on a
 (1.08 V, 125 C) and 2.75 and 0.19 ns at the fast corner (1.32 V, -40 C).
 Its reset test finds no unknown output after reset on the RTL or on the
 synthesised netlist, and its testbench around the model returns exactly
-the planted fail maps (tests/cases/bist). These figures come from hand runs
-of the three benches of this version.
+the planted fail maps of the five cases in tests/cases/bist. These figures
+come from the CI run of commit 0ba02c5 (benches bist_flow, bist_reset and
+bist).

@@ -701,7 +701,9 @@ of the CI run of commit 10fc6c6 on 26 December 2026, on a clean clone
 configurations), unless a table names another run. The pd and supply figures
 come from the CI run of commit da225e3 the same day, which changed only those
 two benches' step control (section 12.2); every other figure of that run
-equals the one given here. The bitcell, precharge,
+equals the one given here. The model's and the self-test's rows come from
+the CI run of commit 0ba02c5, whose every other figure again equals these.
+The bitcell, precharge,
 write driver and comparator are simulated from their extraction and the rest
 from the schematic. Mismatch figures use the configuration's seeds, the same
 in every run. That run ended SIGNOFF PASS for the slice and SIGNOFF OPEN for
@@ -728,14 +730,14 @@ comparator_cmr       <= 0.7 V            0.67 V        ss_cold                  
 powerdown_leakage    <= 1 uA             0.641434 uA   ff_hot                                  met
 powerdown_retention  >= 256 bits         256 bits      tt                                      met
 supply_current       <= 1.2 mA           0.6525795 mA  tt                                      met
-model_agreement      <= 15 %             --            --                                      pending
-bist_bench           <= 0 failures       --            --                                      pending
-bist_reset           <= 0 outputs        --            --                                      pending
-bist_route           <= 0 violations     --            --                                      pending
-bist_setup_slow      >= 0 ns             --            --                                      pending
-bist_hold_slow       >= 0 ns             --            --                                      pending
-bist_setup_fast      >= 0 ns             --            --                                      pending
-bist_hold_fast       >= 0 ns             --            --                                      pending
+model_agreement      <= 15 %             8.920531 %    ff_hot                                  met
+bist_bench           <= 0 failures       0 failures    no corner                               met
+bist_reset           <= 0 outputs        0 outputs     no corner                               met
+bist_route           <= 0 violations     0 violations  no corner                               met
+bist_setup_slow      >= 0 ns             2.3434 ns     slow                                    met
+bist_hold_slow       >= 0 ns             0.4376 ns     slow                                    met
+bist_setup_fast      >= 0 ns             2.748 ns      fast                                    met
+bist_hold_fast       >= 0 ns             0.1857 ns     fast                                    met
 access_time_stretch  <= 2.5 ns           1.51134 ns    tt                                      met (stretch)
 read_snm_stretch     >= 130 mV           135.743 mV    fs_hot temp=125, 3sigma of 40 samples   met (stretch)
 ===================  ==================  ============  ======================================  =============
@@ -783,6 +785,7 @@ pd_before_write        >= 1 pass                1 pass          tt              
 pd_during_write        >= 1 pass                1 pass          tt                            met
 pd_vsa_settled         >= -5 and <= 5 mV        -0.00635863 mV  fs_hot                        met
 clock_to_q_short       <= 0.5 ns                0.47424 ns      ss_cold temp=-40              met
+model_access_budget    <= 3.25 ns               3.0998 ns       ss_cold                       met
 =====================  =======================  ==============  ============================  ==============
 
 6.3 Access time against the budget
@@ -1513,17 +1516,69 @@ run before down:
 Commit da225e3 then ran pd at trtol = 40 and supply at trapezoidal
 integration (section 12.2). `/usr/bin/time` on the whole `.ci/run` of that
 commit counted 197.4 minutes of CPU (11789 s user and 54 s system) and
-30.0 minutes of wall time, inside the 200 CPU-minutes that a two-core
-machine allows within 120 minutes. The run's folders give pd 2233 s (398 to
-466 s a corner) and supply 317 s. During that run the machine also carried
-other jobs of this change (hand runs of the model's decks and two helper
-processes on one core each), so its run times are stretched: they add up
-to 13149 s against 11843 s of CPU, and the table above stays the reference
-per bench.
+30.0 minutes of wall time. During that run the machine also carried other
+jobs of this change (hand runs of the model's decks and two helper
+processes on one core each), so its runs' folder times are stretched: they
+add up to 13149 s against 11843 s of CPU.
 
-The hold bench is not changed: its time goes to the operating point of the
-whole array (76 iterations, 7.5 s at tt by hand) and its two sweeps (18 s),
-and a 40 mV step saved 5 s of a 30 s run at tt, at 6.1 mV lower hold SNM.
+Commit 0ba02c5 added the model and the self-test. `/usr/bin/time` on its
+whole `.ci/run` counted 232.9 minutes of CPU (13901 s user and 75 s system)
+and 33.2 minutes of wall time, on a machine with nothing else running. The
+table gives that run's folder times, which add up to its CPU time within
+1 %:
+
+===============  ========  ========  ========  ========  ========  =====
+Bench, s (runs)  tt        ss_cold   ff_hot    sf_hot    fs_hot    all
+===============  ========  ========  ========  ========  ========  =====
+access           223 (3)   123 (2)   112 (2)   121 (2)   135 (2)   714
+cell             54 (81)   38 (81)   42 (81)   47 (81)   29 (81)   210
+cmr              11        8         8         7         9         43
+comp             240 (41)  224 (41)  134 (41)  129 (41)  212 (41)  939
+hold             191 (10)  208 (10)  131 (10)  125 (10)  183 (10)  838
+leak             53        52        55        48        50        258
+model            127       108       93        121       108       557
+pd               437       454       418       385       385       2079
+prechg           13        13        13        14        13        66
+rw               1222      1287      1146      1127      1123      5905
+screen           216       211       182       184       239       1032
+seq              76        90        74        68        66        374
+supply           282       --        --        --        --        282
+bist_flow        409       --        --        --        --        409
+bist and reset   6         --        --        --        --        6
+faults           --        --        --        --        --        182
+all                                                                13894
+===============  ========  ========  ========  ========  ========  =====
+
+The three command benches of the self-test have no corner and are listed
+under tt. The faults' runs took 121 s (model_wl_driver, the model bench at
+ss_cold), 60 s (tail_m5, layout and cmr) and 1 s (march_drop).
+
+The benches that both runs share took 12801 s of folder time here against
+11843 s of CPU for the whole of the earlier run, so the same work costs up
+to 8 % more from one run to the next on this machine. The model and the
+self-test add 1093 s (18 minutes), against the 10 minutes that the plan
+gives them: the model bench's access deck alone takes 64 to 93 s a corner,
+and the flow spends 255 s in pin access. The whole run is 33 minutes above
+the 200 CPU-minutes that a two-core machine allows within 120 minutes; on
+two cores it would take at least 117 minutes of wall time.
+
+What was tried since, each by hand:
+
+- hold: the cell under test follows the array's VSA through a unity-gain
+  source, so the separate operating point (76 Newton iterations of the
+  whole array) goes: 15 s a run against 25 s under the same load, with the
+  same figures at two tt seeds. Adopted after this run.
+- The operating point of rw takes 83 to 202 s a corner (600 to 1300
+  Newton iterations of dynamic gmin stepping with the pattern forced by
+  .ic). Source stepping took 43 to 82 s at four corners but failed at
+  ss_cold, for rw and pd alike; a gmin factor of 1000 saved 0 to 35 s and
+  cost 10 s at ff_hot; .nodeset in place of .ic lost the pattern (every
+  cell at its metastable point, the power-down flip-flop set).
+- Looser step control: rw at trtol = 80 stopped at sf_hot, access at
+  trtol = 40 stopped at sf_hot, -40 C, and pd with a 2 ns longest step
+  stopped at ss_cold (section 12.2).
+- comp with 0.1 mV in place of 50 uV fine steps saved 0.5 s of 5.2 s a run
+  at tt, with the same figures to 0.1 uV; not adopted.
 
 12.2 Tolerance trials
 ---------------------
@@ -1547,7 +1602,7 @@ rw old, trap, 3e-4                 ss, 1.2 V           stopped at 323.5 ns
 rw old, trap, 3e-4, trtol 10       ss, 1.2 V           512 bits, 928 s
 rw old, trap, 3e-4, trtol 20       tt                  512 bits, 735 s
 rw old, trap, 3e-4, trtol 20       ss, 1.2 V           stopped at 364.0 ns
-rw old, any of the above, itl4 100 as above            stopped at the same time
+rw old, all above with itl4 100     as above            stopped at the same time
 rw, reltol 3e-4                    tt                  512 bits, 1323 s
 rw, reltol 3e-4                    ss_cold             stopped at 214.7 ns
 rw, reltol 2e-4                    ff, sf, fs_hot      512 bits, 1385 to 1432 s
@@ -1639,12 +1694,14 @@ which follows CLK falling by 0.09 to 0.17 ns.
 13.3 Agreement
 --------------
 
-The model's access time against the transistors' at each corner, from hand
-runs of the model bench of this version at the five corners
-(``signoff sim ... model``), is in the datasheet's section 9: 1.4 to 8.8 %
+The model's access time against the transistors' at each corner, from the
+CI run of commit 0ba02c5, is in the datasheet's section 9: 1.3 to 8.9 %
 against the 15 % of model_agreement, worst at ff_hot where the model reads
-1.486 ns against 1.366 ns. The own row model_access_budget holds the model's
-access time at ss_cold to the access budget's total of 3.25 ns (3.103 ns).
+1.488 ns against 1.366 ns. The own row model_access_budget holds the model's
+access time at ss_cold to the access budget's total of 3.25 ns (3.100 ns).
+The model runs 0.03 to 0.13 ns slow at every corner. Its decision time is
+that of the column deck, which drives the wordline from a kit inverter and
+lacks the decoder's slower edge; the rest of the gap was not traced.
 
 Three attempts led there. A comparator deck driven by an ideal ramp at the
 nominal slope, with the decision taken at OUT crossing VDD/2, gave
@@ -1661,7 +1718,8 @@ therefore reads the opposite data first, which gave 1.02 ns and 3.1 %.
 tests/faults/model_wl_driver.patch types the wordline driver's pull-up
 0.6 um wide instead of 4 um. By hand at ss_cold, the wordline's delay rose
 from 0.444 to 0.650 ns and the model's access time from 3.103 to 3.309 ns,
-past model_access_budget, and the transistors' from 2.971 to 3.309 ns. At
+past model_access_budget, and the transistors' from 2.971 to 3.309 ns. In
+the CI run of commit 0ba02c5 the fault's run read 3.3047 ns and was caught. At
 1 um and 0.7 um the model read 3.201 and 3.269 ns. At 0.4 um the access
 search itself stopped, because the high phase taken from the decision time
 read wrong, which would make the fault's run an error rather than a caught
@@ -1674,7 +1732,9 @@ By hand at ss_cold the decks took 0.4 s (cell), 3.7 s (bitline), 9.6 s
 (comp), 82 s (column) and 53 s (path) with a 5 ps time step, and 64 s for
 the access deck. A 0.1 ns longest step brought the column deck to 10 s at
 tt (T_COMP_NS 1.0214 against 1.0240 ns) and the path deck, one transient in
-place of two, to 16 s (clock to Q 0.2770 against 0.2771 ns).
+place of two, to 16 s (clock to Q 0.2770 against 0.2771 ns). In the CI run
+of commit 0ba02c5 the whole bench took 93 to 127 s a corner, 64 to 93 s of
+it in the access deck.
 
 14 Self-test controller
 =======================
@@ -1705,13 +1765,14 @@ bist_flow   the kit's OpenROAD flow on a 180 by 180 um die, then one
             parasitics and the SDC with a 5 % derate
 ==========  ==================================================================
 
-By hand, bist read every case's map right, bist_reset found no unknown
-output on either view, and bist_flow routed with no violation and slack of
-2.34 and 0.44 ns (setup and hold, slow) and 2.75 and 0.19 ns (fast). The
-planted fault tests/faults/march_drop.patch skips up (r1, w0) and gave 79
-wrong map entries over the five cases. The flow took 373 s of CPU on one
-core, 255 s of it in pin access, which the flow runs in global routing and
-again in detailed routing.
+In the CI run of commit 0ba02c5, bist read every case's map right,
+bist_reset found no unknown output on either view, and bist_flow routed
+with no violation and slack of 2.34 and 0.44 ns (setup and hold, slow) and
+2.75 and 0.19 ns (fast). The planted fault tests/faults/march_drop.patch
+skips up (r1, w0) and gave 79 wrong map entries over the five cases. The
+flow took 409 s there; by hand it took 373 s of CPU on one core, 255 s of
+it in pin access, which the flow runs in global routing and again in
+detailed routing.
 
 15 Open items
 =============
@@ -1735,8 +1796,10 @@ Every part that the specification names is built. What stays open:
   comparator reads 0.68 V there, and the drawn D and X nodes carry about
   11 fF of wire each (section 6.6 and signoff/pending).
 - VDS1 at fs_hot is 0.22 V against the plan's 0.3 V (section 3.3).
-- CPU time: section 12 gives the whole CI run's; rw alone takes about 91
-  minutes of it.
+- CPU time: the whole CI run took 233 CPU-minutes with the model and the
+  self-test, above the budget of 200 (section 12.1). rw alone takes about
+  98 of them, of which its operating point takes 11; no looser setting has
+  yet run at every corner.
 - Every macro bench stops with 'timestep too small' at some corner when its
   tolerances are loosened, at a point that the node ngspice names does not
   locate (section 12.2).

@@ -138,9 +138,11 @@ The findings of the first review are listed below.
      - CPU time per bench and corner in the design notes, section "CPU
        time", from the CI run of commit 10fc6c6 (215 CPU-minutes). The CI
        run of commit da225e3 took 30.0 minutes on eight cores and
-       197.4 CPU-minutes (303 before these changes), inside both the
-       30-minute aim and the 200 CPU-minute budget, before the model and
-       the self-test are built.
+       197.4 CPU-minutes (303 before these changes). With the model and
+       the self-test, the CI run of commit 0ba02c5 took 33.2 minutes and
+       232.9 CPU-minutes: the 30-minute aim and the 200 CPU-minute budget
+       are not met, and the finding stays open on CPU time. The model's
+       reference run is the access deck on one column.
    * - R13
      - high
      - Sized for 0.7 V at ss_cold, M1 left saturation at 0.8 V at fs_hot.

@@ -52,10 +52,13 @@ def main():
                     fail(f"cannot read the access row's place: {row['where']}")
                 access[(match.group(1), int(match.group(2)))] = float(row["value"])
     model = {}
+    reference = {}
     for corner in CORNERS:
         log = spec / "model" / corner / "command.log"
         if log.is_file():
-            model[corner] = figures(log).get("model_access_ns")
+            values = figures(log)
+            model[corner] = values.get("model_access_ns")
+            reference[corner] = values.get("transistor_access_ns")
     if len(access) != 2 * len(CORNERS):
         fail(f"expected {2 * len(CORNERS)} access figures, found {len(access)}")
 
@@ -64,11 +67,13 @@ def main():
     for temp, marker in ((-40, "o"), (125, "s")):
         axes.plot(places, [access[(c, temp)] for c in CORNERS], marker, linestyle="-",
                   label=f"transistors, {temp} C")
-    if all(model.get(c) is not None for c in CORNERS):
+    if all(model.get(c) is not None and reference.get(c) is not None for c in CORNERS):
+        axes.plot(places, [reference[c] for c in CORNERS], "+", color="black", markersize=9,
+                  linestyle="none", label="transistors, corner temperature")
         axes.plot(places, [model[c] for c in CORNERS], "x", linestyle="--",
                   label="model, corner temperature")
     axes.axhline(4.0, color="grey", linewidth=1)
-    axes.text(4.4, 4.05, "limit", ha="right", va="bottom", fontsize=8)
+    axes.text(0, 4.05, "limit", ha="left", va="bottom", fontsize=8)
     axes.set_xticks(list(places), CORNERS)
     axes.set_ylabel("access time (ns)")
     axes.set_ylim(0, 4.5)

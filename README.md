@@ -51,21 +51,23 @@ transistors and is held to the access bench by the row model_agreement.
 ## 2 Results
 
 The table gives each locked row's worst figure over its corners from the CI
-run of commit da225e3 on 26 December 2026 (`.ci/run` on a clean clone, which
+run of commit 0ba02c5 on 26 December 2026 (`.ci/run` on a clean clone, which
 runs `signoff run` on both configurations), copied from that run's report.
 The bitcell, precharge, write driver and comparator are drawn and every bench
 simulates them from their extraction; the bias, decoder, control, io and
-footer are still schematics, so each figure comes from extracted leaves with
-a schematic periphery, as the last column says. That run ended SIGNOFF PASS
-for the drawn slice (`signoff/lcm_colslice.toml`: DRC, LVS, extraction and
-the far cell's read, 1.41 ns at worst against 1.8 ns) and SIGNOFF OPEN for
-the macro: every locked transistor
-row is met, and the rows of the parts not built yet (the model and the
-March C- controller) and four of the margin screen's own rows, which are not
-met after three recorded attempts each, stand in `signoff/pending`. The
-whole `.ci/run` took 30.0 minutes on eight cores and 197 CPU-minutes, inside
-the 200 that a two-core machine allows. The figures at every corner and the
-project's own rows are in the design notes, section 6.
+footer are still schematics, so each transistor figure comes from extracted
+leaves with a schematic periphery, as the last column says. The model's row
+compares the model with those transistors, and the self-test rows hold the
+controller's RTL, its synthesised netlist and its routed layout. That run
+ended SIGNOFF PASS for the drawn slice (`signoff/lcm_colslice.toml`: DRC,
+LVS, extraction and the far cell's read, 1.41 ns at worst against 1.8 ns)
+and SIGNOFF OPEN for the macro: every locked row is met, the three planted
+faults are caught, and only four of the margin screen's own rows, which are
+not met after three recorded attempts each, stand in `signoff/pending`. The
+whole `.ci/run` took 33.2 minutes on eight cores and 233 CPU-minutes, above
+the 200 that a two-core machine allows (design notes, section 12). The
+figures at every corner and the project's own rows are in the design notes,
+section 6.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -81,14 +83,14 @@ project's own rows are in the design notes, section 6.
 | powerdown_leakage | at most 1 uA | 0.641434 uA | ff_hot | met, extracted leaves, schematic periphery |
 | powerdown_retention | at least 256 bits | 256 bits | tt | met, extracted leaves, schematic periphery |
 | supply_current | at most 1.2 mA | 0.6525795 mA | tt | met, extracted leaves, schematic periphery |
-| model_agreement | at most 15 % | -- | -- | not built yet; in `signoff/pending` |
-| bist_bench | at most 0 failures | -- | -- | not built yet; in `signoff/pending` |
-| bist_reset | at most 0 outputs | -- | -- | not built yet; in `signoff/pending` |
-| bist_route | at most 0 violations | -- | -- | not built yet; in `signoff/pending` |
-| bist_setup_slow | at least 0 ns | -- | -- | not built yet; in `signoff/pending` |
-| bist_hold_slow | at least 0 ns | -- | -- | not built yet; in `signoff/pending` |
-| bist_setup_fast | at least 0 ns | -- | -- | not built yet; in `signoff/pending` |
-| bist_hold_fast | at least 0 ns | -- | -- | not built yet; in `signoff/pending` |
+| model_agreement | at most 15 % | 8.920531 % | ff_hot | met, model against extracted leaves with a schematic periphery |
+| bist_bench | at most 0 failures | 0 failures | no corner | met, RTL around the model |
+| bist_reset | at most 0 outputs | 0 outputs | no corner | met, RTL and synthesised netlist |
+| bist_route | at most 0 violations | 0 violations | no corner | met, routed controller |
+| bist_setup_slow | at least 0 ns | 2.3434 ns | slow | met, routed controller, flow extraction |
+| bist_hold_slow | at least 0 ns | 0.4376 ns | slow | met, routed controller, flow extraction |
+| bist_setup_fast | at least 0 ns | 2.748 ns | fast | met, routed controller, flow extraction |
+| bist_hold_fast | at least 0 ns | 0.1857 ns | fast | met, routed controller, flow extraction |
 | access_time_stretch | at most 2.5 ns | 1.51134 ns | tt | met (stretch), extracted leaves, schematic periphery |
 | read_snm_stretch | at least 130 mV | 135.743 mV | fs_hot temp=125, 3sigma of 40 samples | met (stretch), extracted bitcell |
 
