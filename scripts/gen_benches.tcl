@@ -206,25 +206,12 @@ proc common_params {{options {}}} {
 
 # Cells start resolved to a pattern. Without it the operating point leaves
 # every cell at its metastable point, and 256 cells resolving at once when
-# the array ground switches on stall the transient.
-proc cell_ic {inverse bitlines} {
-    set text ""
-    for {set b 0} {$b < 16} {incr b} {
-        set line ".ic"
-        if {$bitlines} { append line " v(xdut.xs$b.bl)=0 v(xdut.xs$b.blb)=0" }
-        for {set w 0} {$w < 16} {incr w} {
-            set one [expr {[checker $w $inverse] >> $b & 1}]
-            append line " v(xdut.xs$b.xcell$w.q)=[expr {$one ? "{vdd}" : 0}] v(xdut.xs$b.xcell$w.qb)=[expr {$one ? 0 : "{vdd}"}]"
-        }
-        append text "$line\n"
-    }
-    return $text
-}
-
-# Pins only the node of every cell that holds a 1, so the operating point
-# resolves every cell and still lets its low node and VSA settle freely.
-# Nodesets on both nodes were lost to gmin stepping and left the array at its
-# metastable point.
+# the array ground switches on stall the transient. Only the node of every
+# cell that holds a 1 is pinned, so the operating point resolves every cell
+# and still lets its low node and VSA settle freely: rw's operating point
+# took 87 s at tt and 111 s at ss_cold this way, against 140 and 202 s with
+# both nodes pinned. Nodesets on both nodes were lost to gmin stepping and
+# left the array at its metastable point.
 proc cell_ic_high {inverse} {
     set text ""
     for {set b 0} {$b < 16} {incr b} {
@@ -297,7 +284,7 @@ append text [dut_text $cycles]
 append text "\n* running from the start, array holding the inverse pattern\n"
 append text "vpd pd_src 0 0\nrpd pd_src pd 1k\n"
 append text [run_state_ic]
-append text [cell_ic 1 0]
+append text [cell_ic_high 1]
 append text "\n.control\n"
 append text "set wr_singlescale\nset wr_vecnames\n"
 append text "save [q_vectors]\n"
@@ -336,7 +323,7 @@ append text [dut_text $cycles]
 append text "\n* running from the start, as rw, array holding a pattern\n"
 append text "vpd pd_src 0 0\nrpd pd_src pd 1k\n"
 append text [run_state_ic]
-append text [cell_ic 0 0]
+append text [cell_ic_high 0]
 append text "\n.control\n"
 append text "save i(vdd) i(vpre)\n"
 append text "tran 0.5n [ns [expr {$to + 1e-9}]]\n"
