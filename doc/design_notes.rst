@@ -1567,18 +1567,29 @@ What was tried since, each by hand:
 - hold: the cell under test follows the array's VSA through a unity-gain
   source, so the separate operating point (76 Newton iterations of the
   whole array) goes: 15 s a run against 25 s under the same load, with the
-  same figures at two tt seeds. Adopted after this run.
+  same figures at two tt seeds. Adopted in commit da98775.
 - The operating point of rw takes 83 to 202 s a corner (600 to 1300
-  Newton iterations of dynamic gmin stepping with the pattern forced by
-  .ic). Source stepping took 43 to 82 s at four corners but failed at
-  ss_cold, for rw and pd alike; a gmin factor of 1000 saved 0 to 35 s and
-  cost 10 s at ff_hot; .nodeset in place of .ic lost the pattern (every
-  cell at its metastable point, the power-down flip-flop set).
+  Newton iterations of dynamic gmin stepping with both nodes of every cell
+  forced by .ic). Pinning only each cell's high node, as pd does, took 87 s
+  at tt and 111 s at ss_cold with every cell resolved. Adopted for rw and
+  supply in commit d1e53d1. Source stepping took 43 to 82 s at four
+  corners but failed at ss_cold, for rw and pd alike; a gmin factor of 1000
+  saved 0 to 35 s and cost 10 s at ff_hot; .nodeset in place of .ic lost the
+  pattern (every cell at its metastable point, the power-down flip-flop
+  set).
 - Looser step control: rw at trtol = 80 stopped at sf_hot, access at
   trtol = 40 stopped at sf_hot, -40 C, and pd with a 2 ns longest step
   stopped at ss_cold (section 12.2).
 - comp with 0.1 mV in place of 50 uV fine steps saved 0.5 s of 5.2 s a run
   at tt, with the same figures to 0.1 uV; not adopted.
+
+The CI run of commit d1e53d1, with the first two, counted 235.4 minutes of
+CPU (14048 s user and 79 s system) and 33.5 minutes of wall time, with the
+same figures as the run of commit 0ba02c5 except the hold SNM at ss_cold
+(1 uV). Against that run, rw took 226 s less, hold 122 s and supply 17 s,
+while seq, leak, cell, access, pd, the model bench and the flow, which did
+not change, took 10 to 40 % more, so the run-to-run spread of this machine
+is larger than what the two changes saved. The CPU budget stays unmet.
 
 12.2 Tolerance trials
 ---------------------
@@ -1796,8 +1807,9 @@ Every part that the specification names is built. What stays open:
   comparator reads 0.68 V there, and the drawn D and X nodes carry about
   11 fF of wire each (section 6.6 and signoff/pending).
 - VDS1 at fs_hot is 0.22 V against the plan's 0.3 V (section 3.3).
-- CPU time: the whole CI run took 233 CPU-minutes with the model and the
-  self-test, above the budget of 200 (section 12.1). rw alone takes about
+- CPU time: the whole CI run took 233 and 235 CPU-minutes in the last two
+  runs with the model and the self-test, above the budget of 200
+  (section 12.1). rw alone takes about
   98 of them, of which its operating point takes 11; no looser setting has
   yet run at every corner.
 - Every macro bench stops with 'timestep too small' at some corner when its

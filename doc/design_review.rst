@@ -140,7 +140,8 @@ The findings of the first review are listed below.
        run of commit da225e3 took 30.0 minutes on eight cores and
        197.4 CPU-minutes (303 before these changes). With the model and
        the self-test, the CI run of commit 0ba02c5 took 33.2 minutes and
-       232.9 CPU-minutes: the 30-minute aim and the 200 CPU-minute budget
+       232.9 CPU-minutes, and that of commit d1e53d1 33.5 minutes and
+       235.4 CPU-minutes: the 30-minute aim and the 200 CPU-minute budget
        are not met, and the finding stays open on CPU time. The model's
        reference run is the access deck on one column.
    * - R13

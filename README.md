@@ -65,9 +65,12 @@ and SIGNOFF OPEN for the macro: every locked row is met, the three planted
 faults are caught, and only four of the margin screen's own rows, which are
 not met after three recorded attempts each, stand in `signoff/pending`. The
 whole `.ci/run` took 33.2 minutes on eight cores and 233 CPU-minutes, above
-the 200 that a two-core machine allows (design notes, section 12). The
-figures at every corner and the project's own rows are in the design notes,
-section 6.
+the 200 that a two-core machine allows (design notes, section 12). The CI
+run of commit d1e53d1, with a cheaper hold bench and rw and supply started
+from a lighter operating point, gave the same report with every figure
+equal (the hold SNM at ss_cold moved by 1 uV) and took 33.5 minutes and
+235 CPU-minutes. The figures at every corner and the project's own rows are
+in the design notes, section 6.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
