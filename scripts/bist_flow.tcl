@@ -3,22 +3,10 @@
 # bist_flow.tcl  lcm_bist through the kit's OpenROAD flow
 # ==============================================================================
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set name     bist_flow
+set required {FLOW_HOME}
+source [file join [file dirname [file normalize [info script]]] bist_common.tcl]
 
-if {![info exists env(FLOW_HOME)] || $env(FLOW_HOME) eq ""} {
-    puts stderr "bist_flow: FLOW_HOME is not set"
-    exit 1
-}
-
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set work [file join [file normalize $env(SIGNOFF_DIR)] bist_flow]
-} else {
-    set work [file join $root build bist_flow]
-}
-file delete -force $work
-file mkdir $work
-
-set config   [file join $root flow bist config.mk]
 set sdc      [file join $root flow bist constraint.sdc]
 set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
 set results  [file join $work results ihp-sg13g2 bist base]
@@ -27,21 +15,6 @@ set logs     [file join $work logs ihp-sg13g2 bist base]
 array set liberty {
     slow sg13g2_stdcell_slow_1p08V_125C.lib
     fast sg13g2_stdcell_fast_1p32V_m40C.lib
-}
-
-# Every tool runs on one core, core 6 where the machine has it.
-set core [expr {min(6, [exec nproc --all] - 1)}]
-set pin  [list taskset -c $core]
-
-proc fail {message} {
-    puts stderr "bist_flow: $message"
-    exit 1
-}
-
-proc run {log args} {
-    if {[catch {exec {*}$::pin {*}$args > $log 2>@1}]} {
-        fail "[lindex $args 0] failed, see $log"
-    }
 }
 
 proc slurp {path} {

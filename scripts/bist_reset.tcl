@@ -3,43 +3,14 @@
 # bist_reset.tcl  reset test of lcm_bist on RTL and netlist
 # ==============================================================================
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set name     bist_reset
+set required {FLOW_HOME PDK_ROOT}
+source [file join [file dirname [file normalize [info script]]] bist_common.tcl]
 
-foreach name {FLOW_HOME PDK_ROOT} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "bist_reset: $name is not set"
-        exit 1
-    }
-}
-
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set work [file join [file normalize $env(SIGNOFF_DIR)] bist_reset]
-} else {
-    set work [file join $root build bist_reset]
-}
-file delete -force $work
-file mkdir $work
-
-set config   [file join $root flow bist config.mk]
 set bench    [file join $root benches bist_reset_tb.sv]
 set rtl      [file join $root rtl lcm_bist.sv]
 set cell_dir [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set cells    [list [file join $cell_dir sg13g2_stdcell.v] [file join $cell_dir sg13g2_udp.v]]
-
-# Every tool runs on one core, core 6 where the machine has it.
-set core [expr {min(6, [exec nproc --all] - 1)}]
-set pin  [list taskset -c $core]
-
-proc fail {message} {
-    puts stderr "bist_reset: $message"
-    exit 1
-}
-
-proc run {log args} {
-    if {[catch {exec {*}$::pin {*}$args > $log 2>@1}]} {
-        fail "[lindex $args 0] failed, see $log"
-    }
-}
 
 # ------------------------------------------------------------------------------
 # Synthesis
