@@ -24,3 +24,16 @@ export CORNERS            = slow fast
 export DIE_AREA           = 0 0 180 180
 export CORE_AREA          = 20 20 160 160
 export PLACE_DENSITY      = 0.60
+
+# ------------------------------------------------------------------------------
+# Routing tracks
+# ------------------------------------------------------------------------------
+# The platform's track script puts the vertical Metal2 and Metal4 tracks at
+# 0.42 um against the 0.48 um site and the horizontal tracks at 0.48 um
+# against the 3.78 um row, so almost every placed cell meets the tracks at
+# its own offset: the router's pin access found 390 unique instances of 572
+# and took 130 s, twice (global and detailed route). tracks.tcl makes the
+# tracks at the technology LEF's own pitches (Metal2 0.48 um, Metal1 0.42
+# um), which line up with the site and the row: 55 unique instances, 16 s
+# each time (hand run of the flow, design notes, self-test controller).
+export MAKE_TRACKS        = $(BIST_FLOW_DIR)/tracks.tcl
