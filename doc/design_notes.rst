@@ -1785,6 +1785,21 @@ flow took 409 s there; by hand it took 373 s of CPU on one core, 255 s of
 it in pin access, which the flow runs in global routing and again in
 detailed routing.
 
+The router's pin access works once for each unique instance, a cell master
+in one orientation at one offset to the routing tracks. The platform's
+track script lays the vertical Metal2 and Metal4 tracks at 0.42 um against
+the 0.48 um site and the horizontal ones at 0.48 um against the 3.78 um
+row, where the technology LEF gives Metal2 a pitch of 0.48 um and Metal1 one
+of 0.42 um, so the offsets repeat only every seven sites and eight rows and
+390 of the 572 instances were unique. Commit f5ae45b gives the flow
+flow/bist/tracks.tcl through the flow's MAKE_TRACKS: make_tracks with no
+options, which takes each layer's pitch and offset from the technology LEF.
+By hand on one core the whole flow then took 135 s of CPU (120 s user,
+14 s system) with 55 unique instances and 16 and 17 s of pin access, and
+`signoff sim signoff/lugcellmargin.toml bist_flow` (hand run of that
+commit) read 0 route violations and slack of 2.37 and 0.45 ns (setup and
+hold, slow) and 2.75 and 0.19 ns (fast).
+
 15 Open items
 =============
 

@@ -27,8 +27,31 @@ file mkdir $work
 
 set config [file join $root flow bist config.mk]
 
-# Every tool runs on one core, core 6 where the machine has it.
-set core [expr {min(6, [exec nproc --all] - 1)}]
+# Every tool runs on one core: core 6 where this process may run on it, else
+# the last core of its affinity list (on a two-core machine, or under
+# taskset, a core outside that list would add a core that the run does not
+# have).
+proc allowed_cores {} {
+    set channel [open /proc/self/status]
+    set status [read $channel]
+    close $channel
+    if {![regexp -line {^Cpus_allowed_list:\s*(\S+)$} $status -> list]} {
+        fail "no Cpus_allowed_list in /proc/self/status"
+    }
+    set cores {}
+    foreach range [split $list ,] {
+        if {[regexp {^(\d+)-(\d+)$} $range -> first last]} {
+            for {set c $first} {$c <= $last} {incr c} { lappend cores $c }
+        } elseif {[string is digit -strict $range]} {
+            lappend cores $range
+        } else {
+            fail "unreadable Cpus_allowed_list '$list'"
+        }
+    }
+    return $cores
+}
+set cores [allowed_cores]
+set core [expr {[lsearch -exact $cores 6] >= 0 ? 6 : [lindex $cores end]}]
 set pin  [list taskset -c $core]
 
 proc run {log args} {
