@@ -900,6 +900,17 @@ schematic: the step is slower through the drawn D and X nodes, which carry
 about 11 fF of wire each. Shorter D and X routing in the drawing is the
 next step; it is not tried yet.
 
+More tail current is the other way to it. Hand runs of that crossing's cmr
+deck (`signoff sim crossings/crossings.toml cmr --corner ss_bcs_hot`, commit
+892f1ca) with the bench's IBIAS raised, which scales every M5 and M7 unit's
+current alike, read cmr_low_v = 0.74 V at 10 uA, 0.73 V at 11 uA, 0.72 V at
+12 uA and 0.69 V at 14 uA; cmr_high_v, which the deck searches up from
+0.70 V, reads 0 (no passing start) up to 12 uA and 0.95 V at 14 uA. So the
+crossing takes about 40 % more current in every comparator, 190 uA more
+for the macro, with the offsets, the screen's thresholds and the power
+moved with it; these were analysis runs, not a design change, and the case
+stays open.
+
 6.7 Access time on mismatch seeds
 ---------------------------------
 
@@ -1636,6 +1647,11 @@ pd, 1e-4, trtol 40, step to 2 ns   ss_cold             stopped at 43.4 ns
 supply, trap, 3e-4, trtol 20       tt                  idd_ma 0.6526 against 0.6503, 199 s against 430 s
 supply, trap, 3e-4, trtol 20       tt, this change     idd_ma 0.6526, 256 s (with other jobs running)
 seq, time step up to 0.5 ns        tt                  figures within 1 ps, 69 s against 116 s
+rw to 12 ns, noopiter              tt                  same transient, 6.5 s less operating point
+rw to 63 ns, abstol 1e-10          tt                  1.7 % fewer transient iterations
+rw to 63 ns, also vntol 1e-5       tt                  2.8 % fewer transient iterations
+screen, noopiter (adopted)         all five            figures equal to the last digit, 8 to 12 % less
+screen, noopiter, 0.1 ns step      ff_hot              decisions up to 4.8 ps later, 9 % less again
 =================================  ==================  =========================
 
 A stop is deterministic: the same deck stops at the same time to six
@@ -1654,6 +1670,20 @@ step of up to 0.5 ns between its 50 ps output points. supply, which runs at
 tt alone and averages current over whole cycles, takes trapezoidal
 integration at reltol = 3e-4 and trtol = 20, which read idd_ma within
 0.34 % of gear at 1e-4 in both trials.
+
+The operating points of rw, pd, supply, access and the screen never
+converge by plain Newton iteration from their start: the CI run of commit
+955a7d8 logs dynamic gmin stepping in every one of them. ngspice's noopiter
+skips the 100 direct iterations that fail first. On rw at tt it gave the
+same transient (505 iterations in 12 ns) with 6.5 s less spent on the
+operating point, and on the screen, with nine operating points a run, the
+same figures to the last digit at all five corners (hand runs of the CI
+run's decks with the option added). These decks take it from commit
+887c06d. rw's Newton iterations barely depend on the absolute tolerances:
+in 63 ns at tt, abstol = 1e-10 took 1.7 % fewer and vntol = 1e-5 with it
+2.8 % fewer, so neither was adopted. A 0.1 ns longest step in the screen's
+decision runs saved another 9 % at ff_hot but moved the decision times by
+up to 4.8 ps and the thresholds by up to 0.3 mV; not adopted.
 
 13 Timed model
 ==============
