@@ -390,10 +390,11 @@ mem_q        input      the macro's Q
 
 The controller went through the kit's OpenROAD flow (bench bist_flow) on a
 180 by 180 um die with 423 cells. Routing ended with no violation. With a
-5 % derate, setup and hold slack are 2.34 and 0.44 ns at the slow corner
+5 % derate, setup and hold slack are 2.37 and 0.45 ns at the slow corner
 (1.08 V, 125 C) and 2.75 and 0.19 ns at the fast corner (1.32 V, -40 C).
 Its reset test finds no unknown output after reset on the RTL or on the
 synthesised netlist, and its testbench around the model returns exactly
 the planted fail maps of the five cases in tests/cases/bist. These figures
-come from the CI run of commit 0ba02c5 (benches bist_flow, bist_reset and
-bist).
+come from the CI run of commit 0ba02c5 (benches bist_reset and bist) and
+the slacks from the CI run of commit c0633ea (bench bist_flow, after its
+routing tracks were set to the technology's pitches).

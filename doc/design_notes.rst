@@ -702,7 +702,9 @@ configurations), unless a table names another run. The pd and supply figures
 come from the CI run of commit da225e3 the same day, which changed only those
 two benches' step control (section 12.2); every other figure of that run
 equals the one given here. The model's and the self-test's rows come from
-the CI run of commit 0ba02c5, whose every other figure again equals these.
+the CI run of commit 0ba02c5, whose every other figure again equals these,
+and the flow's four slacks from the CI run of commit c0633ea, which changed
+the flow's routing tracks (section 14) and gave every other figure equal.
 The bitcell, precharge,
 write driver and comparator are simulated from their extraction and the rest
 from the schematic. Mismatch figures use the configuration's seeds, the same
@@ -734,10 +736,10 @@ model_agreement      <= 15 %             8.920531 %    ff_hot                   
 bist_bench           <= 0 failures       0 failures    no corner                               met
 bist_reset           <= 0 outputs        0 outputs     no corner                               met
 bist_route           <= 0 violations     0 violations  no corner                               met
-bist_setup_slow      >= 0 ns             2.3434 ns     slow                                    met
-bist_hold_slow       >= 0 ns             0.4376 ns     slow                                    met
-bist_setup_fast      >= 0 ns             2.748 ns      fast                                    met
-bist_hold_fast       >= 0 ns             0.1857 ns     fast                                    met
+bist_setup_slow      >= 0 ns             2.3686 ns     slow                                    met
+bist_hold_slow       >= 0 ns             0.4483 ns     slow                                    met
+bist_setup_fast      >= 0 ns             2.7519 ns     fast                                    met
+bist_hold_fast       >= 0 ns             0.1888 ns     fast                                    met
 access_time_stretch  <= 2.5 ns           1.51134 ns    tt                                      met (stretch)
 read_snm_stretch     >= 130 mV           135.743 mV    fs_hot temp=125, 3sigma of 40 samples   met (stretch)
 ===================  ==================  ============  ======================================  =============
@@ -1602,6 +1604,59 @@ while seq, leak, cell, access, pd, the model bench and the flow, which did
 not change, took 10 to 40 % more, so the run-to-run spread of this machine
 is larger than what the two changes saved. The CPU budget stays unmet.
 
+Two more changes followed: the self-test flow's routing tracks at the
+technology LEF's pitches (section 14), which took the flow from about 390 s
+to 135 s by hand, and noopiter on the decks whose operating point always
+falls back to gmin stepping (section 12.2), a few seconds a run. The CI run
+of commit c0633ea was then held to two cores of this machine, as CI runs on
+a two-core machine (`taskset -c 0,1 /usr/bin/time -v bash .ci/run` on a
+clean clone; signoff took two jobs at a time from the affinity list). It
+passed (exit 0) with the same report as the run of commit 955a7d8, every
+figure equal but the flow's four slacks, and counted 237.6 minutes of CPU
+(14178 s user and 76 s system) and 121.7 minutes of wall time: on a
+two-core machine CI's 120-minute stop would end it within the last two
+minutes. Its folder times, in seconds, add up to 14148 s:
+
+===============  ========  ========  ========  ========  ========  =====
+Bench, s (runs)  tt        ss_cold   ff_hot    sf_hot    fs_hot    all
+===============  ========  ========  ========  ========  ========  =====
+access           248 (3)   160 (2)   145 (2)   156 (2)   172 (2)   882
+cell             55 (81)   49 (81)   55 (81)   53 (81)   47 (81)   260
+cmr              11        8         7         6         8         40
+comp             259 (41)  232 (41)  130 (41)  129 (41)  235 (41)  984
+hold             150 (10)  169 (10)  130 (10)  117 (10)  159 (10)  726
+leak             56        58        53        49        50        266
+model            132       122       108       105       103       570
+pd               426       457       424       403       395       2106
+prechg           12        12        12        13        13        63
+rw               1298      1331      1286      1217      1238      6370
+screen           206       201       163       172       214       956
+seq              74        89        67        64        64        360
+supply           233       --        --        --        --        233
+bist_flow        117       --        --        --        --        117
+bist and reset   10        --        --        --        --        10
+faults           --        --        --        --        --        205
+all                                                                14148
+===============  ========  ========  ========  ========  ========  =====
+
+The flow took 117 s against 386 s in the run of commit 955a7d8, and the
+screen, whose figures were equal to the last digit, 956 s against 871 s.
+The benches that did not change took from 14 % less (comp) to 18 % more
+(model) than in that run with eight jobs at a time, rw 7 % more (6370 s
+against 5947 s), so holding the run to two cores did not lower its CPU
+time, and the run-to-run spread again exceeds the changes' savings.
+
+Where the budget goes: rw alone takes 106 of the 238 minutes against the
+80 that the plan gives it, and every other bench together takes 130
+against the plan's 120. rw's time is nearly all device evaluation (91 % of
+its transient in matrix load at tt, 15232 unknowns, about 4 Newton
+iterations a time point and 110 time points a 10 ns cycle, most of them
+at the clock's two edges), so only fewer devices, fewer cycles or looser
+tolerances would shorten it: the devices and the 66 cycles are what the
+row rw_corners checks, and every looser tolerance tried stopped at some
+corner (section 12.2). The budget stays unmet after these recorded
+attempts and stands in signoff/pending.
+
 12.2 Tolerance trials
 ---------------------
 
@@ -1828,7 +1883,10 @@ By hand on one core the whole flow then took 135 s of CPU (120 s user,
 14 s system) with 55 unique instances and 16 and 17 s of pin access, and
 `signoff sim signoff/lugcellmargin.toml bist_flow` (hand run of that
 commit) read 0 route violations and slack of 2.37 and 0.45 ns (setup and
-hold, slow) and 2.75 and 0.19 ns (fast).
+hold, slow) and 2.75 and 0.19 ns (fast). The CI run of commit c0633ea read
+the same four slacks (2.3686, 0.4483, 2.7519 and 0.1888 ns) with 0
+violations, and the bench took 117 s there against 386 s in the CI run of
+commit 955a7d8.
 
 15 Open items
 =============
@@ -1852,11 +1910,12 @@ Every part that the specification names is built. What stays open:
   comparator reads 0.68 V there, and the drawn D and X nodes carry about
   11 fF of wire each (section 6.6 and signoff/pending).
 - VDS1 at fs_hot is 0.22 V against the plan's 0.3 V (section 3.3).
-- CPU time: the whole CI run took 233 and 235 CPU-minutes in the last two
-  runs with the model and the self-test, above the budget of 200
-  (section 12.1). rw alone takes about
-  98 of them, of which its operating point takes 11; no looser setting has
-  yet run at every corner.
+- CPU time: the whole CI run took 233 and 235 CPU-minutes on eight cores
+  with the model and the self-test, and 237.6 CPU-minutes and 121.7
+  minutes of wall time held to two cores (commit c0633ea), above the
+  budget of 200 and past CI's 120-minute stop on a two-core machine
+  (section 12.1). rw alone takes 98 to 106 of them against the plan's 80;
+  no looser setting has yet run at every corner.
 - Every macro bench stops with 'timestep too small' at some corner when its
   tolerances are loosened, at a point that the node ngspice names does not
   locate (section 12.2).

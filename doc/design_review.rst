@@ -141,9 +141,13 @@ The findings of the first review are listed below.
        197.4 CPU-minutes (303 before these changes). With the model and
        the self-test, the CI run of commit 0ba02c5 took 33.2 minutes and
        232.9 CPU-minutes, and that of commit d1e53d1 33.5 minutes and
-       235.4 CPU-minutes: the 30-minute aim and the 200 CPU-minute budget
-       are not met, and the finding stays open on CPU time. The model's
-       reference run is the access deck on one column.
+       235.4 CPU-minutes. The CI run of commit c0633ea, held to two cores
+       as on a two-core CI machine, took 121.7 minutes and 237.6
+       CPU-minutes, past that machine's 120-minute stop. The 30-minute aim
+       and the 200 CPU-minute budget are not met: rw alone takes 98 to 106
+       CPU-minutes against the plan's 80 (design notes, section 12.1), and
+       the finding stays open on CPU time, listed in signoff/pending. The
+       model's reference run is the access deck on one column.
    * - R13
      - high
      - Sized for 0.7 V at ss_cold, M1 left saturation at 0.8 V at fs_hot.

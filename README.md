@@ -69,8 +69,13 @@ the 200 that a two-core machine allows (design notes, section 12). The CI
 run of commit d1e53d1, with a cheaper hold bench and rw and supply started
 from a lighter operating point, gave the same report with every figure
 equal (the hold SNM at ss_cold moved by 1 uV) and took 33.5 minutes and
-235 CPU-minutes. The figures at every corner and the project's own rows are
-in the design notes, section 6.
+235 CPU-minutes. The CI run of commit c0633ea, with the self-test flow's
+routing tracks at the technology's pitches, gave the same report with the
+flow's four slacks as the table gives them and every other figure equal;
+held to two cores, as on a two-core CI machine, it took 121.7 minutes and
+238 CPU-minutes, so the CPU budget is not met and such a machine's
+120-minute stop would cut it short (signoff/pending). The figures at every
+corner and the project's own rows are in the design notes, section 6.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -90,10 +95,10 @@ in the design notes, section 6.
 | bist_bench | at most 0 failures | 0 failures | no corner | met, RTL around the model |
 | bist_reset | at most 0 outputs | 0 outputs | no corner | met, RTL and synthesised netlist |
 | bist_route | at most 0 violations | 0 violations | no corner | met, routed controller |
-| bist_setup_slow | at least 0 ns | 2.3434 ns | slow | met, routed controller, flow extraction |
-| bist_hold_slow | at least 0 ns | 0.4376 ns | slow | met, routed controller, flow extraction |
-| bist_setup_fast | at least 0 ns | 2.748 ns | fast | met, routed controller, flow extraction |
-| bist_hold_fast | at least 0 ns | 0.1857 ns | fast | met, routed controller, flow extraction |
+| bist_setup_slow | at least 0 ns | 2.3686 ns | slow | met, routed controller, flow extraction |
+| bist_hold_slow | at least 0 ns | 0.4483 ns | slow | met, routed controller, flow extraction |
+| bist_setup_fast | at least 0 ns | 2.7519 ns | fast | met, routed controller, flow extraction |
+| bist_hold_fast | at least 0 ns | 0.1888 ns | fast | met, routed controller, flow extraction |
 | access_time_stretch | at most 2.5 ns | 1.51134 ns | tt | met (stretch), extracted leaves, schematic periphery |
 | read_snm_stretch | at least 130 mV | 135.743 mV | fs_hot temp=125, 3sigma of 40 samples | met (stretch), extracted bitcell |
 
