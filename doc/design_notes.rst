@@ -913,6 +913,19 @@ for the macro, with the offsets, the screen's thresholds and the power
 moved with it; these were analysis runs, not a design change, and the case
 stays open.
 
+Attempt 1 on the crossing (hand runs of `signoff sim
+signoff/lugcellmargin.toml comp cmr --samples 0` at the five corners, commit
+a1e0f6e, with the bench's IBIAS at 14 uA against 10 uA): the nominal
+comparator's code-3 thresholds rise with the pair's overdrive, from 51.2 and
+52.1 to 57.3 and 58.5 mV at tt, 44.0 and 44.6 to 49.9 and 50.5 mV at
+ss_cold, 66.4 and 67.0 to 73.8 and 74.7 mV at ff_hot, 71.3 and 72.4 to 80.5
+and 82.1 mV at sf_hot and 74.1 and 74.8 to 83.9 and 85.1 mV at fs_hot
+(expected data 0 and 1), so test_threshold_pol0 and _pol1, 60 +/- 20 mV,
+would fail at sf_hot and fs_hot; cmr_low_v read 0.54 to 0.62 V and
+cmr_high_v 0.94 to 0.95 V. More current alone is therefore rejected: it
+needs the skew units re-split for a smaller code-3 fraction as well, which
+changes the drawn comparator.
+
 6.7 Access time on mismatch seeds
 ---------------------------------
 
