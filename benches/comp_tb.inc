@@ -13,7 +13,7 @@ vrail  rail  0     {vdd}
 iref   mref  0     10u
 xmr1   mref  mref  rail rail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmr2   ibias mref  rail rail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbias  ibias vbn   vcl  vch  pds  pdsn vdd 0 lcm_bias
+xbias  ibias vbn   vcl  vch  vbs  vtr  pds  pdsn vdd 0 lcm_bias
 
 * ------------------------------------------------------------------------------
 * Control through kit inverters
@@ -60,6 +60,6 @@ rinn   stn   inn   1k
 * ------------------------------------------------------------------------------
 * Comparator and sense gate
 * ------------------------------------------------------------------------------
-xcomp  inp   inn   out  bal  balb vbn vcl vch pdn e1a e1b e1c e2a e2b e2c vdd 0 lcm_comp
+xcomp  inp   inn   out  bal  balb vbn vcl vch vbs vtr pdn e1a e1b e1c e2a e2b e2c vdd 0 lcm_comp
 xsense sense out   vdd  vdd  0    sg13g2_nand2_1
 cw_out out   0     5f   $ 25 um at 0.2 fF/um, comparator to sense gate

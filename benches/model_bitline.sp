@@ -20,7 +20,7 @@ xmr1  mref  mref rail rail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 xmr2  ibias mref rail rail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vpds  pds  0 0
 vpdsn pdsn 0 {vdd}
-xbias ibias vbn vcl vch pds pdsn vdd 0 lcm_bias
+xbias ibias vbn vcl vch vbs vtr pds pdsn vdd 0 lcm_bias
 
 * ------------------------------------------------------------------------------
 * Controls through kit inverters
@@ -38,7 +38,7 @@ ven    en     0 {vdd}
 * ------------------------------------------------------------------------------
 * Column with every wordline off, a cell's current on BL
 * ------------------------------------------------------------------------------
-xs0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 preb wen dl dlb bal balb vbn vcl vch pdsn
+xs0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 preb wen dl dlb bal balb vbn vcl vch vbs vtr pdsn
 + en en en en en en cout vdd vdd vsa 0 vpre lcm_colslice
 xsense sense cout vdd vdd 0 sg13g2_nand2_1
 isink  bl_tap 0 pulse(0 10u 1n 20p 20p 0.8n 20n)

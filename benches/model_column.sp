@@ -23,7 +23,7 @@ xmr1  mref  mref rail rail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=
 xmr2  ibias mref rail rail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vpds  pds  0 0
 vpdsn pdsn 0 {vdd}
-xbias ibias vbn vcl vch pds pdsn vdd 0 lcm_bias
+xbias ibias vbn vcl vch vbs vtr pds pdsn vdd 0 lcm_bias
 
 * ------------------------------------------------------------------------------
 * Controls through kit inverters
@@ -59,7 +59,7 @@ xie2c  e2c c2c vdd 0 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * Column, its io and the wordlines' other cells
 * ------------------------------------------------------------------------------
-xs0 0 0 0 wl3 wl4 0 0 0 0 0 0 0 0 0 0 0 preb wen dl dlb bal balb vbn vcl vch pdsn
+xs0 0 0 0 wl3 wl4 0 0 0 0 0 0 0 0 0 0 0 preb wen dl dlb bal balb vbn vcl vch vbs vtr pdsn
 + e1a e1b e1c e2a e2b e2c cout vdd vdd vsa 0 vpre lcm_colslice
 cw_cout cout 0 5f $ 25 um at 0.2 fF/um, comparator to sense gate
 xio  din lopen dl dlb cout se capclk pds q vdd 0 lcm_io

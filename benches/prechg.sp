@@ -42,8 +42,8 @@ vbr   vbr  0 {vdd}
 iref  mref 0 10u
 xmref mref  mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmout ibias mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbias ibias vbn vcl vch vss vdd vdd vss lcm_bias
-xcmp  bl blb cout vss vdd vbn vcl vch vdd vdd vdd vdd vdd vdd vdd vdd vss lcm_comp
+xbias ibias vbn vcl vch vbs vtr vss vdd vdd vss lcm_bias
+xcmp  bl blb cout vss vdd vbn vcl vch vbs vtr vdd vdd vdd vdd vdd vdd vdd vdd vss lcm_comp
 xsense sense cout vdd vdd vss sg13g2_nand2_1
 
 * ------------------------------------------------------------------------------

@@ -18,14 +18,14 @@ vvsa  vsa  0 0
 iref  mref  0    10u
 xmr1  mref  mref rail rail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmr2  ibias mref rail rail sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbias ibias vbn vcl vch 0 vdd vdd 0 lcm_bias
+xbias ibias vbn vcl vch vbs vtr 0 vdd vdd 0 lcm_bias
 
 * ------------------------------------------------------------------------------
 * Slice
 * ------------------------------------------------------------------------------
 * WL15 selects the cell farthest from the comparator. WL13 and WL14 serve
 * the reads that set the comparator's output before each timed read.
-xs 0 0 0 0 0 0 0 0 0 0 0 0 0 wl13 wl14 wl15 preb wen dl dlb bal balb vbn vcl vch pdn
+xs 0 0 0 0 0 0 0 0 0 0 0 0 0 wl13 wl14 wl15 preb wen dl dlb bal balb vbn vcl vch vbs vtr pdn
 + e1a e1b e1c e2a e2b e2c cout vdd vdd vsa 0 vpre lcm_colslice
 
 * sense gate input as the comparator's load

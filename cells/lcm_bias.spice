@@ -2,9 +2,9 @@
 * lcm_bias.spice  comparator bias, clamp references and VBN line
 * ==============================================================================
 * IBIAS = 10 uA. M8 is two of the comparator's 1.1/0.5 bias units, so every
-* M5 unit and M7 unit carries 5 uA.
+* M5 unit carries 5 uA, and M9 gives every M7 unit the same on VBS.
 
-.subckt lcm_bias IBIAS VBN VCL VCH PDS PDSN VDD VSS
+.subckt lcm_bias IBIAS VBN VCL VCH VBS VTR PDS PDSN VDD VSS
 
 * ------------------------------------------------------------------------------
 * VBN diode and power-down
@@ -36,7 +36,44 @@ xsh    VCH   VBN  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2
 xdvcl  VSS   VCL  VSS  VSS sg13_lv_nmos w=5u    l=4u    as=1.7p   ad=1.7p   ps=10.68u pd=10.68u $ 0.2 pF, VCL sits 0.3 V above D
 xdvch  VDD   VCH  VDD  VDD sg13_lv_pmos w=5u    l=4u    as=1.7p   ad=1.7p   ps=10.68u pd=10.68u $ 0.2 pF to VDD, VCH sits near 0.4 V
 
-* The VBN, VCL and VCH lines run across the 16 slices; their wire is the
+* ------------------------------------------------------------------------------
+* Sink line VBS
+* ------------------------------------------------------------------------------
+* The M7 sinks have a diode of their own, fed 10 uA through a PMOS mirror
+* from a VBN unit, so the outputs' swing reaches VBS and not the tails.
+xbsr   pb    VBN  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ bias unit, 5 uA
+xbsp   pb    pb   VDD  VDD sg13_lv_pmos w=4u    l=0.5u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ PMOS diode, 5 uA
+xbsm1  VBS   pb   VDD  VDD sg13_lv_pmos w=4u    l=0.5u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ first 5 uA into VBS
+xbsm2  VBS   pb   VDD  VDD sg13_lv_pmos w=4u    l=0.5u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ second 5 uA into VBS
+xm9a   VBS   VBS  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ same unit as M7
+xm9b   VBS   VBS  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ second unit, 5 uA a sink unit
+xgnds  VBS   PDS  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ grounds 16 sinks' gates in power-down
+
+* ------------------------------------------------------------------------------
+* Sense-gate trip point VTR
+* ------------------------------------------------------------------------------
+* Four copies of the io's sense gate with SE high and the input tied to the
+* output sit at its trip point over process, supply and temperature. Four
+* in parallel keep VTR within about 20 mV while 16 balanced comparators at
+* code 3 push their skew residue into it.
+xtp1a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps2 of lcm_io
+xtp1b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
+xtn1a  VTR   VTR  tn1  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
+xtn1b  tn1   VDD  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns2, on with SE high
+xtp2a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps2 of lcm_io
+xtp2b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
+xtn2a  VTR   VTR  tn2  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
+xtn2b  tn2   VDD  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns2, on with SE high
+xtp3a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps2 of lcm_io
+xtp3b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
+xtn3a  VTR   VTR  tn3  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
+xtn3b  tn3   VDD  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns2, on with SE high
+xtp4a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps2 of lcm_io
+xtp4b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
+xtn4a  VTR   VTR  tn4  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
+xtn4b  tn4   VDD  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns2, on with SE high
+
+* The VBN, VCL, VCH, VBS and VTR lines run across the 16 slices; their wire is the
 * macro's (scripts/gen_macro.tcl), not this cell's.
 
 .ends lcm_bias

@@ -10,7 +10,7 @@
 * headroom do not depend on the code. Code k leaves 13, 10 or 8 of 16 units
 * on the weakened side.
 
-.subckt lcm_comp INP INN OUT BAL BALB VBN VCL VCH PDN E1A E1B E1C E2A E2B E2C VDD VSS
+.subckt lcm_comp INP INN OUT BAL BALB VBN VCL VCH VBS VTR PDN E1A E1B E1C E2A E2B E2C VDD VSS
 
 * ------------------------------------------------------------------------------
 * M1 side (INN, drains to the diode node D)
@@ -91,7 +91,7 @@ xm3    D     D     VDD   VDD  sg13_lv_pmos w=12u  l=0.3u  ng=2 as=2.04p ad=1.74p
 xm4    X     D     VDD   VDD  sg13_lv_pmos w=12u  l=0.3u  ng=2 as=2.04p ad=1.74p ps=14.7u pd=12.6u $ equal to M3; wider costs the Miller load of M6
 xm5    T     VBN   VSS   VSS  sg13_lv_nmos w=4.4u l=0.5u  ng=4 as=1.496p ad=1.496p ps=11.52u pd=11.52u $ tail, 4 x 5 uA units, VDS5(sat) < 0.15 V at ss_cold
 xm6    OUT   X     VDD   VDD  sg13_lv_pmos w=12u  l=0.3u  ng=2 as=2.04p ad=1.74p ps=14.7u pd=12.6u $ S6 = S4 = 2 S7/S5, cancels systematic offset
-xm7    OUT   VBN   VSS   VSS  sg13_lv_nmos w=2.2u l=0.5u  ng=2 as=0.748p ad=0.748p ps=5.76u pd=5.76u $ sink, 2 x 5 uA units
+xm7    OUT   VBS   VSS   VSS  sg13_lv_nmos w=2.2u l=0.5u  ng=2 as=0.748p ad=0.748p ps=5.76u pd=5.76u $ sink, 2 x 5 uA units on VBS, so output swings stay off the tails' VBN
 
 * ------------------------------------------------------------------------------
 * X clamps
@@ -106,8 +106,17 @@ xcp    D     VCH   X     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps
 * ------------------------------------------------------------------------------
 * Balance switch and power-down
 * ------------------------------------------------------------------------------
-xbaln  X     BAL   D     VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ ties X to D within the low phase at ss_cold
-xbalp  X     BALB  D     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ equal to the NMOS, cancels most injection
+xbaln  X     BAL   D     VSS  sg13_lv_nmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  $ code-3 skew current of 6 uA leaves X - D at 6 mV, not 18
+xbalp  X     BALB  D     VDD  sg13_lv_pmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  $ equal to the NMOS, cancels most injection
+
+* ------------------------------------------------------------------------------
+* Output reset
+* ------------------------------------------------------------------------------
+* While BAL is on, OUT sits on VTR, the sense gate's trip point from the
+* replica in lcm_bias, so every read starts with OUT centred on the level
+* that decides, at every code and polarity.
+xrstn  OUT   BAL   VTR   VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ 25 fF of OUT settled well inside the low phase
+xrstp  OUT   BALB  VTR   VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ equal to the NMOS, cancels most injection
 xpd    X     PDN   VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u  pd=1.28u  $ only holds X at VDD with M6 off
 
 .ends lcm_comp

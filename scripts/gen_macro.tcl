@@ -40,7 +40,7 @@ proc wordlines {prefix} {
 # Column slice
 # ------------------------------------------------------------------------------
 set skew  "E1A E1B E1C E2A E2B E2C"
-set slice_ports "[wordlines WL] PREB WEN DL DLB BAL BALB VBN VCL VCH PDN $skew COUT VDD VDDP VSA VSS VPRE"
+set slice_ports "[wordlines WL] PREB WEN DL DLB BAL BALB VBN VCL VCH VBS VTR PDN $skew COUT VDD VDDP VSA VSS VPRE"
 
 set out [banner lcm_colslice.spice "one column: cells, precharge, write, comparator"]
 append out "\n.subckt lcm_colslice $slice_ports\n"
@@ -53,7 +53,7 @@ for {set w 0} {$w < $words} {incr w} {
 append out "\n* precharge, write driver, comparator\n"
 append out "xpre bl blb PREB VPRE lcm_precharge\n"
 append out "xwd  bl blb WEN DL DLB VSS lcm_wdrv\n"
-append out "xcmp bl blb COUT BAL BALB VBN VCL VCH PDN $skew VDDP VSS lcm_comp\n"
+append out "xcmp bl blb COUT BAL BALB VBN VCL VCH VBS VTR PDN $skew VDDP VSS lcm_comp\n"
 
 append out ".ends lcm_colslice\n"
 
@@ -79,12 +79,12 @@ append out "\n.subckt lugcellmargin $pins\n"
 append out "\n* control, decoder, bias, array footer\n"
 append out "xctrl CLK CE WE A0 A1 A2 A3 TM MC0 MC1 MPOL PD wlr AL0 AL1 AL2 AL3 wlenb preb bal balb wen se capclk lopen $skew pds pdsn VDD vddp VSS lcm_ctrl\n"
 append out "xrow AL0 AL1 AL2 AL3 wlenb pds [wordlines wl] wlr vddp VSS lcm_rowdec\n"
-append out "xbias IBIAS vbn vcl vch pds pdsn vddp VSS lcm_bias\n"
+append out "xbias IBIAS vbn vcl vch vbs vtr pds pdsn vddp VSS lcm_bias\n"
 append out "xfoot vsa pds pdsn VSS lcm_arraysw\n"
 
 append out "\n* columns\n"
 for {set b 0} {$b < $bits} {incr b} {
-    append out "xs$b [wordlines wl] preb wen dl$b dlb$b bal balb vbn vcl vch pdsn $skew cout$b VDD vddp vsa VSS VPRE lcm_colslice\n"
+    append out "xs$b [wordlines wl] preb wen dl$b dlb$b bal balb vbn vcl vch vbs vtr pdsn $skew cout$b VDD vddp vsa VSS VPRE lcm_colslice\n"
 }
 
 append out "\n* data path\n"
@@ -98,7 +98,7 @@ set gap_um [expr {$slice_um - $cell_um}]
 foreach line [wordlines wl] {
     append out [format "cw_%-6s %-6s VSS %-7s ; 16 slices of %.1f um\n" $line $line [ff [expr {$bits * $gap_um}]] $gap_um]
 }
-foreach line {preb wen bal balb vbn vcl vch pdsn E1A E1B E1C E2A E2B E2C} {
+foreach line {preb wen bal balb vbn vcl vch vbs vtr pdsn E1A E1B E1C E2A E2B E2C} {
     append out [format "cw_%-6s %-6s VSS %-7s ; 16 slices of %.1f um\n" [string tolower $line] $line [ff $span_um] $slice_um]
 }
 for {set b 0} {$b < $bits} {incr b} {

@@ -104,7 +104,7 @@ foreach pin {tm mc0 mc1 mpol} { append text "v$pin ${pin}_src 0 {vdd*$pin}\nr$pi
 append text "\n* control, decoder, bias, array footer\n"
 append text "xctrl clk ce we a0 a1 a2 a3 tm mc0 mc1 mpol pd wlr al0 al1 al2 al3 wlenb preb bal balb wen se capclk lopen $skew pds pdsn vdd vddp 0 lcm_ctrl\n"
 append text "xrow al0 al1 al2 al3 wlenb pds [join $wls] wlr vddp 0 lcm_rowdec\n"
-append text "xbias ibias vbn vcl vch pds pdsn vddp 0 lcm_bias\n"
+append text "xbias ibias vbn vcl vch vbs vtr pds pdsn vddp 0 lcm_bias\n"
 append text "xfoot vsa pds pdsn 0 lcm_arraysw\n"
 
 # Columns 0 and 1 have their io, Q loaded by 10 fF. The other neighbours'
@@ -112,24 +112,24 @@ append text "xfoot vsa pds pdsn 0 lcm_arraysw\n"
 # identical at a corner, so column 2 stands for all 14, with its current on
 # every shared line drawn 14 times (replica_taps in scripts/macro_loads.tcl).
 set copies [expr {$bits - 2}]
-set shared [list wl0 preb wen bal balb vbn vcl vch pdsn {*}$skew vdd vddp vsa vpre se]
+set shared [list wl0 preb wen bal balb vbn vcl vch vbs vtr pdsn {*}$skew vdd vddp vsa vpre se]
 append text "\n* sixteen columns, column 0 with the weak cell, column 2 for columns 2 to 15\n"
 for {set b 0} {$b < 3} {incr b} {
     set kind [expr {$b == 0 ? "screen_column" : "screen_neighbour"}]
     if {$b < 2} {
-        append text "xs$b [join $wls] preb wen dl$b dlb$b bal balb vbn vcl vch pdsn $skew cout$b vdd vddp vsa 0 vpre $kind\n"
+        append text "xs$b [join $wls] preb wen dl$b dlb$b bal balb vbn vcl vch vbs vtr pdsn $skew cout$b vdd vddp vsa 0 vpre $kind\n"
         append text "xio$b 0 lopen dl$b dlb$b cout$b se capclk pds q$b vddp 0 lcm_io\ncq$b q$b 0 10f\n"
     } else {
         append text [replica_taps $shared $copies]
         set ports {}
-        foreach net [list {*}$wls preb wen dl$b dlb$b bal balb vbn vcl vch pdsn {*}$skew cout$b vdd vddp vsa 0 vpre] {
+        foreach net [list {*}$wls preb wen dl$b dlb$b bal balb vbn vcl vch vbs vtr pdsn {*}$skew cout$b vdd vddp vsa 0 vpre] {
             lappend ports [expr {$net in $shared ? "r_$net" : $net}]
         }
         append text "xs$b [join $ports] $kind\n"
         append text "xsense$b sense$b cout$b r_se r_vddp 0 sg13g2_nand2_1\nvdl$b dl$b 0 0\nvdlb$b dlb$b 0 0\n"
     }
 }
-foreach net [list preb wen bal balb vbn vcl vch pdsn {*}$skew] {
+foreach net [list preb wen bal balb vbn vcl vch vbs vtr pdsn {*}$skew] {
     append text [format "cw_%-5s %-5s 0 %s ; the macro's wire across its 16 slices\n" $net $net [macro_line_load $net]]
 }
 append text [format "cw_%-5s %-5s 0 %s ; the macro's VSA grid, as in every bench\n" vsa vsa [macro_vsa_load]]
@@ -140,7 +140,7 @@ append text [format "cw_%-5s %-5s 0 %s ; the macro's VSA grid, as in every bench
 # the inputs still through the transients.
 append text "\n* DC copies of the comparator, held at their trip points by a servo\n"
 append text "ehalf half 0 vdd 0 0.5\n"
-append text "xdcbias ibiasdc dcvbn dcvcl dcvch 0 vdd vdd 0 lcm_bias\n"
+append text "xdcbias ibiasdc dcvbn dcvcl dcvch dcvbs dcvtr 0 vdd vdd 0 lcm_bias\n"
 foreach pol {0 1} {
     foreach code {1 2 3} {
         set name dc${code}p$pol
@@ -158,7 +158,7 @@ foreach pol {0 1} {
         set moved [expr {$pol ? "${name}inn" : "${name}inp"}]
         set fixed [expr {$pol ? "${name}inp" : "${name}inn"}]
         append text "e${name}m $moved vpre ${name}srv 0 1\nv${name}f $fixed vpre 0\n"
-        append text "x${name}  ${name}inp ${name}inn ${name}out 0 vdd dcvbn dcvcl dcvch vdd [join $enables] vdd 0 lcm_comp\n"
+        append text "x${name}  ${name}inp ${name}inn ${name}out 0 vdd dcvbn dcvcl dcvch dcvbs dcvtr vdd [join $enables] vdd 0 lcm_comp\n"
         append text "x${name}s ${name}sense ${name}out vdd vdd 0 sg13g2_nand2_1\n"
     }
 }
