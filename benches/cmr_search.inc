@@ -6,10 +6,11 @@
 * and cmr_bad (one beyond the end of the range, taken as failing, e.g. 30).
 * Leaves cmr_found in volts, or cmr_none when cmr_good itself fails.
 *
-* The balance opens at 0.2 ns together with the step. A common mode passes
-* when OUT is on the right side of VDD/2 at 1.7 ns, 1.5 ns later, for both
-* signs. The range is bisected to 10 mV, which assumes a single boundary
-* between cmr_good and cmr_bad.
+* The balance opens at 0.2 ns together with the step, and OUT starts on VTR,
+* the sense gate's trip point. A common mode passes when OUT is beyond both
+* VDD/2 and VTR on the right side at 1.7 ns, 1.5 ns later, for both signs,
+* so neither sign can pass with OUT standing still. The range is bisected to
+* 10 mV, which assumes a single boundary between cmr_good and cmr_bad.
 
 * ------------------------------------------------------------------------------
 * One common mode, both signs (cmr_at in, cmr_both out)
@@ -35,7 +36,11 @@ repeat 8
     alter @vstepn[pulse] = [ 0 0.01 0.2n 50p 50p 20n 40n ]
     tran 10p 1.75n
     meas tran cmr_out find v(out) at=1.7n
+    meas tran cmr_trip find v(vtr) at=1.7n
     if cmr_out < $vhalf
+      set cmr_both = 0
+    end
+    if cmr_out < cmr_trip
       set cmr_both = 0
     end
 
@@ -45,7 +50,11 @@ repeat 8
       alter @vstepn[pulse] = [ 0 -0.01 0.2n 50p 50p 20n 40n ]
       tran 10p 1.75n
       meas tran cmr_out find v(out) at=1.7n
+      meas tran cmr_trip find v(vtr) at=1.7n
       if cmr_out > $vhalf
+        set cmr_both = 0
+      end
+      if cmr_out > cmr_trip
         set cmr_both = 0
       end
     end

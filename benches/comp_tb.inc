@@ -61,5 +61,13 @@ rinn   stn   inn   1k
 * Comparator and sense gate
 * ------------------------------------------------------------------------------
 xcomp  inp   inn   out  bal  balb vbn vcl vch vbs vtr pdn e1a e1b e1c e2a e2b e2c vdd 0 lcm_comp
-xsense sense out   vdd  vdd  0    sg13g2_nand2_1
+* The io's sense gate with SE high, device for device as in lcm_io, so OUT
+* carries its real load and its trip point is the one that VTR copies.
+xps1   snb   vdd   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xps2   snb   out   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xns1   snb   out   sn1  0    sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xns2   sn1   vdd   0    0    sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpsi   sense snb   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnsi   sense snb   0    0    sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 cw_out out   0     5f   $ 25 um at 0.2 fF/um, comparator to sense gate
+cw_vtr vtr   0     24f  $ the macro's VTR line across 16 slices

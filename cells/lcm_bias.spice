@@ -2,7 +2,7 @@
 * lcm_bias.spice  comparator bias, clamp references and VBN line
 * ==============================================================================
 * IBIAS = 10 uA. M8 is two of the comparator's 1.1/0.5 bias units, so every
-* M5 unit carries 5 uA, and M9 gives every M7 unit the same on VBS.
+* M5 and M7 unit carries 5 uA.
 
 .subckt lcm_bias IBIAS VBN VCL VCH VBS VTR PDS PDSN VDD VSS
 
@@ -39,14 +39,11 @@ xdvch  VDD   VCH  VDD  VDD sg13_lv_pmos w=5u    l=4u    as=1.7p   ad=1.7p   ps=1
 * ------------------------------------------------------------------------------
 * Sink line VBS
 * ------------------------------------------------------------------------------
-* The M7 sinks have a diode of their own, fed 10 uA through a PMOS mirror
-* from a VBN unit, so the outputs' swing reaches VBS and not the tails.
-xbsr   pb    VBN  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ bias unit, 5 uA
-xbsp   pb    pb   VDD  VDD sg13_lv_pmos w=4u    l=0.5u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ PMOS diode, 5 uA
-xbsm1  VBS   pb   VDD  VDD sg13_lv_pmos w=4u    l=0.5u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ first 5 uA into VBS
-xbsm2  VBS   pb   VDD  VDD sg13_lv_pmos w=4u    l=0.5u  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u  $ second 5 uA into VBS
-xm9a   VBS   VBS  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ same unit as M7
-xm9b   VBS   VBS  VSS  VSS sg13_lv_nmos w=1.1u  l=0.5u  as=0.374p ad=0.374p ps=2.88u  pd=2.88u  $ second unit, 5 uA a sink unit
+* The M7 sinks sit on VBS, a copy of VBN through a low-pass filter, so the
+* outputs' swing kicks VBS and its capacitor, not the tails on VBN. No DC
+* current flows in the resistor, so every M7 unit still carries 5 uA.
+xrbs   VBN   VBS  VSS      rhigh        w=0.5u  l=20u                                           $ about 54 kOhm, 18 ns with xcbs, well inside the wake
+xcbs   VBS   VSS           cap_cmim     w=15u   l=15u                                           $ about 0.34 pF against 16 sinks' gate-drain charge
 xgnds  VBS   PDS  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ grounds 16 sinks' gates in power-down
 
 * ------------------------------------------------------------------------------
