@@ -14,7 +14,9 @@
 #   M5 tail           1.1           0.50   4
 #   M7 sink           1.1           0.50   2
 #   xcn               0.5           0.13   1
-#   xcp, xbaln, xbalp 1.0           0.13   1
+#   xcp               1.0           0.13   1
+#   xbaln, xbalp      1.0           0.13   3
+#   xrstn, xrstp      1.0           0.13   1
 #   xpd               0.3           0.13   1
 # A size change moves the coordinates below by hand.
 
@@ -232,35 +234,66 @@ proc draw_comp {} {
     via1 6.655 8.60
     rect m2 0.05 8.45 6.805 8.75
 
-    # xcp and xbalp: X | VCH | D | BALB | X
+    # xcp, xbalp in three 1 um fingers, xrstp on its own island:
+    # X | VCH | D | BALB | X | BALB | D | BALB | X    VTR | BALB | OUT
     set y_pclamp 9.40
-    row p 3.11 $y_pclamp {{cl 0.34 1.0} {g 0.13 1.0} {c 0.38 1.0} {g 0.13 1.0} {cr 0.34 1.0}}
-    foreach x {3.26 4.28} {
+    row p 3.11 $y_pclamp {
+        {cl 0.34 1.0} {g 0.13 1.0} {c 0.38 1.0} {g 0.13 1.0} {c 0.38 1.0}
+        {g 0.13 1.0} {c 0.38 1.0} {g 0.13 1.0} {cr 0.34 1.0}
+    }
+    row p 5.80 $y_pclamp {{cl 0.34 1.0} {g 0.13 1.0} {cr 0.34 1.0}}
+    foreach x {3.26 4.28 5.30} {
         rect m1 [expr {$x - 0.13}] 7.87 [expr {$x + 0.13}] [expr {$y_pclamp + 0.33}]
     }
     viastack 3.77 $y_pclamp
+    via1 4.79 $y_pclamp
+    rect m2 3.62 [expr {$y_pclamp - 0.15}] 4.94 [expr {$y_pclamp + 0.15}]
+    via1 6.46 $y_pclamp
+    rect m2 6.17 [expr {$y_pclamp - 0.20}] 6.61 [expr {$y_pclamp + 0.20}]
+    via2 6.32 $y_pclamp
     rect poly 3.45 9.90 3.58 10.30
     polycontact 3.515 10.30
     rect m1 0.05 10.17 3.645 10.43
+    rect poly 3.96 10.08 6.27 10.38
+    foreach x {4.47 4.98 6.14} {
+        rect poly $x 9.90 [expr {$x + 0.13}] 10.38
+    }
     rect poly 3.96 9.90 4.09 10.85
     polycontact 4.025 10.85
     rect m1 0.05 10.72 4.155 10.98
 
-    # ---- NMOS: xcn and xbaln, X | VCL | D | BAL | X -------------------------
+    # ---- NMOS: xcn, xbaln and xrstn ------------------------------------------
+    # X | VCL | D | BAL | X | BAL | D | BAL | X    VTR | BAL | OUT
     set y_nclamp 11.90
     row n 3.08 $y_nclamp {
-        {cl 0.34 0.5} {g 0.13 0.5} {d 0.07 0.5} {cl 0.34 1.0} {g 0.13 1.0} {cr 0.34 1.0}
+        {cl 0.34 0.5} {g 0.13 0.5} {d 0.07 0.5} {cl 0.34 1.0} {g 0.13 1.0} {c 0.38 1.0}
+        {g 0.13 1.0} {c 0.38 1.0} {g 0.13 1.0} {cr 0.34 1.0}
     }
+    row n 5.80 $y_nclamp {{cl 0.34 1.0} {g 0.13 1.0} {cr 0.34 1.0}}
     viastack 3.77 $y_nclamp
     via1 3.23 $y_nclamp
     rect m2 2.26 [expr {$y_nclamp - 0.15}] 3.38 [expr {$y_nclamp + 0.15}]
     via2 2.41 $y_nclamp
-    via1 4.28 $y_nclamp
-    rect m2 4.13 [expr {$y_nclamp - 0.15}] 5.28 [expr {$y_nclamp + 0.15}]
-    via2 5.13 $y_nclamp
+
+    # X on the lower track and D on the upper one, both on Metal2 over the fingers
+    set y_x [expr {$y_nclamp - 0.30}]
+    set y_d [expr {$y_nclamp + 0.30}]
+    via1 4.28 $y_x
+    via1 5.30 $y_x
+    rect m2 4.13 [expr {$y_x - 0.15}] 5.45 [expr {$y_x + 0.15}]
+    via2 5.13 $y_x
+    via1 4.79 $y_d
+    rect m2 3.62 [expr {$y_d - 0.15}] 4.94 [expr {$y_d + 0.15}]
+    via1 6.46 $y_nclamp
+    rect m2 6.17 [expr {$y_nclamp - 0.20}] 6.61 [expr {$y_nclamp + 0.20}]
+    via2 6.32 $y_nclamp
     rect poly 3.42 12.15 3.55 12.95
     polycontact 3.485 12.95
     rect m1 0.05 12.82 3.615 13.08
+    rect poly 3.96 12.58 6.27 12.88
+    foreach x {4.47 4.98 6.14} {
+        rect poly $x 12.40 [expr {$x + 0.13}] 12.88
+    }
     rect poly 3.96 12.40 4.09 13.55
     polycontact 4.025 13.55
     rect m1 0.05 13.42 4.155 13.68
@@ -268,72 +301,80 @@ proc draw_comp {} {
     contactcolumn psc 7.42 11.40 12.40
     viastack 7.42 $y_nclamp
 
-    # ---- tail M5 (4 units) and sink M7 (2 units) on VBN ---------------------
+    # VTR of both reset devices to its lane
+    rect m1 5.82 [expr {$y_pclamp - 0.33}] 6.08 14.23
+    rect m1 0.05 13.97 6.08 14.23
+
+    # ---- tail M5 (4 units) on VBN, sink M7 (2 units) on VBS -----------------
     # VSS T VSS T VSS OUT VSS
-    set y_tail 15.00
+    set y_tail 16.10
     row n 0.98 $y_tail {
         {cl 0.34 1.1} {g 0.50 1.1} {c 0.38 1.1} {g 0.50 1.1} {c 0.38 1.1} {g 0.50 1.1}
         {c 0.38 1.1} {g 0.50 1.1} {c 0.38 1.1} {g 0.50 1.1} {c 0.38 1.1} {g 0.50 1.1}
         {cr 0.34 1.1}
     }
     foreach x {1.32 2.20 3.08 3.96 4.84 5.72} {
-        rect poly $x 13.95 [expr {$x + 0.50}] 14.45
+        rect poly $x 15.05 [expr {$x + 0.50}] 15.55
     }
-    rect poly 0.85 13.95 6.22 14.25
-    polycontact 1.00 14.10
-    rect m1 0.05 13.97 1.13 14.23
-    foreach x {1.13 2.89 4.65 6.41} { via1 $x 14.75 }
-    rect m2 0.10 14.60 7.57 14.90
-    via2 0.25 14.75
-    rect psd 7.22 14.45 7.57 15.55
-    contactcolumn psc 7.42 14.45 15.55
-    via1 7.42 14.75
-    via2 7.42 14.75
-    via1 5.53 15.30
-    rect m2 5.38 15.15 6.47 15.45
-    via2 6.32 15.30
+    rect poly 0.85 15.05 4.46 15.35
+    polycontact 1.00 15.20
+    rect m1 0.05 15.07 1.13 15.33
+    rect poly 4.84 15.05 6.22 15.35
+    rect poly 5.47 14.65 5.60 15.05
+    polycontact 5.535 14.65
+    rect m1 0.05 14.52 5.665 14.78
+    foreach x {1.13 2.89 4.65 6.41} { via1 $x 15.85 }
+    rect m2 0.10 15.70 7.57 16.00
+    via2 0.25 15.85
+    rect psd 7.22 15.55 7.57 16.65
+    contactcolumn psc 7.42 15.55 16.65
+    via1 7.42 15.85
+    via2 7.42 15.85
+    via1 5.53 16.40
+    rect m2 5.38 16.25 6.47 16.55
+    via2 6.32 16.40
 
     # ---- channel: T, X and D buses -----------------------------------------
     foreach x {2.01 3.77} {
-        rect m1 [expr {$x - 0.13}] 15.40 [expr {$x + 0.13}] 16.33
+        rect m1 [expr {$x - 0.13}] 16.50 [expr {$x + 0.13}] 17.43
     }
-    rect m1 1.88 16.07 2.60 16.33
-    via1 2.47 16.20
-    via1 3.77 16.20
-    via1 5.07 16.20
-    rect m2 2.32 16.05 5.22 16.35
-    via1 3.77 16.75
-    via2 2.41 16.75
-    via2 5.13 16.75
-    rect m2 2.26 16.60 5.28 16.90
-    via1 1.17 17.30
-    via1 6.37 17.30
-    via2 3.77 17.30
-    rect m2 1.02 17.15 6.52 17.45
+    rect m1 1.88 17.17 2.60 17.43
+    via1 2.47 17.30
+    via1 3.77 17.30
+    via1 5.07 17.30
+    rect m2 2.32 17.15 5.22 17.45
+    via1 3.77 17.85
+    via2 2.41 17.85
+    via2 5.13 17.85
+    rect m2 2.26 17.70 5.28 18.00
+    via1 1.17 18.40
+    via1 6.37 18.40
+    via2 3.77 18.40
+    rect m2 1.02 18.25 6.52 18.55
 
     # ---- input units ---------------------------------------------------------
-    set row0 18.60
+    set row0 19.70
     lassign [unit_rows $row0] ys xs
     lassign [unit_wiring $ys $xs] lane_inp lane_inn enables
     set top_row [lindex $ys end]
 
     # strips down into the channel
-    foreach x {1.17 6.37} { rect m1 [expr {$x - 0.13}] 17.15 [expr {$x + 0.13}] $row0 }
-    foreach x {2.47 5.07} { rect m1 [expr {$x - 0.13}] 16.07 [expr {$x + 0.13}] $row0 }
-    rect m1 3.64 16.60 3.90 $row0
+    foreach x {1.17 6.37} { rect m1 [expr {$x - 0.13}] 18.25 [expr {$x + 0.13}] $row0 }
+    foreach x {2.47 5.07} { rect m1 [expr {$x - 0.13}] 17.17 [expr {$x + 0.13}] $row0 }
+    rect m1 3.64 17.70 3.90 $row0
 
     # dummies to VSS, VDD lane to its Metal3
     viastack 0.25 [expr {$row0 - 0.635}]
-    rect m3 0.10 14.75 0.40 [expr {$row0 - 0.635}]
+    rect m3 0.10 15.85 0.40 [expr {$row0 - 0.635}]
     viastack 7.42 [expr {$row0 - 0.635}]
     via2 6.91 [expr {$row0 - 0.635}]
 
     # ---- Metal3 verticals ------------------------------------------------------
     set comp_h [expr {$lane_inn + 0.60}]
-    rect m3 2.26 8.00 2.56 16.75
-    rect m3 4.98 8.00 5.28 16.75
-    rect m3 3.62 9.40 3.92 17.30
-    rect m3 6.17 1.00 6.47 15.30
+    rect m3 2.26 8.00 2.56 17.85
+    rect m3 4.98 8.00 5.28 17.85
+    rect m3 3.62 9.40 3.92 18.40
+    rect m3 6.17 1.00 6.47 16.40
     rect m3 6.76 0.45 7.06 [expr {$row0 - 0.635}]
     rect m3 7.27 11.90 7.57 [expr {$comp_h - 0.05}]
 
@@ -344,15 +385,17 @@ proc draw_comp {} {
         OUT  m2 1.07 0.85 1.50 1.15 \
         BAL  m1 0.05 13.42 0.50 13.68 \
         BALB m1 0.05 10.72 0.50 10.98 \
-        VBN  m1 0.05 13.97 0.50 14.23 \
+        VBN  m1 0.05 15.07 0.50 15.33 \
         VCL  m1 0.05 12.82 0.50 13.08 \
         VCH  m1 0.05 10.17 0.50 10.43 \
+        VBS  m1 0.05 14.52 0.50 14.78 \
+        VTR  m1 0.05 13.97 0.50 14.23 \
         PDN  m2 0.05 8.45 0.50 8.75]
     foreach group {E1A E1B E1C E2A E2B E2C} {
         set y [lindex [dict get $enables $group] 0]
         lappend pins $group m2 0.05 [expr {$y - 0.15}] 0.50 [expr {$y + 0.15}]
     }
-    lappend pins VDD m2 6.50 0.30 7.06 0.60 VSS m2 6.60 14.60 7.20 14.90
+    lappend pins VDD m2 6.50 0.30 7.06 0.60 VSS m2 6.60 15.70 7.20 16.00
     set index 1
     foreach {name layer x1 y1 x2 y2} $pins {
         pin $name $layer $x1 $y1 $x2 $y2 $index
