@@ -293,10 +293,10 @@ bitline capacitance (prechg)                                 30.0      32.4 (ff_
 8 Area
 ======
 
-The column slice is drawn: 7.60 by 76.63 um (582 um2) for 16 bitcells, the
+The column slice is drawn: 7.60 by 77.73 um (591 um2) for 16 bitcells, the
 precharge, the write driver and the comparator (signoff/lcm_colslice.toml,
 figure lcm_colslice.area_um2). Sixteen slices side by side are 121.6 by
-76.6 um (9318 um2). The decoder, control, io and bias are not drawn, so the
+77.7 um (9452 um2). The decoder, control, io and bias are not drawn, so the
 macro's area is not known yet. The picture below shows the slice, comparator
 at the bottom and the far bitcell at the top.
 

@@ -1033,8 +1033,8 @@ binding read SNM corner fs_hot           ff_hot at 125 C, where VDD - VPRE is la
 The column slice is drawn in Magic by scripts/draw_slice.tcl, with the
 comparator in scripts/draw_comp.tcl and shape helpers in scripts/draw_lib.tcl.
 `make layout` writes one GDS a cell into build/gds/. The slice is 7.60 um wide
-and 76.63 um tall (582 um2). From the bottom it holds the comparator
-(28.96 um), the precharge (3.00 um), the write driver (2.20 um), a 0.50 um gap
+and 77.73 um tall (591 um2). From the bottom it holds the comparator
+(30.06 um), the precharge (3.00 um), the write driver (2.20 um), a 0.50 um gap
 and 16 bitcells (41.92 um), with cell 15 farthest from the comparator. Each
 bitcell is 4.80 by 2.62 um and carries its own substrate and n-well ties, so
 the cells abut with no tie rows. The write driver fills the 1.8 um of p-well
@@ -1049,6 +1049,12 @@ diffusion and M6 is split between the two ends of the mirror row. The
 switch groups of 3 and 3 cannot split evenly between the two rows of a side;
 at code 0 every unit is on and the pair is common-centroid.
 
+The balance switches are drawn as three 1 um fingers each, in the clamp rows
+beside xcp and xcn. The output reset pair sits on islands of its own at the
+right end of the same rows, the PMOS inside the VDDP well. M7 has a gate bar
+of its own on VBS, split from the tail's bar on VBN, and the VTR and VBS
+lanes run to the left edge between the clamp rows and the tail.
+
 The table gives each drawn cell's size (signoff's area figure is the
 bounding box of the drawn shapes).
 
@@ -1058,13 +1064,13 @@ Cell           Size (um)            Area (um2)
 lcm_bitcell    4.80 x 2.62 pitch    12.58
 lcm_precharge  3.58 x 3.00          10.74
 lcm_wdrv       4.10 x 2.20          9.02
-lcm_comp       7.60 x 28.96         220.1
-lcm_colslice   7.60 x 76.63         582.4
+lcm_comp       7.60 x 30.06         228.5
+lcm_colslice   7.60 x 77.73         590.7
 =============  ===================  ===========
 
 The bitcell's drawn box is 2.93 um tall (14.06 um2) because its n-well reaches
 0.31 um into the cell below. Sixteen slices side by side are 121.6 by
-76.6 um (9318 um2). The decoder, control, io and bias are not drawn, so the
+77.7 um (9452 um2). The decoder, control, io and bias are not drawn, so the
 macro's own area is not known yet.
 
 8.2 Sign-off of the slice
