@@ -28,8 +28,15 @@ xbias ibias vbn vcl vch vbs vtr 0 vdd vdd 0 lcm_bias
 xs 0 0 0 0 0 0 0 0 0 0 0 0 0 wl13 wl14 wl15 preb wen dl dlb bal balb vbn vcl vch vbs vtr pdn
 + e1a e1b e1c e2a e2b e2c cout vdd vdd vsa 0 vpre lcm_colslice
 
-* sense gate input as the comparator's load
-xsense sense cout vdd vdd 0 sg13g2_nand2_1
+* The io's sense gate with SE high, device for device as in lcm_io. A read
+* is done when its output reaches a logic level, because OUT rests on the
+* gate's own trip point.
+xps1  snb   vdd  vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xps2  snb   cout vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xns1  snb   cout sn1 0   sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xns2  sn1   vdd  0   0   sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpsi  sense snb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnsi  sense snb  0   0   sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * ------------------------------------------------------------------------------
 * Drivers
@@ -102,18 +109,33 @@ xie2c    e2c     ctl_in  vdd 0 sg13g2_inv_1
 * Analysis
 * ------------------------------------------------------------------------------
 .control
-save v(wl15) v(cout) v(xs.bl) v(xs.blb)
+save v(wl15) v(cout) v(sense) v(xs.bl) v(xs.blb)
 let supply = @vvdd[dc]
 tran 5p 50n
 
+* A read is done at the last time in its cycle that the sense output is
+* still outside the logic level it ends at; one that never leaves that
+* level after the wordline reads as done at the wordline.
 let half = supply / 2
-meas tran wl_read0  when v(wl15)=half rise=1
-meas tran out_read0 when v(cout)=half fall=1 td=12.2n
-meas tran wl_read1  when v(wl15)=half rise=3
-meas tran out_read1 when v(cout)=half rise=1 td=42.2n
-let read0_ns = (out_read0 - wl_read0) * 1e9
-let read1_ns = (out_read1 - wl_read1) * 1e9
-let read_ns  = max(read0_ns, read1_ns)
+let low = supply * 0.2
+let high = supply * 0.8
+meas tran wl_read0 when v(wl15)=half rise=1
+meas tran wl_read1 when v(wl15)=half rise=3
+let outside0 = (time gt wl_read0) and (time lt 17n) and (v(sense) gt low)
+let outside1 = (time gt wl_read1) and (time lt 47n) and (v(sense) lt high)
+let last0 = vecmax(time * outside0)
+let last1 = vecmax(time * outside1)
+let read0_ns = max(last0 - wl_read0, 0) * 1e9
+let read1_ns = max(last1 - wl_read1, 0) * 1e9
+meas tran sense0_end find v(sense) at=17n
+meas tran sense1_end find v(sense) at=47n
+if sense0_end > low
+  let read0_ns = 99
+end
+if sense1_end < high
+  let read1_ns = 99
+end
+let read_ns = max(read0_ns, read1_ns)
 echo "read0_ns = $&read0_ns"
 echo "read1_ns = $&read1_ns"
 echo "read_ns = $&read_ns"
