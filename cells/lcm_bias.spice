@@ -40,19 +40,21 @@ xdvch  VDD   VCH  VDD  VDD sg13_lv_pmos w=5u    l=4u    as=1.7p   ad=1.7p   ps=1
 * Sink line VBS
 * ------------------------------------------------------------------------------
 * The M7 sinks sit on VBS, a copy of VBN through a low-pass filter, so the
-* outputs' swing kicks VBS and its capacitor, not the tails on VBN. No DC
-* current flows in the resistor, so every M7 unit still carries 5 uA.
-xrbs   VBN   VBS  VSS      rhigh        w=0.5u  l=20u                                           $ about 54 kOhm, 18 ns with xcbs, well inside the wake
-xcbs   VBS   VSS           cap_cmim     w=15u   l=15u                                           $ about 0.34 pF against 16 sinks' gate-drain charge
+* outputs' swing kicks VBS and its capacitor before it reaches the tails on
+* VBN. No DC current flows in the filter, so every M7 unit still carries
+* 5 uA. The filter is kept short against the wake, when VBS follows VBN up
+* from 0 V.
+xrbs   VBN   VDD  VBS  VSS sg13_lv_nmos w=1u    l=1u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ about 8 kOhm at tt and 15 kOhm at ss_cold
+xcbs   VBS   VSS           cap_cmim     w=18u   l=18u                                           $ about 0.5 pF, 4 to 8 ns with xrbs
 xgnds  VBS   PDS  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ grounds 16 sinks' gates in power-down
 
 * ------------------------------------------------------------------------------
 * Sense-gate trip point VTR
 * ------------------------------------------------------------------------------
-* Four copies of the io's sense gate with SE high and the input tied to the
-* output sit at its trip point over process, supply and temperature. Four
-* in parallel keep VTR within about 20 mV while 16 balanced comparators at
-* code 3 push their skew residue into it.
+* Eight copies of the io's sense gate with SE high and the input tied to the
+* output sit at its trip point over process, supply and temperature. Eight
+* in parallel and the capacitor keep VTR within a few mV while 16 outputs
+* are reset onto it and their reset switches kick it at the release.
 xtp1a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps2 of lcm_io
 xtp1b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
 xtn1a  VTR   VTR  tn1  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
@@ -69,6 +71,23 @@ xtp4a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1
 xtp4b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
 xtn4a  VTR   VTR  tn4  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
 xtn4b  tn4   VDD  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns2, on with SE high
+xtp5a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps2 of lcm_io
+xtp5b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
+xtn5a  VTR   VTR  tn5  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
+xtn5b  tn5   VDD  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns2, on with SE high
+xtp6a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps2 of lcm_io
+xtp6b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
+xtn6a  VTR   VTR  tn6  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
+xtn6b  tn6   VDD  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns2, on with SE high
+xtp7a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps2 of lcm_io
+xtp7b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
+xtn7a  VTR   VTR  tn7  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
+xtn7b  tn7   VDD  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns2, on with SE high
+xtp8a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps2 of lcm_io
+xtp8b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
+xtn8a  VTR   VTR  tn8  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
+xtn8b  tn8   VDD  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns2, on with SE high
+xcvtr  VTR   VSS           cap_cmim     w=20u   l=20u                                           $ about 0.6 pF against the release kick
 
 * The VBN, VCL, VCH, VBS and VTR lines run across the 16 slices; their wire is the
 * macro's (scripts/gen_macro.tcl), not this cell's.
