@@ -38,9 +38,12 @@ end
 meas tran cout_low_v find v(cout0) at=11.9n
 
 * Per read: the wordline at 50 %, the comparator's decision (COUT's last
-* crossing of VDD/2) and the master node's last crossing of VDD/2. A node
-* that never crosses in the high phase sets no time: it keeps the rising
-* edge preset here, so these four measures may fail.
+* crossing of VTR, the sense gate's trip point, on which the balance leaves
+* it) and the master node's last crossing into the logic level it ends at
+* (below 20 % of VDD for a 0, above 80 % for a 1), since it may rest between
+* the two from the balance. A node that never crosses in the high phase sets
+* no time: it keeps the rising edge preset here, so these four measures may
+* fail.
 meas tran rise_0 when v(clk)=$&half rise=2
 meas tran fall_0 when v(clk)=$&half fall=2
 meas tran rise_1 when v(clk)=$&half rise=3
@@ -52,10 +55,22 @@ let t_dec_0 = wl_0
 let t_dec_1 = wl_1
 let t_master_0 = rise_0
 let t_master_1 = rise_1
-meas tran t_dec_0 when v(cout0)=$&half cross=last from=$&wl_0 to=$&fall_0
-meas tran t_dec_1 when v(cout0)=$&half cross=last from=$&wl_1 to=$&fall_1
-meas tran t_master_0 when v($master)=$&half cross=last from=$&rise_0 to=$&fall_0
-meas tran t_master_1 when v($master)=$&half cross=last from=$&rise_1 to=$&fall_1
+let low = 0.4 * half
+let high = 1.6 * half
+meas tran t_dec_0 when v(cout0)=v(vtr) cross=last from=$&wl_0 to=$&fall_0
+meas tran t_dec_1 when v(cout0)=v(vtr) cross=last from=$&wl_1 to=$&fall_1
+meas tran end_0 find v($master) at=$&fall_0
+meas tran end_1 find v($master) at=$&fall_1
+if end_0 gt half
+  meas tran t_master_0 when v($master)=$&high rise=last from=$&rise_0 to=$&fall_0
+else
+  meas tran t_master_0 when v($master)=$&low fall=last from=$&rise_0 to=$&fall_0
+end
+if end_1 gt half
+  meas tran t_master_1 when v($master)=$&high rise=last from=$&rise_1 to=$&fall_1
+else
+  meas tran t_master_1 when v($master)=$&low fall=last from=$&rise_1 to=$&fall_1
+end
 let wl_ns = max(wl_0 - rise_0, wl_1 - rise_1) * 1e9
 let dec_ns = max(t_dec_0 - wl_0, t_dec_1 - wl_1) * 1e9
 let capture_ns = (cap_0 - fall_0) * 1e9

@@ -9,7 +9,9 @@
 # Q follows the falling edge through 500 ohm and 1 pF, 0.3466 ns to half
 # supply, so access_ns is 1.7366 ns whichever read is the slow one. A
 # crossing 0.2 ns early or late must fail one of the confirming reads, and
-# so must a stand-in that never reads right or has no master node.
+# so must a stand-in that never reads right or has no master node. A master
+# node that rests between 20 % of VDD and VDD/2 until it decides is timed by
+# its fall into the logic level, with the same answer.
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
@@ -40,7 +42,7 @@ proc near {figures name value tolerance} {
 cd $cases
 
 # known answer, both orders
-foreach deck {access_standin_zero_slow.sp access_standin_one_slow.sp} {
+foreach deck {access_standin_zero_slow.sp access_standin_one_slow.sp access_standin_midrest.sp} {
     lassign [run_deck $deck] figures error
     set ok [expr {!$error && [near $figures phase_ns 1.39 0.002] && [near $figures q_ns 0.3466 0.005]
                   && [near $figures access_ns 1.7366 0.005] && [near $figures dec_ns 0.81 0.005]}]

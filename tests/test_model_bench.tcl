@@ -67,7 +67,8 @@ check "a missing log fails" [expr {[lindex [run figures [file join $cases nothin
 # Decision and recovery times of the column deck
 # ------------------------------------------------------------------------------
 # Stand-ins with master edges at known times run the column deck's own
-# search. A crossing comes 10 ps after the edge starts, thr0 is 2 ps of
+# search. The master enters the read's logic level (20 % or 80 % of VDD)
+# 16 ps after its 20 ps edge starts, thr0 is 2 ps of
 # ramp, code 3 takes 20 ps (MPOL 0) and 30 ps (MPOL 1). The slower read and
 # the slower test read are picked whichever order they come in.
 proc column {name} {
@@ -77,7 +78,7 @@ proc column {name} {
     return $log
 }
 
-foreach {name comp recover} {read0_slow 0.908 0.282 read1_slow 0.908 0.272 on_side 0.708 0.272} {
+foreach {name comp recover} {read0_slow 0.914 0.282 read1_slow 0.914 0.272 on_side 0.714 0.272} {
     set log [column $name]
     lassign [run figures $log t_comp_ns t_recover_ns t_read0_ns] status output
     check "$name: read" [expr {$status == 0}]

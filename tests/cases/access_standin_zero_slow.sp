@@ -1,5 +1,5 @@
 * access stand-in: the 0 read needs 1.31 ns, the 1 read 0.93 ns
-.param th=5n vdd=1.2 need0=1.31n need1=0.93n skew=0.08n
+.param th=5n vdd=1.2 need0=1.31n need1=0.93n skew=0.08n rest=0
 .include standin_memory.inc
 .include ../../benches/access_search.inc
 .end

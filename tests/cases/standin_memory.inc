@@ -37,7 +37,10 @@ cneed heldneed 0 1p
 bwl wl3 0 v = v(timer) > 0.3 ? {vdd} : 0
 ewl wl4 0 wl3 0 1
 bcout cout0 0 v = (v(timer) * 1e-9 > v(need) - 0.2n) == (v(expect) > 0.5) ? {vdd} : 0
-bmaster m0 0 v = (v(timer) * 1e-9 > v(need) + skew) == (v(expect) > 0.5) ? 0 : {vdd}
+bmaster m0 0 v = (v(timer) * 1e-9 > v(need) + skew) == (v(expect) > 0.5) ? 0 : {vdd}*(1 - rest*(v(expect) > 0.5))
+
+* the sense gate's trip point, on which the comparator rests between reads
+vtr vtr 0 {vdd/2}
 
 * right data when the held high phase passes the need, else the wrong one
 bdata raw 0 v = (v(held) * 1e-9 > v(heldneed)) ? {vdd} * v(heldexp) : {vdd} * (1 - v(heldexp))
