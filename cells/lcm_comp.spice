@@ -106,8 +106,8 @@ xcp    D     VCH   X     VDD  sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps
 * ------------------------------------------------------------------------------
 * Balance switch and power-down
 * ------------------------------------------------------------------------------
-xbaln  X     BAL   D     VSS  sg13_lv_nmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  $ code-3 skew current of 6 uA leaves X - D at 6 mV, not 18
-xbalp  X     BALB  D     VDD  sg13_lv_pmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  $ equal to the NMOS, cancels most injection
+xbaln  X     BAL   D     VSS  sg13_lv_nmos w=3u   l=0.13u as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u  $ code-3 skew current of 6 uA leaves X - D at 6 mV at tt, not 18
+xbalp  X     BALB  D     VDD  sg13_lv_pmos w=1.5u l=0.13u ng=3 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ three 0.5 um fingers; the last device off, so its charge sets X - D at the release (3 um left code 1 blind at tt)
 
 * ------------------------------------------------------------------------------
 * Output reset

@@ -14,9 +14,9 @@
 #   M5 tail           1.1           0.50   4
 #   M7 sink           1.1           0.50   2
 #   xcn               0.5           0.13   1
-#   xcp               1.0           0.13   1
-#   xbaln, xbalp      1.0           0.13   3
-#   xrstn, xrstp      1.0           0.13   1
+#   xbaln             1.0           0.13   3
+#   xbalp             0.5           0.13   3
+#   xcp, xrstn, xrstp 1.0           0.13   1
 #   xpd               0.3           0.13   1
 # A size change moves the coordinates below by hand.
 
@@ -234,33 +234,33 @@ proc draw_comp {} {
     via1 6.655 8.60
     rect m2 0.05 8.45 6.805 8.75
 
-    # xcp, xbalp in three 1 um fingers, xrstp on its own island:
+    # xcp, xbalp in three 0.5 um fingers, xrstp on its own island:
     # X | VCH | D | BALB | X | BALB | D | BALB | X    VTR | BALB | OUT
     set y_pclamp 9.40
     row p 3.11 $y_pclamp {
-        {cl 0.34 1.0} {g 0.13 1.0} {c 0.38 1.0} {g 0.13 1.0} {c 0.38 1.0}
-        {g 0.13 1.0} {c 0.38 1.0} {g 0.13 1.0} {cr 0.34 1.0}
+        {cl 0.34 1.0} {g 0.13 1.0} {c 0.38 1.0} {d 0.07 0.5} {g 0.13 0.5} {c 0.38 0.5}
+        {g 0.13 0.5} {c 0.38 0.5} {g 0.13 0.5} {cr 0.34 0.5}
     }
     row p 5.80 $y_pclamp {{cl 0.34 1.0} {g 0.13 1.0} {cr 0.34 1.0}}
-    foreach x {3.26 4.28 5.30} {
+    foreach x {3.26 4.35 5.37} {
         rect m1 [expr {$x - 0.13}] 7.87 [expr {$x + 0.13}] [expr {$y_pclamp + 0.33}]
     }
     viastack 3.77 $y_pclamp
-    via1 4.79 $y_pclamp
-    rect m2 3.62 [expr {$y_pclamp - 0.15}] 4.94 [expr {$y_pclamp + 0.15}]
+    via1 4.86 $y_pclamp
+    rect m2 3.62 [expr {$y_pclamp - 0.15}] 5.01 [expr {$y_pclamp + 0.15}]
     via1 6.46 $y_pclamp
     rect m2 6.17 [expr {$y_pclamp - 0.20}] 6.61 [expr {$y_pclamp + 0.20}]
     via2 6.32 $y_pclamp
     rect poly 3.45 9.90 3.58 10.30
     polycontact 3.515 10.30
     rect m1 0.05 10.17 3.645 10.43
-    rect poly 3.96 10.08 6.27 10.38
-    foreach x {4.47 4.98 6.14} {
-        rect poly $x 9.90 [expr {$x + 0.13}] 10.38
+    rect poly 4.03 10.08 6.27 10.38
+    foreach x {4.54 5.05 6.14} {
+        rect poly $x 9.83 [expr {$x + 0.13}] 10.38
     }
-    rect poly 3.96 9.90 4.09 10.85
-    polycontact 4.025 10.85
-    rect m1 0.05 10.72 4.155 10.98
+    rect poly 4.03 9.83 4.16 10.85
+    polycontact 4.095 10.85
+    rect m1 0.05 10.72 4.225 10.98
 
     # ---- NMOS: xcn, xbaln and xrstn ------------------------------------------
     # X | VCL | D | BAL | X | BAL | D | BAL | X    VTR | BAL | OUT
