@@ -19,6 +19,7 @@ let phase = 0
 let q_ns = 0
 let right_at_phase = 0
 let wrong_below = 0
+let walked = 0
 
 * ---- decision transient, long high phase -------------------------------------
 alterparam th = $&th_now
@@ -39,11 +40,11 @@ meas tran cout_low_v find v(cout0) at=11.9n
 
 * Per read: the wordline at 50 %, the comparator's decision (COUT's last
 * crossing of VTR, the sense gate's trip point, on which the balance leaves
-* it) and the master node's last crossing into the logic level it ends at
-* (below 20 % of VDD for a 0, above 80 % for a 1), since it may rest between
-* the two from the balance. A node that never crosses in the high phase sets
-* no time: it keeps the rising edge preset here, so these four measures may
-* fail.
+* it) and the master node's last crossing of VDD/2. A master that rests on
+* the read's side of VDD/2 from the balance but short of its logic level is
+* timed by its last crossing into that level (below 20 % of VDD for a 0,
+* above 80 % for a 1). A node that never crosses in the high phase sets no
+* time: it keeps the rising edge preset here, so these measures may fail.
 meas tran rise_0 when v(clk)=$&half rise=2
 meas tran fall_0 when v(clk)=$&half fall=2
 meas tran rise_1 when v(clk)=$&half rise=3
@@ -59,17 +60,23 @@ let low = 0.4 * half
 let high = 1.6 * half
 meas tran t_dec_0 when v(cout0)=v(vtr) cross=last from=$&wl_0 to=$&fall_0
 meas tran t_dec_1 when v(cout0)=v(vtr) cross=last from=$&wl_1 to=$&fall_1
+meas tran t_master_0 when v($master)=$&half cross=last from=$&rise_0 to=$&fall_0
+meas tran t_master_1 when v($master)=$&half cross=last from=$&rise_1 to=$&fall_1
 meas tran end_0 find v($master) at=$&fall_0
 meas tran end_1 find v($master) at=$&fall_1
-if end_0 gt half
-  meas tran t_master_0 when v($master)=$&high rise=last from=$&rise_0 to=$&fall_0
-else
-  meas tran t_master_0 when v($master)=$&low fall=last from=$&rise_0 to=$&fall_0
+if t_master_0 eq rise_0
+  if end_0 gt half
+    meas tran t_master_0 when v($master)=$&high rise=last from=$&rise_0 to=$&fall_0
+  else
+    meas tran t_master_0 when v($master)=$&low fall=last from=$&rise_0 to=$&fall_0
+  end
 end
-if end_1 gt half
-  meas tran t_master_1 when v($master)=$&high rise=last from=$&rise_1 to=$&fall_1
-else
-  meas tran t_master_1 when v($master)=$&low fall=last from=$&rise_1 to=$&fall_1
+if t_master_1 eq rise_1
+  if end_1 gt half
+    meas tran t_master_1 when v($master)=$&high rise=last from=$&rise_1 to=$&fall_1
+  else
+    meas tran t_master_1 when v($master)=$&low fall=last from=$&rise_1 to=$&fall_1
+  end
 end
 let wl_ns = max(wl_0 - rise_0, wl_1 - rise_1) * 1e9
 let dec_ns = max(t_dec_0 - wl_0, t_dec_1 - wl_1) * 1e9
@@ -89,48 +96,77 @@ echo "dec_ns = $&dec_ns"
 echo "capture_ns = $&capture_ns"
 echo "setup_ns = $&setup_ns"
 
-* ---- confirming read at the phase: must read right ---------------------------
-let th_now = phase
-alterparam th = $&th_now
-reset
-let stop = 19.5e-9 + 2 * th_now
-tran 0.2n $&stop 0 $max_step
-let at2 = 14e-9 + th_now
-let at3 = 19e-9 + 2 * th_now
-meas tran q1 find v(q0) at=9n
-meas tran q2 find v(q0) at=$&at2
-meas tran q3 find v(q0) at=$&at3
-let right_at_phase = (q1 gt half) & (q2 lt half) & (q3 gt half)
-meas tran edge_0 when v(clk)=$&half fall=2
-meas tran edge_1 when v(clk)=$&half fall=3
-meas tran out_0 when v(q0)=$&half fall=1 from=$&edge_0
-meas tran out_1 when v(q0)=$&half rise=1 from=$&edge_1
-let q_ns = max(out_0 - edge_0, out_1 - edge_1) * 1e9
+* ---- confirming reads ----------------------------------------------------------
+* The estimate is a lower bound from one transient, and the latch may need a
+* little more than the master's crossing. The phase walks up one step at a
+* time until a read at it is right, then down while a read one step shorter
+* is still right, at most four steps each way, so the phase printed reads
+* right and one step shorter reads wrong.
+let right_at_phase = 0
+repeat 4
+  if right_at_phase eq 0
+    let th_now = phase
+    alterparam th = $&th_now
+    reset
+    let stop = 19.5e-9 + 2 * th_now
+    tran 0.2n $&stop 0 $max_step
+    let at2 = 14e-9 + th_now
+    let at3 = 19e-9 + 2 * th_now
+    meas tran q1 find v(q0) at=9n
+    meas tran q2 find v(q0) at=$&at2
+    meas tran q3 find v(q0) at=$&at3
+    let right_at_phase = (q1 gt half) & (q2 lt half) & (q3 gt half)
+    if right_at_phase eq 0
+      let phase = phase + step
+      let walked = walked + 1
+    else
+      meas tran edge_0 when v(clk)=$&half fall=2
+      meas tran edge_1 when v(clk)=$&half fall=3
+      meas tran out_0 when v(q0)=$&half fall=1 from=$&edge_0
+      meas tran out_1 when v(q0)=$&half rise=1 from=$&edge_1
+      let q_ns = max(out_0 - edge_0, out_1 - edge_1) * 1e9
+    end
+  end
+end
+if right_at_phase eq 0
+  echo "Error: access: no high phase up to four steps above the decision time reads right"
+  quit 1
+end
 
-* ---- confirming read one step shorter: must read wrong -----------------------
-let th_now = phase - step
-alterparam th = $&th_now
-reset
-let stop = 19.5e-9 + 2 * th_now
-tran 0.2n $&stop 0 $max_step
-let at2 = 14e-9 + th_now
-let at3 = 19e-9 + 2 * th_now
-meas tran q1 find v(q0) at=9n
-meas tran q2 find v(q0) at=$&at2
-meas tran q3 find v(q0) at=$&at3
-let wrong_below = (q1 lt half) | (q2 gt half) | (q3 lt half)
+let wrong_below = 0
+repeat 4
+  if wrong_below eq 0
+    let th_now = phase - step
+    alterparam th = $&th_now
+    reset
+    let stop = 19.5e-9 + 2 * th_now
+    tran 0.2n $&stop 0 $max_step
+    let at2 = 14e-9 + th_now
+    let at3 = 19e-9 + 2 * th_now
+    meas tran q1 find v(q0) at=9n
+    meas tran q2 find v(q0) at=$&at2
+    meas tran q3 find v(q0) at=$&at3
+    let wrong_below = (q1 lt half) | (q2 gt half) | (q3 lt half)
+    if wrong_below eq 0
+      let phase = phase - step
+      let walked = walked - 1
+      meas tran edge_0 when v(clk)=$&half fall=2
+      meas tran edge_1 when v(clk)=$&half fall=3
+      meas tran out_0 when v(q0)=$&half fall=1 from=$&edge_0
+      meas tran out_1 when v(q0)=$&half rise=1 from=$&edge_1
+      let q_ns = max(out_0 - edge_0, out_1 - edge_1) * 1e9
+    end
+  end
+end
 
 let phase_ns = phase * 1e9
 echo "phase_ns = $&phase_ns"
+echo "phase_steps = $&walked"
 echo "q_ns = $&q_ns"
 echo "right_at_phase = $&right_at_phase"
 echo "wrong_below = $&wrong_below"
-if right_at_phase eq 0
-  echo "Error: access: the high phase taken from the decision time reads wrong"
-  quit 1
-end
 if wrong_below eq 0
-  echo "Error: access: a high phase one step shorter still reads right"
+  echo "Error: access: a high phase four steps below the decision time still reads right"
   quit 1
 end
 let access_ns = phase_ns + q_ns
