@@ -200,9 +200,17 @@ sets the gate, so a clamp sits about 0.25 uA of density short of conduction
 at balance. A clamp that carries current pulls it through M3, and M4 mirrors
 the same again into X, so a clamp holds X once it carries half the tail.
 
-During the low phase a transmission gate (BAL, BALB) ties X to D, so every
-read starts from balance. PDN low turns on a small PMOS that pulls X to VDD
-and holds M6 off.
+During the low phase a transmission gate (BAL, BALB) ties X to D, and a
+second one ties OUT to VTR, the trip point of the io's sense gate taken from
+replicas in lcm_bias, so every read starts from balance with OUT on the
+level that decides. The skew stays on through the balance: releasing it with
+BAL lets the unit switches' charge favour the expected data and blinds the
+low codes (design review, finding P6). PDN low turns on a small PMOS that
+pulls X to VDD and holds M6 off.
+
+The sinks M7 sit on VBS, a copy of VBN through a low-pass filter in
+lcm_bias, so that the outputs' swing kicks VBS and not the tails, whose
+current sets every column's threshold.
 
 The following table lists the devices.
 
@@ -215,11 +223,15 @@ M3, M4    12/0.3, 2 fingers   10 uA      VDS1 at fs_hot with inputs at 0.8 V,
                                          against M6's Miller load
 M5        4 x 1.1/0.5         20 uA      VDS5(sat) at ss_cold, wake time
 M6        12/0.3, 2 fingers   10 uA      S6/S4 = 2 S7/S5 = 1
-M7        2 x 1.1/0.5         10 uA      output slew into the sense gate
+M7        2 x 1.1/0.5         10 uA      output slew into the sense gate, on
+                                         VBS
 xcn       0.5/0.13            0 to 10    X above D - 0.3 V with both clamps
 xcp       1/0.13              0 to 10    X below D + 0.2 V
 M8        2 x 1.1/0.5         10 uA      IBIAS = 10 uA, 5 uA a bias unit
-BAL gate  1/0.13 N and P      none       balance within 5 ns at ss_cold
+BAL gate  3/0.13 N            none       X - D at code 3 with the skew on
+          1.5/0.13 P                     the PMOS opens last, so it is kept
+                                         narrow against its charge
+reset     1/0.13 N and P      none       OUT onto VTR within the low phase
 PDN PMOS  0.3/0.13            none       holds X only
 ========  ==================  =========  ======================================
 
@@ -322,9 +334,9 @@ thresholds at every corner, as the mean of 40 seeds, are in section 6.
 3.5 Bias and wake
 -----------------
 
-Each comparator puts six bias units (3.3 um2 of gate) on VBN, and the line
-carries 24 fF of wire across 16 slices. After power-down VBN is recharged from
-0 V by IBIAS. The pd bench measures the wake from the releasing CLK falling
+Each comparator puts four bias units (2.2 um2 of gate) on VBN and two on
+VBS, and each line carries 24 fF of wire across 16 slices. After power-down
+VBN is recharged from 0 V by IBIAS. The pd bench measures the wake from the releasing CLK falling
 edge to VBN inside the band it holds in operation (own row pd_wake, section
 6).
 
@@ -339,6 +351,21 @@ A 0.4 pF NMOS capacitor on VBN was tried and taken out again: at 0.32 to
 0.48 V its gate sits near threshold, so it gave little capacitance, and three
 times its width left the excursion in the screen bench unchanged (section 9).
 
+VBS follows VBN through an NMOS resistor (1/1 um, gate on VDD, about 8 kOhm
+at tt and 15 kOhm at ss_cold) onto a 0.5 pF MIM capacitor, and is grounded in
+power-down with VBN. No DC current flows in the resistor, so the sinks keep
+the offset rule exactly. The filter's time constant, 4 to 8 ns, is short
+against the wake: with 54 kOhm (18 ns) VBS lagged VBN after a wake, the sinks
+were still off at the first two reads and they returned all ones (pd bench at
+tt, held_bits 224). A mirror from a VBN unit into a diode of its own was
+tried first and moved the code-0 trip point by up to 2.6 mV (section 10).
+
+VTR comes from eight copies of the io's sense gate (SE high, input tied to
+output) on a 0.6 pF MIM capacitor, 7 uA a copy at tt (56 uA in all) from VDDP, off in
+power-down with the header. Eight copies and the capacitor hold VTR within a
+few mV while 16 reset switches open on it; four copies without a capacitor
+let it sag by 0.15 V at the release in a scratch run at tt.
+
 3.6 Benches
 -----------
 
@@ -349,10 +376,11 @@ bench rail. The trip point is found by a 1 mV sweep through VPRE followed by
 a 20 uV sweep over 3 mV around the crossing. The cmr search bisects between a
 passing and a failing common mode, which assumes one boundary in the range.
 
-The output sits near VDD/2 at balance, below it at tt and ss_cold and above
-it at ff_hot, so a step of one sign passes without a crossing. For that reason
-the cmr search judges a sign by the side of VDD/2 that OUT is on 1.5 ns after
-the release.
+The balance leaves OUT on VTR, the sense gate's trip point, which lies 15 to
+60 mV below VDD/2 at most corners. So that neither sign can pass with OUT
+standing still, the cmr search passes a sign only when OUT, 1.5 ns after the
+release, is beyond both VDD/2 and VTR on that sign's side. comp_tb.inc loads
+OUT with the io's sense gate, device for device, instead of a kit NAND2.
 
 4 Periphery logic
 =================
@@ -1472,6 +1500,48 @@ the cells as they stand, except where the table says otherwise.
      - The flip was taken as the first crossing of Q and QB, wherever it came
      - benches/write_post.tcl requires the cell to hold its 1 until the
        ramp starts and prints 0 otherwise; tests/test_write_post.tcl
+   * - Code-0 trip point moved by up to 2.6 mV (ff_hot) and the droop case
+       by 2.4 mV (fs_hot) once M7 sat on a line of its own
+     - VBS came from a PMOS mirror fed by a VBN unit, whose drain sat near
+       0.7 V against the diode's 0.4 V, so every sink carried 5 to 15 %
+       more than half the tail
+     - VBS is a filtered copy of VBN with no DC current (section 3.5); the
+       nominal offset is back at 0.3 mV at most (comp bench, hand runs at
+       the five corners)
+   * - The access deck's operating point failed at -40 C ('timestep too
+       small' after gmin and source stepping)
+     - The kit's rhigh resistor in the VBS filter; its r3_cmc model left a
+       singular internal node at -40 C
+     - The filter resistor is an NMOS with its gate on VDD
+   * - held_bits 224 and stopped_bits 112 at tt: the first two reads after
+       each wake returned all ones
+     - A 54 kOhm, 0.34 pF VBS filter lagged VBN by 18 ns after the wake, so
+       the sinks were still off and every output rose
+     - Filter at 8 to 15 kOhm and 0.5 pF; held_bits 256 and stopped_bits
+       128 at tt (hand run of the pd bench)
+   * - The slice read bench printed 36 ns at tt, and the access search
+       stopped at ss_cold, 125 C, once OUT was reset onto VTR
+     - Both timed a read by a node's last crossing of VDD/2, and took a node
+       that never crossed as decided at the wordline; OUT and the capture
+       master now rest between the logic levels
+     - The slice bench times the sense gate's output into its final logic
+       level; the access and model searches time a master that never
+       crosses VDD/2 by its crossing into the logic level, and the access
+       search walks its phase up to four 100 ps steps either way until the
+       read at it is right and one step shorter is wrong (tests in
+       tests/test_access_search.tcl)
+   * - The planted tail fault (bias units 0.3 um wide) no longer failed
+       comparator_cmr: 0.54 V at ss_cold, and 0.53 V with 0.15 um units
+     - With OUT reset onto the trip point, a 20 mV step moves OUT across
+       VDD/2 and VTR within 1.5 ns even from a starved tail
+     - The fault is aimed at an own row on the nominal code-3 threshold,
+       which the starved tail pulls from 43.9 to 37.1 mV at ss_cold (hand
+       run); comparator_cmr is kept as it is
+   * - Code 1 with MPOL 0 decided at the wordline at tt in a scratch run of
+       the reset comparator, so code 1 did not screen reads of 0
+     - The 3 um PMOS balance switch opens last, and its charge left X - D
+       at +7 mV after the release, which favours a 0
+     - The PMOS is 1.5 um in three fingers (section 9.3, attempt 6)
 
 11 Power-down leakage attempts
 ==============================
