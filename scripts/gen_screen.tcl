@@ -9,58 +9,104 @@ source [file join $root scripts macro_loads.tcl]
 # ------------------------------------------------------------------------------
 # Timing and the screen
 # ------------------------------------------------------------------------------
-# CLK rises at clock_rise and stays high for the whole decision run, so the
-# wordline is held on. A run ends decision_end after the edge at code 3 and
-# 1.5 ns earlier for each code below. The timed read uses the datasheet's
-# screen high phase.
-set clock_rise   0.5e-9
-set decision_end 8.5e-9
-set screen_high  3.5e-9
-set timed_end    6.0e-9
-set edge         80e-12
-set weak_word    0
-set bits         16
+# In a decision run CLK rises at clock_rise and stays high, so the wordline is
+# held on. The run of code k ends at clock_rise + decision_base + k *
+# decision_step. At tt the 4 uA cell decides about 1.9 ns after the
+# wordline at code 0 and 0.4 ns later for each code, and the planted offset
+# adds up to 0.2 ns, so ss_cold keeps about a nanosecond to spare. The timed
+# reads hold CLK high for screen_high, one value for every corner, and
+# sample Q capture_wait after the falling edge.
+set clock_rise    0.5e-9
+set decision_base 4.5e-9
+set decision_step 0.7e-9
+set screen_high   2.8e-9
+set capture_wait  1.5e-9
+set edge          80e-12
+set held_high     100e-9
+set plant         12e-3
+set weak_word     0
+set bits          16
 
 proc ns {seconds} { return [format "%.6gn" [expr {$seconds * 1e9}]] }
 
-# The weak cell is the bitcell with access devices of 0.15/5 um, which sink
-# about 4 uA at tt (2.3 to 4.4 uA over the corners) instead of 35 to 75 uA.
-proc weak_cell {} {
-    set cell [read [open [file join $::root cells lcm_bitcell.spice]]]
-    regexp {\.subckt lcm_bitcell.*?\.ends lcm_bitcell} $cell body
-    regsub -all {lcm_bitcell} $body screen_weakcell body
-    regsub -all {(xpg[12] +\S+ +WL +\S+ +VSS +sg13_lv_nmos) w=0.20u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u} \
-        $body {\1 w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u} body
-    if {[regexp -all {l=5u} $body] != 2} { error "gen_screen: the bitcell's access devices were not found" }
-    return "$body\n"
+proc read_subckt {file name} {
+    set handle [open [file join $::root {*}$file]]
+    set text [read $handle]
+    close $handle
+    if {![regexp "\\.subckt $name .*?\\.ends $name" $text body]} { error "gen_screen: no $name in $file" }
+    return $body
 }
 
-# Column 0 is the macro's slice with the weak cell on word 0.
-proc weak_column {} {
-    set slice [read [open [file join $::root macro lcm_colslice.spice]]]
-    regexp {\.subckt lcm_colslice.*?\.ends lcm_colslice} $slice body
-    regsub -all {lcm_colslice} $body screen_column body
-    set cell "xcell$::weak_word bl blb WL$::weak_word VDD VSA VSS"
-    if {[string first "$cell lcm_bitcell" $body] < 0} { error "gen_screen: no $cell in the slice" }
-    set body [string map [list "$cell lcm_bitcell" "$cell screen_weakcell"] $body]
-    return "$body\n"
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+# A weak side has its access device at 0.15/5 um, which sinks about 4 uA at
+# tt (2.3 to 4.4 uA over the corners) instead of 35 to 75 uA. xpg1 sits on BL
+# and xpg2 on BLB.
+proc weak_cell {name devices} {
+    set body [read_subckt {cells lcm_bitcell.spice} lcm_bitcell]
+    regsub -all {lcm_bitcell} $body $name body
+    foreach device $devices {
+        set pattern "($device +\\S+ +WL +\\S+ +VSS +sg13_lv_nmos) w=0.20u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u"
+        if {![regsub $pattern $body {\1 w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u} body]} {
+            error "gen_screen: the bitcell's $device was not found"
+        }
+    }
+    return "$body\n\n"
 }
 
-# The 15 neighbours keep only the cell of word 0, which is read. The other 15
-# cells of each add only their access drains, about 3 fF of the 30 fF on a
-# bitline, and are left out to shorten the run, so the neighbours swing
-# slightly faster and kick VBN slightly harder than in the macro.
-proc neighbour_column {} {
-    set slice [read [open [file join $::root macro lcm_colslice.spice]]]
-    regexp {\.subckt lcm_colslice.*?\.ends lcm_colslice} $slice body
-    regsub -all {lcm_colslice} $body screen_neighbour body
+# The dead cell keeps its drains on the bitlines but has both access gates
+# on VSS, so it draws no read current.
+proc dead_cell {} {
+    set body [read_subckt {cells lcm_bitcell.spice} lcm_bitcell]
+    regsub -all {lcm_bitcell} $body screen_deadcell body
+    if {[regsub -all {(xpg[12] +\S+ +)WL( +\S+ +VSS +sg13_lv_nmos)} $body {\1VSS\2} body] != 2} {
+        error "gen_screen: the bitcell's access devices were not found"
+    }
+    return "$body\n\n"
+}
+
+# The sense gate of lcm_io on its own, for columns without an io block
+proc sense_gate {} {
+    set body [read_subckt {cells lcm_io.spice} lcm_io]
     set kept {}
     foreach line [split $body \n] {
-        if {[regexp {^xcell(\d+) } $line -> word] && $word > 0} { continue }
+        if {[regexp {^x(ps1|ps2|ns1|ns2|psi|nsi) } $line]} { lappend kept $line }
+    }
+    if {[llength $kept] != 6} { error "gen_screen: the io's sense gate was not found" }
+    return ".subckt screen_sense COUT SE VDDP VSS\n[join $kept \n]\n.ends screen_sense\n\n"
+}
+
+# ------------------------------------------------------------------------------
+# Columns
+# ------------------------------------------------------------------------------
+# A copy of the macro's slice under a new name, with word 0's cell replaced.
+# With words = 1 the other 15 cells are left out. They add only their access
+# drains, about 3 fF of the 30 fF on a bitline, so such a column swings
+# slightly faster and kicks VBN slightly harder than in the macro.
+proc column {name cell words {params ""}} {
+    set body [read_subckt {macro lcm_colslice.spice} lcm_colslice]
+    regsub -all {lcm_colslice} $body $name body
+    set target "xcell$::weak_word bl blb WL$::weak_word VDD VSA VSS lcm_bitcell"
+    if {[string first $target $body] < 0} { error "gen_screen: no $target in the slice" }
+    set body [string map [list $target "[regsub { lcm_bitcell$} $target {}] $cell"] $body]
+    set kept {}
+    foreach line [split $body \n] {
+        if {[regexp {^xcell(\d+) } $line -> word] && $word >= $words} { continue }
+        if {$params ne "" && [regexp {^\.subckt } $line]} { append line " params: $params" }
         lappend kept $line
     }
-    if {[llength [lsearch -all -regexp $kept {^xcell}]] != 1} { error "gen_screen: the slice's cells were not found" }
-    return "[join $kept \n]\n"
+    if {[llength [lsearch -all -regexp $kept {^xcell}]] != $words} { error "gen_screen: the slice's cells were not found" }
+    return "[join $kept \n]\n\n"
+}
+
+# The planted offset sits in the BL lead, as in the comp bench: vplant drops
+# its value towards INP, so a plant of +X moves the trip point by +X.
+proc offset_column {} {
+    set body [column screen_offset screen_weakcell 16 plant=0]
+    set target "xcmp bl blb COUT"
+    if {[string first $target $body] < 0} { error "gen_screen: no comparator in the slice" }
+    return [string map [list $target "vplant bl inp {plant}\nxcmp inp blb COUT"] $body]
 }
 
 # ------------------------------------------------------------------------------
@@ -70,20 +116,30 @@ set skew "e1a e1b e1c e2a e2b e2c"
 set wls {}
 for {set w 0} {$w < 16} {incr w} { lappend wls wl$w }
 
-set text "* screen: weak cell against codes 0 to 3, timed and DC thresholds\n"
-append text "* [string repeat = 78]\n* screen.sp  sixteen columns, one weak cell, the screen high phase\n* [string repeat = 78]\n"
+set text "* screen: weak, dead and offset columns against codes 0 to 3\n"
+append text "* [string repeat = 78]\n* screen.sp  sixteen columns reading solid data, the screen high phase\n* [string repeat = 78]\n"
 append text "* Generated by scripts/gen_screen.tcl; edit the generator, not this file.\n"
 append text "\n.include ../macro/lcm_colslice.spice\n"
-append text ".param vdd=1.2 vpre=0.8 ibias=10u one=0 tm=0 mc0=0 mc1=0 mpol=0 high=[ns $decision_end]\n"
+append text ".param vdd=1.2 vpre=0.8 ibias=10u one=0 tm=0 mc0=0 mc1=0 mpol=0 high=[ns $held_high]\n"
 # Every operating point of this deck falls back from plain Newton iteration
 # to gmin stepping (CI logs); noopiter starts there, with the same figures to
 # the last digit at all five corners (hand runs, design notes section 12.2).
-append text ".options klu noopiter\n"
+# The code-3 read of 0s still failed gmin and source stepping at tt with the
+# dead and offset columns in place. 1 TOhm from every node to ground (1 pA
+# at 1 V, against microamps in every read path) lets it converge.
+append text ".options klu noopiter rshunt=1e12\n"
 
-append text "\n* weak cell and its column\n"
-append text [weak_cell]
-append text [weak_column]
-append text [neighbour_column]
+append text "\n* cells and columns\n"
+append text [weak_cell screen_weakbl {xpg1}]
+append text [weak_cell screen_weakblb {xpg2}]
+append text [weak_cell screen_weakcell {xpg1 xpg2}]
+append text [dead_cell]
+append text [sense_gate]
+append text [column screen_column_bl screen_weakbl 16]
+append text [column screen_column_blb screen_weakblb 16]
+append text [offset_column]
+append text [column screen_dead screen_deadcell 1]
+append text [column screen_neighbour lcm_bitcell 1]
 
 append text "\n* supplies\nvdd  vdd  0 {vdd}\nvpre vpre 0 {vpre}\nvdrv vdrv 0 {vdd}\nvbr  vbr  0 {vdd}\n"
 append text "\n* IBIAS from the bench rail through PMOS mirrors, one for the macro, one for the DC copy\n"
@@ -97,7 +153,7 @@ append text "vclk clk_src 0 pwl(0 0 [ns $clock_rise] 0 [ns [expr {$clock_rise + 
 append text "xclkbuf clk clk_src vdrv 0 sg13g2_buf_4\n"
 
 append text "\n* word 0 read; test-mode pins from parameters, through 1k\n"
-foreach pin {a0 a1 a2 a3 we pd d0} { append text "v$pin $pin 0 0\n" }
+foreach pin {a0 a1 a2 a3 we pd} { append text "v$pin $pin 0 0\n" }
 append text "vce ce_src 0 {vdd}\nrce ce_src ce 1k\n"
 foreach pin {tm mc0 mc1 mpol} { append text "v$pin ${pin}_src 0 {vdd*$pin}\nr$pin ${pin}_src $pin 1k\n" }
 
@@ -107,25 +163,30 @@ append text "xrow al0 al1 al2 al3 wlenb pds [join $wls] wlr vddp 0 lcm_rowdec\n"
 append text "xbias ibias vbn vcl vch vbs vtr pds pdsn vddp 0 lcm_bias\n"
 append text "xfoot vsa pds pdsn 0 lcm_arraysw\n"
 
-# Columns 0 and 1 have their io, Q loaded by 10 fF. The other neighbours'
-# comparators drive a kit NAND2 as their sense gate. Columns 2 to 15 are
-# identical at a corner, so column 2 stands for all 14, with its current on
-# every shared line drawn 14 times (replica_taps in scripts/macro_loads.tcl).
-set copies [expr {$bits - 2}]
+# Column kinds: 0 weak on BL, 1 weak on BLB, 2 dead, 3 and 4 weak on both
+# sides with +12 and -12 mV planted, 5 one neighbour for the other eleven.
+# The neighbours are identical at a corner, so column 5 carries its current
+# on every shared line eleven times (replica_taps in scripts/macro_loads.tcl).
+set kinds {screen_column_bl screen_column_blb screen_dead screen_offset screen_offset screen_neighbour}
+set millivolts [format %g [expr {$plant * 1e3}]]
+set plants [list {} {} {} " plant=${millivolts}m" " plant=-${millivolts}m" {}]
+set copies [expr {$bits - 5}]
 set shared [list wl0 preb wen bal balb vbn vcl vch vbs vtr pdsn {*}$skew vdd vddp vsa vpre se]
-append text "\n* sixteen columns, column 0 with the weak cell, column 2 for columns 2 to 15\n"
-for {set b 0} {$b < 3} {incr b} {
-    set kind [expr {$b == 0 ? "screen_column" : "screen_neighbour"}]
+append text "\n* sixteen columns: two weak, one dead, two with a planted offset, column 5 for the other eleven\n"
+for {set b 0} {$b < 6} {incr b} {
+    set kind [lindex $kinds $b]
+    set ports [list {*}$wls preb wen dl$b dlb$b bal balb vbn vcl vch vbs vtr pdsn {*}$skew cout$b vdd vddp vsa 0 vpre]
     if {$b < 2} {
-        append text "xs$b [join $wls] preb wen dl$b dlb$b bal balb vbn vcl vch vbs vtr pdsn $skew cout$b vdd vddp vsa 0 vpre $kind\n"
+        append text "xs$b [join $ports] $kind\n"
         append text "xio$b 0 lopen dl$b dlb$b cout$b se capclk pds q$b vddp 0 lcm_io\ncq$b q$b 0 10f\n"
+    } elseif {$b < 5} {
+        append text "xs$b [join $ports] $kind[lindex $plants $b]\n"
+        append text "xsense$b cout$b se vddp 0 screen_sense\nvdl$b dl$b 0 0\nvdlb$b dlb$b 0 0\n"
     } else {
         append text [replica_taps $shared $copies]
-        set ports {}
-        foreach net [list {*}$wls preb wen dl$b dlb$b bal balb vbn vcl vch vbs vtr pdsn {*}$skew cout$b vdd vddp vsa 0 vpre] {
-            lappend ports [expr {$net in $shared ? "r_$net" : $net}]
-        }
-        append text "xs$b [join $ports] $kind\n"
+        set tapped {}
+        foreach net $ports { lappend tapped [expr {$net in $shared ? "r_$net" : $net}] }
+        append text "xs$b [join $tapped] $kind\n"
         append text "xsense$b sense$b cout$b r_se r_vddp 0 sg13g2_nand2_1\nvdl$b dl$b 0 0\nvdlb$b dlb$b 0 0\n"
     }
 }
@@ -164,16 +225,18 @@ foreach pol {0 1} {
 }
 
 append text "\n* solid data, 0s for one = 0 and 1s for one = 1; bitlines at VPRE\n"
-for {set b 0} {$b < 3} {incr b} {
+set words {16 16 1 16 16 1}
+for {set b 0} {$b < 6} {incr b} {
+    set count [lindex $words $b]
     set line ".ic"
-    for {set w 0} {$w < ($b ? 1 : 16)} {incr w} {
+    for {set w 0} {$w < $count} {incr w} {
         append line " v(xs$b.xcell$w.q)={vdd*one} v(xs$b.xcell$w.qb)={vdd*(1-one)}"
-        if {$w % 8 == 7 || $w == ($b ? 0 : 15)} { append text "$line\n" ; set line ".ic" }
+        if {$w % 8 == 7 || $w == $count - 1} { append text "$line\n" ; set line ".ic" }
     }
 }
 append text "* bitlines precharged, as a guess for the operating point\n"
 set line ".nodeset"
-for {set b 0} {$b < 3} {incr b} {
+for {set b 0} {$b < 6} {incr b} {
     append line " v(xs$b.bl)={vpre} v(xs$b.blb)={vpre}"
 }
 append text "$line\n"
@@ -184,49 +247,59 @@ append text ".nodeset v(pds)=0 v(pdsn)={vdd} v(xctrl.mst)=0 v(xctrl.mstb)={vdd} 
 # ------------------------------------------------------------------------------
 # Control
 # ------------------------------------------------------------------------------
-# Every figure is written to screen_figures.txt and the waveforms of each run
-# to screen_cK_pP.txt, for benches/screen_post.tcl.
+# Every figure goes to screen_figures.txt and the waveforms of each decision
+# run to screen_cK_pP.txt, for benches/screen_post.tcl, which reads the
+# vectors in this order.
+set waves [list v(wl$weak_word) v(xio0.sn) v(xio1.sn) v(xsense2.sn) v(xsense3.sn) v(xsense4.sn)]
+foreach b {0 1 3 4 5} { lappend waves v(xs$b.bl) v(xs$b.blb) }
+lappend waves v(cout0) v(cout1) v(xs0.xcmp.x) v(xs0.xcmp.d) v(xs1.xcmp.x) v(xs1.xcmp.d) v(vbn) v(vbs)
+
 append text "\n.control\n"
-append text "save v(wl$weak_word) v(cout0) v(xs0.bl) v(xs0.blb) v(xs1.bl) v(xs1.blb) v(vbn) v(q0) v(q1) v(vdd) v(vpre)"
+append text "save [join $waves] v(q0) v(q1) v(vdd)"
 foreach pol {0 1} { foreach code {1 2 3} { append text " v(dc${code}p${pol}srv)" } }
 append text "\n"
 append text "echo \"* screen figures\" > screen_figures.txt\n"
-append text "op\nlet level = v(vdd)/2\nset vhalf = \"\$&level\"\nlet level = v(vdd)\nset vddval = \"\$&level\"\n"
-append text "let level = v(vpre)\nset vpreval = \"\$&level\"\n"
+append text "op\nlet level = v(vdd)\nset vddval = \"\$&level\"\n"
 
 # DC thresholds from the operating point of the servoed copies: the input
 # that moved, against VPRE, towards the expected data
 append text "\n* DC thresholds of the comparator copies\n"
 foreach pol {0 1} {
     foreach code {1 2 3} {
-        set name dc${code}p$pol
-        append text "let figure = -1000 * v(${name}srv)\n"
+        append text "let figure = -1000 * v(dc${code}p${pol}srv)\n"
         append text "echo \"dc_thr${code}_pol${pol}_mv = \$&figure\" >> screen_figures.txt\n"
     }
 }
 
-# One run a code and polarity with the wordline held on, solid 0s read with
-# MPOL = 0 and solid 1s with MPOL = 1.
+proc setup {code pol} {
+    set text "alterparam one = $pol\nalterparam mpol = $pol\nalterparam tm = [expr {$code > 0}]\n"
+    append text "alterparam mc0 = [expr {$code & 1}]\nalterparam mc1 = [expr {$code >> 1}]\nreset\n"
+    return $text
+}
+
+# solid 0s are read with MPOL = 0 and solid 1s with MPOL = 1
 append text "\n* decision runs, wordline held on\n"
-foreach pol {1 0} {
+foreach pol {0 1} {
     foreach code {0 1 2 3} {
-        append text "alterparam one = $pol\nalterparam mpol = $pol\nalterparam tm = [expr {$code > 0}]\n"
-        append text "alterparam mc0 = [expr {$code & 1}]\nalterparam mc1 = [expr {$code >> 1}]\nreset\n"
-        append text "tran 50p [ns [expr {$clock_rise + $decision_end - (3 - $code) * 1.5e-9}]]\n"
-        append text "wrdata screen_c${code}_p${pol}.txt v(wl$weak_word) v(cout0) v(xs0.bl) v(xs0.blb) v(xs1.bl) v(xs1.blb) v(vbn)\n"
+        append text [setup $code $pol]
+        append text "tran 50p [ns [expr {$clock_rise + $decision_base + $code * $decision_step}]]\n"
+        append text "wrdata screen_c${code}_p${pol}.txt [join $waves]\n"
     }
 }
 
-# The timed read at the screen high phase, code 3, expected data 0: Q after
-# the falling edge
-append text "\n* timed read at the screen high phase, code 3\n"
-append text "alterparam high = [ns $screen_high]\nalterparam tm = 1\nalterparam mc0 = 1\nalterparam mc1 = 1\n"
-foreach pol {0} {
-    append text "alterparam one = $pol\nalterparam mpol = $pol\nreset\n"
-    append text "tran 50p [ns $timed_end]\n"
-    foreach bit {0 1} {
-        append text "meas tran q$bit find v(q$bit) at=[ns $timed_end]\n"
-        append text "echo \"q${bit}_p$pol = \$&q$bit\" >> screen_figures.txt\n"
+# Q after the falling edge; a fresh measure name each run, so a failed
+# measure cannot leave the previous run's value behind.
+set timed_end [expr {$clock_rise + $edge + $screen_high + $capture_wait}]
+append text "\n* timed reads at the screen high phase\n"
+append text "alterparam high = [ns $screen_high]\n"
+foreach pol {0 1} {
+    foreach code {0 3} {
+        append text [setup $code $pol]
+        append text "tran 50p [ns $timed_end]\n"
+        foreach bit {0 1} {
+            append text "meas tran q${bit}c${code}p$pol find v(q$bit) at=[ns $timed_end]\n"
+            append text "echo \"q${bit}_c${code}_p$pol = \$&q${bit}c${code}p$pol\" >> screen_figures.txt\n"
+        }
     }
 }
 append text "echo \"vdd = \$vddval\" >> screen_figures.txt\n"
