@@ -101,12 +101,15 @@ proc column {name cell words {params ""}} {
 }
 
 # The planted offset sits in the BL lead, as in the comp bench: vplant drops
-# its value towards INP, so a plant of +X moves the trip point by +X.
+# its value towards INP, so a plant of +X moves the trip point by +X. A bare
+# source on the input gates failed the code-3 operating point and cut the
+# time step tenfold in the reads of 1s at tt, so 10 Ohm (microvolts at the
+# gates' charging current) separates it from INP.
 proc offset_column {} {
     set body [column screen_offset screen_weakcell 16 plant=0]
     set target "xcmp bl blb COUT"
     if {[string first $target $body] < 0} { error "gen_screen: no comparator in the slice" }
-    return [string map [list $target "vplant bl inp {plant}\nxcmp inp blb COUT"] $body]
+    return [string map [list $target "vplant bl bl_plant {plant}\nrplant bl_plant inp 10\nxcmp inp blb COUT"] $body]
 }
 
 # ------------------------------------------------------------------------------
@@ -124,10 +127,7 @@ append text ".param vdd=1.2 vpre=0.8 ibias=10u one=0 tm=0 mc0=0 mc1=0 mpol=0 hig
 # Every operating point of this deck falls back from plain Newton iteration
 # to gmin stepping (CI logs); noopiter starts there, with the same figures to
 # the last digit at all five corners (hand runs, design notes section 12.2).
-# The code-3 read of 0s still failed gmin and source stepping at tt with the
-# dead and offset columns in place. 1 TOhm from every node to ground (1 pA
-# at 1 V, against microamps in every read path) lets it converge.
-append text ".options klu noopiter rshunt=1e12\n"
+append text ".options klu noopiter\n"
 
 append text "\n* cells and columns\n"
 append text [weak_cell screen_weakbl {xpg1}]
