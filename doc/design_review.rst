@@ -364,3 +364,121 @@ are listed below.
        trtol = 40 and supply at trapezoidal integration. The CI run of
        commit da225e3 took 197.4 CPU-minutes (design notes, section 12).
      - CPU time per bench from the CI run, design notes section 12.
+
+6 Review of the screen
+======================
+
+The landed screen, slice, model and self-test were reviewed by reading and by
+short runs at one corner each. The findings on the comparator and the screen
+(S1 to S5) are answered below; the findings on the drawn array (L1 to L5) and
+on the model and the self-test (M1 to M5) are not built yet and stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - S1
+     - high
+     - In test mode the skew current flowed through the balance switch, so
+       X - D sat at -18.0 or +16.6 mV and OUT at 0.93 or 0.14 V before the
+       wordline at code 3 (tt), and the polarities screened apart.
+     - OUT is tied to VTR, the trip point of eight replicas of the io's
+       sense gate, while BAL is on; the skew stays on through the balance;
+       the balance PMOS is narrowed to 1.5 um so that its charge at the
+       release moves X - D less (design notes, section 9.3). At ss_cold the
+       balance switch still leaves X - D at tens of mV with the skew on, so
+       OUT parks near VDD for MPOL 0 there.
+     - screen bench figures out_wl and xd_wl for every code and polarity;
+       rows screen_polarity and screen_order (pending at the corners they
+       miss, with their attempts).
+   * - S2
+     - high
+     - Only MPOL 0 was judged, and at the 3.5 ns screen phase a cell weak
+       on its BLB side passed at code 3.
+     - The screen bench reads a 4 uA cell weak on its BL side and another
+       weak on its BLB side, in both polarities, with timed reads at the
+       datasheet's screen high phase.
+     - rows screen_weak_passes, screen_weak_fails and screen_nominal_passes
+       at every corner.
+   * - S3
+     - high
+     - At slow process, 1.08 V, 125 C, comparator_cmr read 0.74 V because
+       the balance left OUT at 0.38 V against VDD/2 = 0.54 V.
+     - The output reset of S1 starts every read on the trip point.
+     - crossing run at ss_bcs_hot (design notes, section 6.6); cmr bench.
+   * - S4
+     - medium
+     - After a wake Q read all ones before any read, or the old word after
+       a short power-down.
+     - The capture flip-flops are reset in power-down, so Q is low from the
+       release until the first read.
+     - pd bench figure and own row on Q after the wake.
+   * - S5
+     - medium
+     - The timed threshold subtracted a code-0 decision that was 0 ns at
+       one corner, and cmr passed one sign with OUT standing still.
+     - The screen prints the decision time after the wordline and the
+       bitline differential at decision per code and polarity; cmr passes a
+       sign only when OUT is beyond both VDD/2 and VTR on its side.
+     - screen and cmr benches.
+
+7 Review of the plan change for section 6
+=========================================
+
+The plan change that answers section 6 was reviewed with a scratch run at tt.
+Its findings are answered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - P5
+     - high
+     - The first stage integrates the net input, so a timed threshold
+       within 10 mV of the DC one is out of reach: the 4 uA cell decides
+       near twice the DC threshold.
+     - The 10 mV aim is left to the out-of-reach row screen_threshold, whose
+       analysis now names this mechanism; the screen is specified by the
+       symmetry of the differential at decision, one screening phase, the
+       code order and no blind code.
+     - screen bench rows; screen_threshold printed as unmet.
+   * - P6
+     - high
+     - Releasing the skew with BAL made codes 1 and 2 blind for reads of 0.
+     - The skew stays on through the balance. Skewing both sides during the
+       balance and restoring one just before the release was tried as
+       attempt 5 and also left low codes deciding at the wordline at
+       ss_cold (design notes, section 9.3).
+     - screen bench dead column, row screen_dead.
+   * - P7
+     - medium
+     - A 3 sigma offset (12 mV) shifts the two polarities by plus and minus
+       the offset, more than half a code step at ss_cold.
+     - Columns with a planted +12 and -12 mV offset in the BL lead; the
+       bench prints the cross-polarity margin and the spread they leave, and
+       the datasheet gives it.
+     - row screen_offset_order; datasheet section 6.2.
+   * - P8
+     - medium
+     - No metal in the drawn bitcell can carry a wordline strap.
+     - Not built: the array is drawn in a later change, and stands in
+       signoff/pending.
+     - signoff/pending.
+   * - P9
+     - medium
+     - More screen transients and a model that re-runs them would add CPU
+       to a run already over 200 CPU-minutes.
+     - No transient runs twice; the screen's runs are the ones the model
+       will be characterised from.
+     - CPU per bench in the design notes, section 12.

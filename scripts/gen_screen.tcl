@@ -40,17 +40,22 @@ proc read_subckt {file name} {
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
-# A weak side has its access device at 0.15/5 um, which sinks about 4 uA at
-# tt (2.3 to 4.4 uA over the corners) instead of 35 to 75 uA. xpg1 sits on BL
-# and xpg2 on BLB.
+# A weak side has a resistive defect of 150 kOhm between its access device
+# and the storage node, the usual weak-cell defect, so it sinks about 4 uA
+# from a bitline at VPRE at every corner instead of 35 to 75 uA. The access
+# device keeps its size, so the wordline couples the same charge into both
+# bitlines; a long-channel access device coupled about 100 mV more into its
+# own line and swung the read the wrong way first. xpg1 sits on BL and xpg2
+# on BLB.
+set defect_ohm 150e3
+
 proc weak_cell {name devices} {
     set body [read_subckt {cells lcm_bitcell.spice} lcm_bitcell]
     regsub -all {lcm_bitcell} $body $name body
     foreach device $devices {
-        set pattern "($device +\\S+ +WL +\\S+ +VSS +sg13_lv_nmos) w=0.20u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u"
-        if {![regsub $pattern $body {\1 w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u} body]} {
-            error "gen_screen: the bitcell's $device was not found"
-        }
+        set pattern [format {\n(%s +\S+ +WL) +(q|qb) +(VSS +sg13_lv_nmos [^\n]*)} $device]
+        set defect [format "\n\\1 \\2_defect \\3\nr%s_defect \\2_defect \\2 %g" $device $::defect_ohm]
+        if {![regsub $pattern $body $defect body]} { error "gen_screen: the bitcell's $device was not found" }
     }
     return "$body\n\n"
 }
@@ -295,7 +300,7 @@ append text "alterparam high = [ns $screen_high]\n"
 foreach pol {0 1} {
     foreach code {0 3} {
         append text [setup $code $pol]
-        append text "tran 50p [ns $timed_end]\n"
+        append text "tran 50p [ns [expr {$timed_end + 0.1e-9}]]\n"
         foreach bit {0 1} {
             append text "meas tran q${bit}c${code}p$pol find v(q$bit) at=[ns $timed_end]\n"
             append text "echo \"q${bit}_c${code}_p$pol = \$&q${bit}c${code}p$pol\" >> screen_figures.txt\n"
