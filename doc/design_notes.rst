@@ -893,66 +893,36 @@ cell leakage, nominal (nA)                     0.0294  0.00236  6.14    0.671   
 -----------------
 
 Each block's shortest bench ran once at the crossings of the specification's
-ranges (`make crossings`, hand run on the working tree of commit bbb0b23 with
-the periphery changes of the same session, extracted leaves): slow and cold
-(ss_cold), fast and hot at the low supply (ff, 1.08 V, 125 C), and the
-passives against the transistors (fast devices with the worst capacitance at
--40 C, slow devices with the best at 125 C). The capacitance corner moves the
-kit's capacitor models only; the leaves' wire capacitance is the one nominal
-extraction. The macro's whole-macro benches (rw, pd, supply) and the screen
-were not run at the crossings. The comparator figures are nominal runs with
-no mismatch.
+ranges (`make crossings`, hand run on commit bd34753
+with the output reset, extracted leaves): slow and cold (ss_cold), fast and
+hot at the low supply (ff, 1.08 V, 125 C), and the passives against the
+transistors (fast devices with the worst capacitance at -40 C, slow devices
+with the best at 125 C). The capacitance corner moves the kit's capacitor
+models only; the leaves' wire capacitance is the one nominal extraction.
+The whole-macro benches (rw, pd, supply) and the screen were not run at the
+crossings. The comparator figures are nominal runs with no mismatch.
 
 ====================  ========  ===============  ============  ============
 Figure                ss_cold   ff 1.08 V 125 C  ff wcs -40 C  ss bcs 125 C
 ====================  ========  ===============  ============  ============
 read SNM (mV)         278.7     167.0            234.0         231.5
 write margin (mV)     296.0     454.7            380.8         370.9
-restore (ns)          1.39      0.62             0.68          1.12
+restore (ns)          1.40      0.62             0.68          1.12
 trip at code 0 (mV)   0.24      -0.31            0.11          0.45
 code 3 MPOL 0 (mV)    43.9      74.1             46.2          70.9
 code 3 MPOL 1 (mV)    44.6      74.1             46.6          72.3
-cmr_low_v (V)         0.67      0.53             0.48          0.74
-cmr_high_v (V)        0.92      0.84             0.95          none
-slice read (ns)       1.40      0.84             0.60          0.86
+cmr_low_v (V)         0.52      0.34             0.36          0.52
+cmr_high_v (V)        0.95      0.92             0.95          0.95
+slice read (ns)       1.45      0.75             0.63          0.78
 ====================  ========  ===============  ============  ============
 
-Every own row of the seq, cell and prechg benches holds at all four. The
-comparator misses comparator_cmr at slow process, 1.08 V and 125 C: a 20 mV
-step from balance crosses VDD/2 within 1.5 ns only from 0.74 V up, so no
-common mode from 0.70 V passes there. The specification sets the 0.7 V
-common mode at slow and cold, where it holds (0.67 V), but the case is a
-miss at a crossing and stands in signoff/pending (crossing_cmr_ss_hot).
-Hand runs of the comp bench at that crossing on the netlists of commit
-10fc6c6 (`signoff sim crossings/crossings.toml comp --samples 0 --corner
-ss_bcs_hot`) read 0.74 V with the extracted comparator and 0.68 V with its
-schematic: the step is slower through the drawn D and X nodes, which carry
-about 11 fF of wire each. Shorter D and X routing in the drawing is the
-next step; it is not tried yet.
-
-More tail current is the other way to it. Hand runs of that crossing's cmr
-deck (`signoff sim crossings/crossings.toml cmr --corner ss_bcs_hot`, commit
-892f1ca) with the bench's IBIAS raised, which scales every M5 and M7 unit's
-current alike, read cmr_low_v = 0.74 V at 10 uA, 0.73 V at 11 uA, 0.72 V at
-12 uA and 0.69 V at 14 uA; cmr_high_v, which the deck searches up from
-0.70 V, reads 0 (no passing start) up to 12 uA and 0.95 V at 14 uA. So the
-crossing takes about 40 % more current in every comparator, 190 uA more
-for the macro, with the offsets, the screen's thresholds and the power
-moved with it; these were analysis runs, not a design change, and the case
-stays open.
-
-Attempt 1 on the crossing (hand runs of `signoff sim
-signoff/lugcellmargin.toml comp cmr --samples 0` at the five corners, commit
-a1e0f6e, with the bench's IBIAS at 14 uA against 10 uA): the nominal
-comparator's code-3 thresholds rise with the pair's overdrive, from 51.2 and
-52.1 to 57.3 and 58.5 mV at tt, 44.0 and 44.6 to 49.9 and 50.5 mV at
-ss_cold, 66.4 and 67.0 to 73.8 and 74.7 mV at ff_hot, 71.3 and 72.4 to 80.5
-and 82.1 mV at sf_hot and 74.1 and 74.8 to 83.9 and 85.1 mV at fs_hot
-(expected data 0 and 1), so test_threshold_pol0 and _pol1, 60 +/- 20 mV,
-would fail at sf_hot and fs_hot; cmr_low_v read 0.54 to 0.62 V and
-cmr_high_v 0.94 to 0.95 V. More current alone is therefore rejected: it
-needs the skew units re-split for a smaller code-3 fraction as well, which
-changes the drawn comparator.
+Every row of the cell, prechg, comp, cmr, seq and slice benches holds at all
+four. The case that stood open from the first circuit, comparator_cmr at
+slow process, 1.08 V and 125 C, is mended: the extracted comparator read
+0.74 V there because the balance left OUT at 0.38 V against VDD/2 =
+0.54 V, and with OUT reset onto VTR it reads 0.52 V. The slice read is now
+timed to the sense gate's output at its logic level (section 8.2), so its
+figures are not comparable with the first table's.
 
 6.7 Access time on mismatch seeds
 ---------------------------------
@@ -1108,10 +1078,13 @@ signoff/lcm_colslice.toml is a configuration of kind analog for the four
 leaves and the slice. It runs the kit's DRC deck, LVS by Magic and netgen,
 extraction, and one row on the slice alone at tt, ss_cold and ff_hot:
 slice_read, the far cell's read through the extracted slice from WL15 at
-50 % to the comparator output at VDD/2, against 1.8 ns (the access budget's
-0.7 ns to 100 mV and 1.1 ns for the comparator). Each timed read is preceded
-by a read of the opposite value, so the comparator starts from the state that
-a real read leaves it in. The planted fault tests/faults/pair_unit.patch
+50 % to the output of the io's sense gate at its final logic level (below
+20 % of VDD for a 0, above 80 % for a 1), against 1.8 ns (the access
+budget's 0.7 ns to 100 mV and 1.1 ns for the comparator). The comparator's
+output rests on the sense gate's trip point after the balance, so a read is
+timed by the last moment the sense output is still outside the level it
+ends at; a read that never leaves it counts as decided at the wordline. Each
+timed read is preceded by a read of the opposite value. The planted fault tests/faults/pair_unit.patch
 leaves one unit of the input pair out of the drawing, and LVS of the slice
 must fail on it.
 
