@@ -14,12 +14,19 @@ source [file join $root scripts macro_loads.tcl]
 # decision_step. At tt the 4 uA cell decides about 1.9 ns after the
 # wordline at code 0 and 0.4 ns later for each code, and the planted offset
 # adds up to 0.2 ns, so ss_cold keeps about a nanosecond to spare. The timed
-# reads hold CLK high for screen_high, one value for every corner, and
-# sample Q capture_wait after the falling edge.
+# reads hold CLK high for the screen high phase of the supply and
+# temperature, as the datasheet gives it (a tester knows those, not the
+# process corner), and sample Q capture_wait after the falling edge.
 set clock_rise    0.5e-9
 set decision_base 4.5e-9
 set decision_step 0.7e-9
-set screen_high   2.8e-9
+# screen high phase: {lowest supply, lowest temperature, phase}, first match
+set screen_phases {
+    {1.26 -100 1.7e-9}
+    {1.14 -100 2.2e-9}
+    {0    50   3.0e-9}
+    {0    -100 3.5e-9}
+}
 set capture_wait  1.5e-9
 set edge          80e-12
 set held_high     100e-9
@@ -154,6 +161,7 @@ append text "xmout ibias mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p p
 append text "xmdc ibiasdc mref vbr vbr sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
 
 append text "\n* clock: one rising edge, then high for the parameter high\n"
+append text "* the temperature, for the screen high phase\nbtemp temp_probe 0 v=temper\n"
 append text "vclk clk_src 0 pwl(0 0 [ns $clock_rise] 0 [ns [expr {$clock_rise + $edge}]] {vdd} {[ns $clock_rise]+high} {vdd} {[ns [expr {$clock_rise + $edge}]]+high} 0)\n"
 append text "xclkbuf clk clk_src vdrv 0 sg13g2_buf_4\n"
 
@@ -265,6 +273,15 @@ foreach pol {0 1} { foreach code {1 2 3} { append text " v(dc${code}p${pol}srv)"
 append text "\n"
 append text "echo \"* screen figures\" > screen_figures.txt\n"
 append text "op\nlet level = v(vdd)\nset vddval = \"\$&level\"\n"
+append text "let level = v(temp_probe)\nset tempval = \"\$&level\"\n"
+append text "let phase = 0\n"
+foreach entry [lreverse $screen_phases] {
+    lassign $entry supply temperature phase
+    append text "if (\$vddval gt $supply) & (\$tempval gt $temperature)\n  let phase = $phase\nend\n"
+}
+append text "let level = phase\nset high_val = \"\$&level\"\n"
+append text "let level = phase + [format %.4g [expr {$clock_rise + $edge + $capture_wait}]]\nset sample_at = \"\$&level\"\n"
+append text "let level = phase + [format %.4g [expr {$clock_rise + $edge + $capture_wait + 0.1e-9}]]\nset stop_at = \"\$&level\"\n"
 
 # DC thresholds from the operating point of the servoed copies: the input
 # that moved, against VPRE, towards the expected data
@@ -294,21 +311,20 @@ foreach pol {0 1} {
 
 # Q after the falling edge; a fresh measure name each run, so a failed
 # measure cannot leave the previous run's value behind.
-set timed_end [expr {$clock_rise + $edge + $screen_high + $capture_wait}]
 append text "\n* timed reads at the screen high phase\n"
-append text "alterparam high = [ns $screen_high]\n"
+append text "alterparam high = \$high_val\n"
 foreach pol {0 1} {
     foreach code {0 3} {
         append text [setup $code $pol]
-        append text "tran 50p [ns [expr {$timed_end + 0.1e-9}]]\n"
+        append text "tran 50p \$stop_at\n"
         foreach bit {0 1} {
-            append text "meas tran q${bit}c${code}p$pol find v(q$bit) at=[ns $timed_end]\n"
+            append text "meas tran q${bit}c${code}p$pol find v(q$bit) at=\$sample_at\n"
             append text "echo \"q${bit}_c${code}_p$pol = \$&q${bit}c${code}p$pol\" >> screen_figures.txt\n"
         }
     }
 }
 append text "echo \"vdd = \$vddval\" >> screen_figures.txt\n"
-append text "echo \"high_ns = [expr {$screen_high * 1e9}]\" >> screen_figures.txt\n"
+append text "let level = \$high_val * 1e9\necho \"high_ns = \$&level\" >> screen_figures.txt\n"
 append text ".endc\n.end\n"
 
 set handle [open [file join $root benches screen.sp] w]
