@@ -70,13 +70,20 @@ proc run_deck {bench params} {
 }
 
 # Figures are the deck's "name = value" lines, and an error line voids the
-# run. A figure that a later step needs must be there and be a number.
+# run, except the failed measures that a deck's own method allows for (the
+# access search's, as the access bench lists them in may_fail). A figure
+# that a later step needs must be there and be a number.
+set may_fail {access {t_dec_0 t_dec_1 t_master_0 t_master_1}}
+
 proc figures {bench log} {
+    global may_fail
+    set allowed [expr {[dict exists $may_fail $bench] ? [dict get $may_fail $bench] : {}}]
     set handle [open $log r]
     set text [read $handle]
     close $handle
     set found {}
     foreach line [split $text \n] {
+        if {[regexp {^Error: measure\s+(\S+)\s} $line -> measure] && $measure in $allowed} { continue }
         if {[regexp {^\s*(Error|ERROR|error:|FATAL)} $line]} { fail "$bench: $line" }
         if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             dict set found $name $value
@@ -213,8 +220,9 @@ switch -- [lindex $argv 0] {
     }
     figures {
         if {[llength $argv] < 3} { fail "usage: model_bench.tcl figures LOG NAME..." }
-        set found [figures [file tail [lindex $argv 1]] [lindex $argv 1]]
-        need $found [file tail [lindex $argv 1]] [lrange $argv 2 end]
+        set bench [file rootname [file tail [lindex $argv 1]]]
+        set found [figures $bench [lindex $argv 1]]
+        need $found $bench [lrange $argv 2 end]
         foreach name [lrange $argv 2 end] { puts "$name = [dict get $found $name]" }
     }
     default {

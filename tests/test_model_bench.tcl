@@ -63,6 +63,14 @@ foreach bad {deck_error deck_garbled deck_missing} {
 }
 check "a missing log fails" [expr {[lindex [run figures [file join $cases nothing.log] {*}$names] 0] != 0}]
 
+# A failed measure that the access search allows for passes in the access
+# deck's log and nowhere else.
+set access_names {phase_ns q_ns access_ns}
+lassign [run figures [file join $cases access.log] {*}$access_names] status output
+check "access log with an allowed failed measure read" [expr {$status == 0 && [near [value $output access_ns] 1.7366 1e-9]}]
+check "the same failed measure in another deck fails" \
+    [expr {[lindex [run figures [file join $cases deck_measure.log] {*}$access_names] 0] != 0}]
+
 # ------------------------------------------------------------------------------
 # Decision and recovery times of the column deck
 # ------------------------------------------------------------------------------
