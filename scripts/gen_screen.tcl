@@ -268,7 +268,7 @@ foreach b {0 1 3 4 5} { lappend waves v(xs$b.bl) v(xs$b.blb) }
 lappend waves v(cout0) v(cout1) v(xs0.xcmp.x) v(xs0.xcmp.d) v(xs1.xcmp.x) v(xs1.xcmp.d) v(vbn) v(vbs)
 
 append text "\n.control\n"
-append text "save [join $waves] v(q0) v(q1) v(vdd)"
+append text "save [join $waves] v(q0) v(q1) v(vdd) v(temp_probe)"
 foreach pol {0 1} { foreach code {1 2 3} { append text " v(dc${code}p${pol}srv)" } }
 append text "\n"
 append text "echo \"* screen figures\" > screen_figures.txt\n"
