@@ -203,35 +203,63 @@ plot shows the table against the code, with the code-3 window shaded
 6.2 Screen window
 -----------------
 
-These DC thresholds are what a cell must build while the comparator is
-balanced. A tester sees more, because in test mode the comparator's output
-starts at the wrong rail and must come back once the cell has built the
-code's differential. The screen bench measures this with a weak cell of about
-4 uA (access devices 0.15/5 um) on a real column among 15 neighbours reading
-solid data: the timed threshold, the weak cell's bitline slope times its extra
-decision time over code 0, is listed below beside the DC threshold of the
-same comparator (screen bench, extracted leaves, CI run of commit 10fc6c6).
+The DC thresholds are what a cell must build while the comparator stands
+still. A read in test mode decides later: the skew drives the comparator
+towards the wrong data from the moment the balance opens, and its first
+stage integrates the net input, so the read turns only when the bitline has
+built about twice the threshold. During the low phase the comparator's
+output is held on the sense gate's trip point, so every code and polarity
+starts from the same level.
 
-=========================  =====  =======  ======  ======  ======
-Threshold at code 3 (mV)   tt     ss_cold  ff_hot  sf_hot  fs_hot
-=========================  =====  =======  ======  ======  ======
-DC, MPOL 0                 51.6   44.3     67.0    72.0    74.8
-timed, MPOL 0              220.1  309.9    198.5   153.1   157.1
-DC, MPOL 1                 52.6   45.0     67.6    73.1    75.5
-timed, MPOL 1              102.5  85.2     137.7   109.6   123.6
-=========================  =====  =======  ======  ======  ======
+The table gives, for a 4 uA cell (a 150 kOhm defect in one access path),
+the time from the wordline at 50 % to the sense gate's decision and the
+bitline differential at that moment, in ns / mV, for each code and expected
+data (screen bench, extracted comparator and bitcell, schematic periphery,
+hand runs of commit bd34753 at each corner). A code-0 read that is right
+from the wordline on is marked WL.
 
-The timed threshold is well above the DC one, and higher with MPOL = 0,
-whose output must fall at the sink current. A cell passes a read at code k
-when its read current builds the timed threshold before the falling edge.
-At the screen high phase of 3.5 ns and code 3 the weak cell reads its 0
-wrong and a nominal cell right at every corner (rows screen_weak_fails and
-screen_nominal_passes). At ss_cold the timed threshold with MPOL = 0 is the
-highest because the comparator's output, below VDD/2 before the wordline,
-is not lifted across it at code 0, so the code-0 reference is the wordline
-itself (design notes, section 9.2). The plan's aim of
-a timed threshold within 10 mV of the DC one is not met (design notes,
-section 9.3).
+=================  =============  =============  =============  =============  =============
+Code, MPOL         tt             ss_cold        ff_hot         sf_hot         fs_hot
+=================  =============  =============  =============  =============  =============
+0, 0               WL             WL             WL             WL             WL
+1, 0               1.30 / 103     3.44 / 201     1.07 / 125     2.09 / 134     2.37 / 170
+2, 0               2.16 / 173     4.28 / 253     1.77 / 206     3.30 / 218     3.45 / 252
+3, 0               2.87 / 232     4.86 / 287     2.35 / 273     4.14 / 273     4.19 / 304
+0, 1               1.05 / 86      1.63 / 88      0.75 / 89      1.50 / 96      1.24 / 85
+1, 1               1.51 / 123     2.50 / 139     1.18 / 140     2.20 / 144     2.16 / 154
+2, 1               2.02 / 164     3.03 / 168     1.67 / 197     2.98 / 196     2.91 / 210
+3, 1               2.46 / 198     3.41 / 187     2.08 / 242     3.58 / 234     3.44 / 246
+=================  =============  =============  =============  =============  =============
+
+The two polarities do not screen alike: at code 3 a read of 0 needs 31 to
+100 mV more differential than a read of 1, and codes of the two polarities
+interleave at ss_cold and fs_hot (there code 2 of MPOL 1 decides before
+code 1 of MPOL 0). A tester that
+needs the same strictness for both data values should therefore judge the
+r0 and r1 reads of one code apart. A cell with no read current reads wrong
+at codes 1 to 3 in both polarities at every corner.
+
+The screen high phase is chosen by supply and temperature, which a tester
+knows, and not by process. At that phase the 4 uA cell read through either
+side reads right at code 0 and wrong at code 3, and a nominal cell reads
+right at code 3.
+
+=================  ===========  ==================
+Supply (V)         Temperature  Screen high phase
+=================  ===========  ==================
+1.32               any          1.7 ns
+1.20               any          2.2 ns
+1.08               125 C        3.0 ns
+1.08               -40 C        3.5 ns
+=================  ===========  ==================
+
+The comparator's offset moves both polarities by the same amount in
+opposite directions. A column with a 12 mV offset (three sigma) keeps the
+code order within each polarity only at ss_cold and fs_hot; at tt, ff_hot
+and sf_hot an offset that favours the expected 0 lets codes 0 and 1 of
+MPOL 0 decide at the wordline. Across the polarities such a column shifts
+the differential at decision by 36 to 135 mV against an unskewed one, so
+the per-column spread of a macro is of the order of a code step and more.
 
 6.3 Tester's procedure
 ----------------------
@@ -239,9 +267,9 @@ section 9.3).
 The screen is a March C- test with solid backgrounds, run once at each
 margin code. The on-chip controller of section 10 follows the same steps.
 
-1. Choose the screen's high phase. The clock runs at that high phase with a
-   low phase of at least 5 ns; at 100 MHz and a 5 ns high phase the whole
-   screen takes 642 cycles.
+1. Choose the screen's high phase from the table of section 6.2. The clock
+   period stays at least t_cyc: a 3.5 ns high phase needs a low phase of
+   at least 6.5 ns at 100 MHz, and never less than 5 ns.
 2. For each code from 0 to 3, run the elements (w0), up (r0, w1), up (r1,
    w0), down (r0, w1), down (r1, w0), (r0) over the 16 words. Code 0 runs
    with TM low. Codes 1 to 3 run with TM high and MC equal to the code.
@@ -251,8 +279,9 @@ margin code. The on-chip controller of section 10 follows the same steps.
 4. Compare Q after each read's falling edge with the expected solid word.
    For each address record the lowest code at which any bit failed.
 5. An address that fails at code 0 holds a hard fail. One that first fails
-   at code 1, 2 or 3 holds a weak cell, and the code tells how weak. Which
-   code a part must pass at which high phase is the test programme's choice.
+   at code 1, 2 or 3 holds a weak cell, and the code tells how weak. At the
+   screen high phase a 4 uA cell fails at code 3; which code a part must
+   pass is the test programme's choice.
 
 7 Characteristics
 =================

@@ -27,7 +27,7 @@ before they fail in the field.
         | lcm_rowdec       |  WL[15:0]  |  lcm_wdrv       (NMOS pull-downs)     |
         | NAND predecode,  |----------->|  lcm_comp       (two-stage, skewed)   |
         | NOR3 rows, WLR   |            +-----------------^---------------------+
-        +------------------+                              | VBN VCL VCH
+        +------------------+                              | VBN VCL VCH VBS VTR
                                    IBIAS --> lcm_bias ----+
 ```
 
