@@ -1134,139 +1134,134 @@ as far as budgeted (section 9).
 ---------
 
 benches/screen.sp (typed out by scripts/gen_screen.tcl) holds 16 columns on
-the real control path, row decoder, bias and footer. Column 0 is the macro's
-slice with a weak cell on word 0: the bitcell with access devices of
-0.15/5 um, which sinks about 4 uA at tt and 2.3 to 4.4 uA over the corners.
-The 15 neighbours read solid 0s, then solid 1s, with their own comparators
-on the same VBN, VCL and VCH; they keep only the cell that is read, and the
-other 15 cells' drains (about 3 fF a line) are left out to shorten the run.
-Columns 0 and 1 have their io. Columns 2 to 15, each with a kit NAND2 as its
-sense gate, are identical at a corner, so column 2 stands for all 14: it
-reaches every shared line through a 0 V source, and a current-controlled
-source draws 13 times that current from the line (replica_taps in
-scripts/macro_loads.tcl). Against the CI run of commit 85d1676, which had 14
-copies and the bias cell's own wire on VBN, VCL and VCH, the figures at tt
-moved by 1 mV at most (`signoff sim ... screen --corner tt`), and the run
-took 170 s of CPU against 348 s. The macro's wire is on every line across
-the slices.
+the real control path, row decoder, bias and footer, on floating bitlines.
+Word 0 of each column is read. Columns 0 and 1 are the macro's slice with
+their io: column 0 has a 4 uA cell weak on its BL side and column 1 one weak
+on its BLB side, each a 150 kOhm defect between the access device and the
+storage node, so that a read of 0 (MPOL 0) meets a weak cell in column 0 and
+a nominal one in column 1, and a read of 1 the reverse. A weak access device
+of 0.15/5 um was used first; its gate coupled about 100 mV more into its
+own bitline than the nominal device into the other, so the read started the
+wrong way, which a real weak cell does not do. Column 2 holds a dead cell
+(both access gates on VSS) with a copy of the io's sense gate. Columns 3 and
+4 hold a cell weak on both sides, with +12 and -12 mV planted in the BL lead
+of their comparators (a source and 10 Ohm in front of INP, as in the comp
+bench's known-answer plant). One neighbour column stands for the other 11
+and reads the solid background with its current drawn 11 times from every
+shared line (replica_taps). Six copies of the comparator on a bias cell of
+their own, each held at its trip point by a servo with a 1 s time constant,
+give the DC thresholds from the operating point.
 
 One transient a code and polarity, with CLK held high so the wordline stays
-on, gives the weak column's decision time: the last time COUT crosses VDD/2
-towards the expected data, from the wordline at 50 %. The timed threshold of
-code k is the weak cell's bitline slope, taken 0.2 to 1.0 ns after the
-wordline at code 0, times the decision time's excess over code 0. Six copies
-of the comparator on a bias cell of their own, each held at its trip point by
-a servo with a 1 s time constant, give the DC thresholds from the operating
-point; a DC sweep over the whole deck took about 40 s a sweep. A final read
-at the screen high phase of 3.5 ns, code 3, expected data 0, must fail the
-weak cell and pass the nominal cell of column 1. benches/screen_post.tcl
-takes the figures from the waveforms and has its own tests.
+on, gives each weak cell's decision: the last crossing of VDD/2 by its sense
+gate's output towards the expected data, from the wordline at 50 %, and the
+bitline differential towards the expected data at that moment. Four timed
+reads (codes 0 and 3, both polarities) hold CLK high for the screen high
+phase, which the deck picks from the supply and the temperature of its own
+operating point (datasheet, section 6.2), and take Q 1.5 ns after CLK falls.
+benches/screen_post.tcl takes the figures from the waveforms and has its own
+tests.
 
 9.2 Figures
 -----------
 
-The table gives the screen's figures at each corner from the CI run of
-commit 10fc6c6 (extracted leaves, schematic periphery, columns 2 to 15 as one
-copy).
-============================  =====  =======  ======  ======  ======
-Figure                        tt     ss_cold  ff_hot  sf_hot  fs_hot
-============================  =====  =======  ======  ======  ======
-weak cell slope (mV/ns)       102    73       102     46      54
-DC thr, code 1, MPOL 0        14.1   12.1     18.5    20.3    21.5
-DC thr, code 2, MPOL 0        33.6   28.9     43.8    47.5    49.6
-DC thr, code 3, MPOL 0        51.6   44.3     67.0    72.0    74.8
-DC thr, code 3, MPOL 1        52.6   45.0     67.6    73.1    75.5
-timed thr, code 1, MPOL 0     95.8   250.1    74.2    66.0    77.2
-timed thr, code 2, MPOL 0     171.2  285.1    147.9   115.8   125.7
-timed thr, code 3, MPOL 0     220.1  309.9    198.5   153.1   157.1
-timed thr, code 1, MPOL 1     38.7   43.1     46.2    47.9    58.4
-timed thr, code 3, MPOL 1     102.5  85.2     137.7   109.6   123.6
-code-0 decision, MPOL 0 (ns)  1.60   0.00     1.94    2.47    2.35
-thr_error_mv                  168.4  265.6    131.5   81.1    82.3
-polarity_mv                   117.6  224.7    60.8    43.5    33.5
-sag_mv                        188.4  185.2    129.2   193.1   207.4
-vbn_mv                        28.1   24.9     25.7    29.2    30.0
-weak cell fails at 3.5 ns     yes    yes      yes     yes     yes
-nominal passes at 3.5 ns      yes    yes      yes     yes     yes
-============================  =====  =======  ======  ======  ======
+The table gives the screen's figures at each corner from hand runs of
+`signoff sim signoff/lugcellmargin.toml screen --corner C` on commit bd34753
+(extracted comparator and bitcell, schematic periphery); the decision times
+and differentials of every code are in the datasheet, section 6.2.
 
-Thresholds are in mV. The DC thresholds of the servoed copies agree with the
-comp bench's nominal runs to 0.5 mV. The weak cell's code-0 decision comes
-1.6 to 2.5 ns after the wordline, and at code 3 with expected data 0 it needs
-up to 6 ns of high phase. At ss_cold with expected data 0 the output sits at
-0.37 V before the wordline, below VDD/2, and the wordline's kick lifts it
-only to 0.46 V, so it never crosses and the code-0 decision time reads 0
-(screen_c0_p0.txt of that run); at tt the kick takes it from 0.49 to 0.65 V,
-across VDD/2 and back. The ss_cold timed thresholds of that polarity
-therefore hold the whole recovery from the kick, and the code-0 reference
-of the measurement depends on whether the kick crosses VDD/2.
+================================  ======  =======  ======  ======  ======
+Figure                            tt      ss_cold  ff_hot  sf_hot  fs_hot
+================================  ======  =======  ======  ======  ======
+polarity_mv (limit 10)            34.8    99.7     31.0    38.6    57.4
+order margin (ns, at least 0)     0.24    -0.87    0.31    0.28    -0.01
++12 mV column, cross margin (ns)  -1.37   -0.17    -0.98   -1.74   0.30
+-12 mV column, cross margin (ns)  -0.47   -1.48    -0.20   -0.33   -0.51
+offset spread (mV)                104     76       125     135     36
+thr_error_mv (out of reach)       181     243      206     201     229
+sag_mv (out of reach)             164     158      136     178     188
+vbn_mv (limit 10)                 12.4    10.4     13.5    13.1    12.7
+vbs_mv                            16.7    24.3     18.5    17.7    18.1
+dead cell reads wrong, codes 1-3  yes     yes      yes     yes     yes
+================================  ======  =======  ======  ======  ======
+
+The timed reads of that run used a 2.8 ns high phase at every corner: the
+weak cells failed code 3 only at sf_hot and fs_hot, and at ss_cold a
+nominal cell read its 0 wrong at code 3, because at ss_cold the balance
+leaves OUT near VDD for MPOL 0 and it comes down at the sink current. The
+phases of the datasheet's table (1.7, 2.2, 3.0 and 3.5 ns) were then taken
+from the decision times plus the wordline's delay and the capture's setup.
 
 9.3 Attempts
 ------------
 
-The four screen rows are not met and stand in signoff/pending. The attempts
-are listed below, each with the run that measured it.
+The attempts are listed below, each with the run that measured it. Figures
+of scratch runs come from a deck with one comparator, the io's sense gate,
+an ideal 4 uA source on 20 fF and the other 15 columns' currents on VTR and
+VBS drawn by controlled sources (schematic comparator and bias).
 
-The timed threshold (screen_threshold) and the polarities' agreement
-(screen_polarity):
+The polarities' agreement (screen_polarity) and the order across the
+polarities (screen_order):
 
-1. First circuit, no clamps: a timed read at code 3 needed 92 to 130 mV at
-   fs_hot against a DC threshold of 76.8 mV (the review's hand run), and
-   reads of 0 and 1 differed by 0.3 to 0.9 ns with the skew on.
-2. Clamps on X, mirror 12/0.3, groups 3/3/2: error 156 mV and polarities
-   103 mV apart at tt, extracted leaves (`signoff sim ... screen --corner tt`).
-   The weak cell decides 1.6 ns after the wordline at code 0 and 3.6 ns at
-   code 3 with expected data 0.
-3. Sink doubled to four bias units, with M6 doubled by the offset rule:
-   the timed threshold at code 3 stayed at 100 to 210 mV against 45 to 75 mV
-   DC in a scratch bench with an ideal 4 uA source as the cell, because M6's
-   Miller load on X grows with it.
+1. to 3. of the first circuit, in the records doc/attempts/
+   screen_polarity_1.txt to _3.txt (timed thresholds, before the row was
+   redefined on the differential at decision).
+4. OUT reset onto VTR with the skew kept on through BAL (balance switch
+   3/3 um): at tt code 1 of MPOL 0 decided at the wordline; at ss_cold the
+   differentials at codes 1 to 3 were 236/169, 321/210 and 365/240 mV.
+5. Both sides skewed during the balance, the other side restored just
+   before the release: OUT within 5 mV of VTR at the release at four
+   corners, but codes 0 to 2 of MPOL 0 decided at the wordline at ss_cold
+   and code 1 of MPOL 1 within 0.3 ns at fs_hot, for every switch and M6
+   size tried.
+6. The balance PMOS narrowed to 1.5 um and VTR from eight replicas on a
+   0.6 pF capacitor, adopted: scratch differences of 7 to 19 mV at tt, 22 mV
+   at ff_hot and sf_hot, 39 mV at fs_hot and 116 mV at ss_cold; in the
+   screen bench 31 to 100 mV (section 9.2).
 
-At code k the output sits at the wrong rail when the bitline reaches the
-threshold, and must come back to VDD/2 at the sink current, about 0.4 V/ns
-into 25 fF; the first stage adds its own recovery from the clamp. At 0.1 mV/ps
-a 10 mV error allows 0.1 ns, which would take about 90 uA of sink a column,
-1.4 mA for 16 against the 1.2 mA supply limit. The rise goes through M6, which
-is strong, and the fall at the sink current, so expected data 0 recovers
-slower than 1. Both rows carry these records as out of reach in the
-configuration. The screen still works as a screen: at 2.5 ns and code 3 the
-weak cell reads wrong and a nominal cell right (rows screen_weak_fails and
-screen_nominal_passes), and the datasheet gives the timed thresholds that a
-tester sees.
+The mechanism is the output stage's unequal slew together with the
+balance's state at ss_cold. At code 3 with MPOL 0 the skew sends OUT up
+through M6 first, and it must then come down at the sink current of 10 uA;
+with MPOL 1 it goes down at the sink current and comes back up through M6,
+whose current grows with X's swing. At ss_cold the balance switch conducts
+poorly with X and D near 0.58 V at 1.08 V and -40 C, so with the skew on
+X - D stays at tens of mV through the balance and OUT parks near VDD for
+MPOL 0 (the bench prints out_wl and xd_wl: at ss_cold code 3 MPOL 0 OUT
+starts at the wordline well above VTR). Skewing both sides during the
+balance removes the parking but leaves a start bias of the second stage
+(M6 against M7 at drain voltages unlike those of M4 and M5, -0.7 to
++0.4 uA over the corners) that decides the low codes. Both rows stay
+unmet; screen_polarity goes back out of reach with attempts 4 to 6.
 
-The sag of the bitline that stays high (screen_sag):
+The DC-like timed threshold (screen_threshold) is out of reach for the
+reason of the design review's finding P5: the first stage integrates the
+net input, which starts at minus the code's threshold and grows at the
+bitline slope, so the read turns when the bitline has built about twice
+the threshold (thr_error_mv 181 to 243 mV). Its records are unchanged; the
+third record's analysis is corrected to this mechanism.
 
-1. First circuit, no clamps: 0.24 V at tt (the review's 16-column read).
-2. Clamps of 0.5/0.13 (NMOS) and 1/0.13 (PMOS) on VCL and VCH, mirror
-   12/0.3: 132 mV at tt with schematic leaves and 180 mV with extracted ones,
-   at code 3 with expected data 1, on a neighbour column
-   (`signoff sim ... screen --corner tt`); 88 mV at code 0 (schematic).
-3. NMOS clamp 4/0.13 in two fingers with a replica of 80 um (hand runs of
-   the screen deck, schematic leaves): 121 mV at code 3 and 61 mV at code 0.
-   It holds X within 0.22 V of D instead of 0.31 V, but it is not drawn yet.
-
-Most of the sag is the tail node: when the read cuts one side of the pair
-off, the other side carries the whole tail, T falls by 0.1 V at code 0 and
-by 0.2 V at code 3, where only 8 units carry it, and pulls the staying
-bitline through those units' gate-source capacitance, about 11 fF on a line
-of 32 fF. The precharge's release also lifts both lines by about 45 mV above
-VPRE before the wordline rises (PREB overlap), so the line starts high.
+The sag of the bitline that stays high (screen_sag) stays out of reach with
+its three records: 136 to 188 mV in section 9.2.
 
 The excursion of VBN (screen_vbn):
 
-1. First circuit: +21 and -27 mV at tt (the review's hand run).
-2. A 0.4 pF NMOS capacitor on VBN: 21.7 mV at tt with schematic leaves and
-   20.3 mV with extracted ones (`signoff sim ... screen --corner tt`).
-3. The NMOS capacitor three times wider left the excursion of one case at
-   12.5 mV, unchanged, and a 1.1 pF PMOS capacitor in accumulation made it
-   20.4 mV (hand runs of the screen deck, code 3, expected data 0,
-   extracted leaves). The capacitor was taken out.
+1. to 3. of the first circuit, in doc/attempts/screen_vbn_1.txt to _3.txt.
+4. The sinks on VBS, a filtered copy of VBN (section 3.5): 10.4 to 13.5 mV
+   against 24.9 to 30.0 mV before, adopted.
+5. A 1 pF MIM capacitor on VBN: 5.1 to 6.1 mV at tt, ff_hot and sf_hot,
+   but after a wake VBN and VBS came up later and the first two reads after
+   each wake returned all ones (pd bench at tt: held_bits 232, stopped_bits
+   112); rejected.
+6. A 0.34 pF MIM capacitor on VBN: 8.3 mV at tt in the screen bench, but
+   the pd bench at tt stopped at 53 ns with 'timestep too small' at the
+   bench's reference node mref (the stop of section 10), so it was not
+   adopted.
 
-VBN moves while the 16 outputs swing: each output ramp drives current into
-VBN through M7's gate-drain capacitance, and the line answers through the
-bias diode's transconductance, a DC path that a capacitor does not stiffen.
-The next step is a bias line of its own for M7, so that the tails, which set
-every column's threshold, see no output swing.
+What is left of the excursion comes from the tails: a read cuts one side of
+every pair off, the 16 tail nodes fall together by 0.1 to 0.2 V and pull
+VBN through the tails' gate-drain capacitance, and the kick on VBS (vbs_mv,
+16.7 to 24.3 mV) leaks back through the filter; the bias diode alone
+answers. The row goes out of reach with attempts 4 to 6.
 
 10 Design failures
 ==================
