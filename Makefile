@@ -34,7 +34,7 @@ check-generated: netlists
 unit:
 	@status=0; for test in tests/test_*.tcl; do tclsh $$test || status=1; done; exit $$status
 
-sim: netlists
+sim: netlists layout
 	$(SIGNOFF) sim $(CONFIG) rw --corner tt -j $(JOBS) --out build/sim/rw
 
 pending:
