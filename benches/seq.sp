@@ -147,11 +147,11 @@ cw_wen wen 0 32f     $ 160 um, 0.2 fF/um
 * the other 14 io bits on LOPEN, SE, CAPCLK and PDS
 xllon 0    lopen  0    0    sg13_lv_nmos w=9.8u  l=0.13u ng=14 as=1.7p ad=1.7p ps=16u pd=16u
 xllop vddp lopen  vddp vddp sg13_lv_pmos w=8.4u  l=0.13u ng=14 as=1.5p ad=1.5p ps=15u pd=15u
-xlsen 0    se     0    0    sg13_lv_nmos w=8.4u  l=0.13u ng=14 as=1.5p ad=1.5p ps=15u pd=15u
+xlsen 0    se     0    0    sg13_lv_nmos w=10.5u l=0.13u ng=14 as=1.9p ad=1.9p ps=18u pd=18u
 xlsep vddp se     vddp vddp sg13_lv_pmos w=7u    l=0.13u ng=14 as=1.3p ad=1.3p ps=14u pd=14u
 xlcan 0    capclk 0    0    sg13_lv_nmos w=17.5u l=0.13u ng=14 as=3p ad=3p ps=25u pd=25u
 xlcap vddp capclk vddp vddp sg13_lv_pmos w=18.2u l=0.13u ng=14 as=3.1p ad=3.1p ps=26u pd=26u
-xlpds 0    pds    0    0    sg13_lv_nmos w=4.2u  l=0.13u ng=14 as=0.8p ad=0.8p ps=12u pd=12u
+xlpds 0    pds    0    0    sg13_lv_nmos w=8.4u  l=0.13u ng=14 as=1.5p ad=1.5p ps=15u pd=15u
 cw_lopen  lopen  0 32f  $ 160 um, 0.2 fF/um
 cw_se     se     0 32f  $ 160 um, 0.2 fF/um
 cw_capclk capclk 0 32f  $ 160 um, 0.2 fF/um
