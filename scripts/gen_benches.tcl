@@ -415,7 +415,7 @@ append text [cell_ic_high 0]
 
 append text "\n.control\n"
 append text "set wr_singlescale\nset wr_vecnames\n"
-append text "save [q_vectors] v(vdd) i(vdd) i(vpre) v(clk) v(pd) v(xdut.pds) v(xdut.vbn) v(xdut.preb) v(xdut.vsa)\n"
+append text "save [q_vectors] v(vdd) i(vdd) i(vpre) v(clk) v(pd) v(xdut.pds) v(xdut.capclk) v(xdut.vbn) v(xdut.preb) v(xdut.vsa)\n"
 append text "save v(xdut.xs0.bl) v(xdut.xs0.blb)\n"
 append text [cell_saves 0]
 append text [save_and_write pd_q.txt $stop]
@@ -463,9 +463,27 @@ append text "meas tran pds_up_2 when v(xdut.pds)=\$&half rise=1 from=[ns [expr {
 append text "let entry_stopped_ns = (pds_up_1 - pd_up_1) * 1e9\n"
 append text "let entry_running_ns = (pds_up_2 - clk_down_2) * 1e9\n"
 
+append text "\n* Q from the release (PDS falling) to the capture of the first read, every\n"
+append text "* bit. A failed meas keeps its old value, so each one starts from a value\n"
+append text "* that fails, and a window that is missing or runs backwards reads as VDD.\n"
+append text "let q_wake_v = 0\n"
+set bit_list {}
+for {set b 0} {$b < $bits} {incr b} { lappend bit_list $b }
+foreach k {1 2} pd_fall [list $pd_fall_1 $pd_fall_2] reads [list $reads_1 $reads_2] {
+    append text "let pds_down_$k = 0\nlet capture_$k = 0\n"
+    append text "meas tran pds_down_$k when v(xdut.pds)=\$&half fall=1 from=[ns $pd_fall]\n"
+    append text "meas tran capture_$k when v(xdut.capclk)=\$&half rise=1 from=[ns [rise_time $reads]]\n"
+    append text "if (pds_down_$k gt [format %.6g $pd_fall]) & (capture_$k gt pds_down_$k)\n"
+    append text "  foreach b $bit_list\n"
+    append text "    let q_max = vs\n"
+    append text "    meas tran q_max max v(q\$b) from=\$&pds_down_$k to=\$&capture_$k\n"
+    append text "    let q_wake_v = max(q_wake_v, q_max)\n"
+    append text "  end\nelse\n  let q_wake_v = vs\nend\n"
+}
+
 append text "\n"
 foreach figure {leak_ua vpre_leak_ua preb_pd_v vsa_entry_v vsa_wake_v vsa_drift_mv bl_entry_v vbn_lo_v vbn_hi_v
-                vbn_band_mv wake_1 wake_2 wake_ns entry_stopped_ns entry_running_ns} {
+                vbn_band_mv wake_1 wake_2 wake_ns entry_stopped_ns entry_running_ns q_wake_v} {
     append text "echo \"$figure = \$&$figure\"\n"
 }
 append text ".endc\n.end\n"
