@@ -231,6 +231,20 @@ Code, MPOL         tt             ss_cold        ff_hot         sf_hot         f
 3, 1               2.46 / 198     3.41 / 187     2.08 / 242     3.58 / 234     3.44 / 246
 =================  =============  =============  =============  =============  =============
 
+The DC thresholds of the same comparator, from the bench's servoed copies
+in the same runs, are given below in mV beside the differentials above.
+
+=================  =======  =======  =======  =======  =======
+Code, MPOL         tt       ss_cold  ff_hot   sf_hot   fs_hot
+=================  =======  =======  =======  =======  =======
+1, 0               14.1     12.1     18.5     20.3     21.5
+2, 0               33.6     28.9     43.8     47.5     49.6
+3, 0               51.6     44.3     67.0     72.0     74.8
+1, 1               14.8     12.6     18.7     21.0     21.8
+2, 1               34.5     29.4     44.1     48.4     50.1
+3, 1               52.6     45.0     67.6     73.1     75.5
+=================  =======  =======  =======  =======  =======
+
 The two polarities do not screen alike: at code 3 a read of 0 needs 31 to
 100 mV more differential than a read of 1, and codes of the two polarities
 interleave at ss_cold and fs_hot (there code 2 of MPOL 1 decides before

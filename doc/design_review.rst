@@ -416,9 +416,12 @@ signoff/pending.
      - medium
      - After a wake Q read all ones before any read, or the old word after
        a short power-down.
-     - The capture flip-flops are reset in power-down, so Q is low from the
-       release until the first read.
-     - pd bench figure and own row on Q after the wake.
+     - Each io block holds a reset node, charged from PDS through a diode
+       during power-down, that keeps the capture flip-flop's slave and Q low
+       through the VDDP ramp after the release, since VDDP comes back only
+       after PDS has fallen; the first read's SE clears it before CAPCLK
+       rises. Q is low from the release until the first read.
+     - pd bench figure q_wake_v, own row pd_q_after_wake.
    * - S5
      - medium
      - The timed threshold subtracted a code-0 decision that was 0 ns at
