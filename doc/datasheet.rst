@@ -215,7 +215,7 @@ The table gives, for a 4 uA cell (a 150 kOhm defect in one access path),
 the time from the wordline at 50 % to the sense gate's decision and the
 bitline differential at that moment, in ns / mV, for each code and expected
 data (screen bench, extracted comparator and bitcell, schematic periphery,
-hand runs of commit bd34753 at each corner). A code-0 read that is right
+hand runs of commits bd34753 and 155c4ea, whose circuits are the same, at each corner). A code-0 read that is right
 from the wordline on is marked WL.
 
 =================  =============  =============  =============  =============  =============
