@@ -35,17 +35,17 @@ Block          Transistors  Contents
 lcm_bitcell    6            6T cell, pull-down sources on the array ground VSA
 lcm_precharge  3            two PMOS to VPRE and a PMOS equaliser
 lcm_wdrv       4            two-high NMOS pull-down on each bitline
-lcm_comp       74           two-stage comparator, 16 unit stacks a side, X
-                            clamps, balance gate
-lcm_bias       16           IBIAS diode, its power-down switches and the
-                            clamp references
+lcm_comp       76           two-stage comparator, 16 unit stacks a side, X
+                            clamps, balance and output reset gates
+lcm_bias       50           IBIAS diode, its power-down switches, the clamp
+                            references, the VBS filter and the VTR replicas
 lcm_arraysw    17           array ground footer with retention diode
 lcm_rowdec     228          NAND predecoders, 17 NOR3 rows with drivers and
                             clamps, replica row
 lcm_ctrl       239          input latches, cycle timing, skew decode,
                             power-down flip-flop, header, decaps
-lcm_io         41           D latch, sense gate, capture flip-flop, Q driver
-                            and clamp (16 instances)
+lcm_io         45           D latch, sense gate, capture flip-flop with its
+                            wake reset, Q driver and clamp (16 instances)
 =============  ===========  ====================================================
 
 The macro holds no feedback amplifier and no self-biased block. The
