@@ -56,13 +56,13 @@ xns5 s6  sb     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.
 
 * wake reset, from power-down to the first read's SE
 * VDDP returns only after PDS has fallen, so a gate on PDS lets go before the
-* slave has a supply to settle with. reset is charged from PDS through a
-* diode and keeps that charge through the VDDP ramp, holding sb and Q low
-* until SE clears it early in the first read, before CAPCLK rises.
+* slave has a supply to settle with. The node reset is charged from PDS
+* through a diode and keeps that charge through the VDDP ramp, holding sb and
+* Q low until SE clears it early in the first read, before CAPCLK rises.
 xnr1 sb    PDS   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sets the slave at entry while VDDP is still up, beats xps4
-xnrd reset PDS   PDS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ diode, charges reset to 0.6 V at ss_cold within a short power-down
+xnrd reset PDS   PDS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ diode, reset reaches PDS less a threshold, 0.6 V at ss_cold
 xnr2 sb    reset VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ holds sb against xps4 through the ramp on a 0.6 V gate
-xnrc reset SE    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ clears reset at the first SE, minimum, 2 nA at ff_hot in power-down (L = 0.5u leaks more)
+xnrc reset SE    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ clears reset at the first SE, minimum, as L = 0.5u leaks more at ff_hot
 
 * ==== Q driver and clamp =====================================================
 xpq  Q   s      VDDP VDDP sg13_lv_pmos w=2u    l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 13 fF pin load in about 60 ps at ss_cold
