@@ -9,8 +9,8 @@ lugcellmargin is a 16-word by 16-bit single-port 6T SRAM hard macro on IHP
 SG13G2, built from sg13_lv devices only. It runs at 100 MHz from 1.08 to
 1.32 V and from -40 to 125 C. A read or write takes one clock cycle. The
 wordline is on for the high phase, and the data read is captured at the
-falling edge and held on Q until the next read. The low phase precharges the
-bitlines to the 0.8 V rail VPRE.
+falling edge and held on Q until the next read or power-down. The low phase
+precharges the bitlines to the 0.8 V rail VPRE.
 
 A margin-screen test mode raises the bitline differential that each column's
 comparator needs against the expected data. A production tester uses it to
@@ -58,8 +58,9 @@ TM          input      test-mode enable, sampled at CLK rising
 MC[1:0]     input      margin code 0 to 3, sampled at CLK rising, used while TM is high
 MPOL        input      margin polarity, the expected data of the read, sampled at CLK rising
 PD          input      power-down, high to power down; the array keeps its data
-Q[15:0]     output     read data, valid after CLK falling, held until the next read,
-                       low in power-down
+Q[15:0]     output     read data, valid after CLK falling and held until the next read.
+                       Low in power-down and from the release until the first read
+                       captures a word
 ==========  =========  ===================================================================
 
 3 Operating conditions
@@ -120,6 +121,13 @@ releasing edge, and the first access may start at the first CLK rising edge
 at least t_wake after it. With the clock stopped low while PD falls, no
 release happens until the clock restarts and falls, so t_wake does not begin
 at PD falling.
+
+Q is low from the release until the first read captures a word, however long
+the power-down lasted. The word read before power-down is not kept. The
+capture flip-flops are reset while power-down is in force and stay reset
+through the return of the periphery supply, and the reset is cleared early in
+the high phase of the first read, before the capture at its falling edge.
+Writes and cycles without access after the release leave Q low.
 
 5 Timing
 ========
@@ -265,7 +273,10 @@ are the extremes over the five corners, and over -40 and 125 C where the
 bench runs both, with the corner where they occur. The margins are the mean
 less three sigma of 40 seeds (10 for the hold SNM), the offset is the sigma
 of 40 seeds and the thresholds the mean of 40 seeds. Typ is the figure at tt
-and 25 C.
+and 25 C. The power-down leakage and the typical wake come from hand runs of
+the pd bench at commit 54afa6f (tt and ff_hot), after the capture flip-flops
+gained their wake reset. The pd bench was not run again at the other
+corners, so the slowest wake is the earlier figure.
 
 ======================================  ===================  ========  ====================  ====
 Characteristic                          Min (where)          Typ (tt)  Max (where)           Unit
@@ -284,8 +295,8 @@ highest common mode (cmr_high_v)        0.91 (fs_hot)                           
 clock to Q, 5 ns high phase (seq)                                      0.493 (ss_cold)       ns
 CLK to wordline (seq)                                                  0.457 (ss_cold)       ns
 supply current, 100 MHz                                      0.653     0.653 (tt)            mA
-power-down leakage on VDD                                    0.0044    0.641 (ff_hot)        uA
-wake, VBN inside its band                                    42.4      44.0 (ss_cold)        ns
+power-down leakage on VDD                                    0.0047    0.677 (ff_hot)        uA
+wake, VBN inside its band                                    42.5      44.0 (ss_cold)        ns
 hold SNM in power-down, mean - 3 sigma  268.7 (sf_hot)                                       mV
 bitline capacitance (prechg)                                 30.0      32.4 (ff_hot)         fF
 ======================================  ===================  ========  ====================  ====

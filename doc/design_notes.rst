@@ -44,8 +44,8 @@ lcm_rowdec     228          NAND predecoders, 17 NOR3 rows with drivers and
                             clamps, replica row
 lcm_ctrl       239          input latches, cycle timing, skew decode,
                             power-down flip-flop, header, decaps
-lcm_io         41           D latch, sense gate, capture flip-flop, Q driver
-                            and clamp (16 instances)
+lcm_io         45           D latch, sense gate, capture flip-flop with its
+                            wake reset, Q driver and clamp (16 instances)
 =============  ===========  ====================================================
 
 The macro holds no feedback amplifier and no self-biased block. The
@@ -408,7 +408,8 @@ latches and drives DL and, through one inverter, DLB. The sense gate is
 AND(COUT, SE). The capture flip-flop is a static master-slave pair of
 transmission-gate latches clocked by CAPCLK and a local inverter. The slave
 node holds not(Q), so the Q driver is a single inverter (2 um PMOS, 2 um
-NMOS). A 0.3 um NMOS with gate PDS clamps Q low in power-down.
+NMOS). A 1 um NMOS clamps Q low in power-down and after the wake until the
+first read, from the reset node of section 4.4.
 
 4.2 Cycle timing
 ----------------
@@ -431,7 +432,7 @@ CLK falling to wordline off (10%)      0.32   0.52     0.23    0.40    0.42
 CLK falling to balance start           0.36   0.59     0.25    0.44    0.48
 CLK falling to precharge start (90%)   0.52   0.86     0.37    0.64    0.68
 CLK falling to LOPEN 50%               0.51   0.82     0.37    0.60    0.70
-CLK falling to SE 50%                  0.64   1.05     0.46    0.80    0.83
+CLK falling to SE 50%                  0.65   1.06     0.47    0.81    0.85
 CLK falling to Q at the pin (q_ns)     0.29   0.49     0.19    0.34    0.37
 =====================================  =====  =======  ======  ======  ======
 
@@ -496,9 +497,10 @@ falling edge, in a low phase after a full rising and falling edge, and with
 CLK stopped low only once the clock restarts and falls. pdf holds CE and WE
 at 0 from the latch output until the releasing edge has switched the header
 back on. The devices that are off in power-down are 0.3/0.3 um PMOS or
-minimum NMOS, and the always-on leakage at ff_hot is 60 nA, against 49 nA
-without the latch. pst drives PDSN through a 3 um, L = 0.3 um PMOS and PDS
-through a two-high stack of 4 um NMOS, both sized for leakage first. PDS high
+minimum NMOS, and the always-on leakage at ff_hot was 60 nA, against 49 nA
+without the latch, and is 66 nA with the wake reset of the bench's two io
+bits. pst drives PDSN through a 3 um, L = 0.3 um PMOS and PDS through a
+two-high stack of 4 um NMOS, both sized for leakage first. PDS high
 turns the header off and turns on a 1 um NMOS that empties VDDP, and PREB is
 held at VDD by the PREB NAND on VDD.
 
@@ -507,24 +509,114 @@ before CLK on a write to word 6 drops the write: no wordline passes 10 % of
 VDD and WEN stays low (pd_write_ok). PD rising 0.35 ns after CLK on the next
 write lets it complete, and PDS rises after CLK falls and before the next
 rising edge (pd_latch_ok). The figures below are hand runs of the seq bench
-(schematic periphery, nominal).
+at commit 6fff704, with the capture flip-flop's wake reset (schematic
+periphery, nominal).
 
 =====================================  =====  =======  ======  ======  ======
 Figure                                 tt     ss_cold  ff_hot  sf_hot  fs_hot
 =====================================  =====  =======  ======  ======  ======
-CLK falling to PDS 50% (ns)            0.67   0.97     0.56    0.90    0.87
+CLK falling to PDS 50% (ns)            0.68   0.98     0.56    0.91    0.88
 PD to cel falling, setup_pd_ns (ns)    0.21   0.33     0.16    0.28    0.26
 setup_ns, CE WE A D (ns)               0.26   0.42     0.19    0.33    0.35
-CLK falling to PDS, PD in a high       1.30   2.02     0.95    1.56    1.71
+CLK falling to PDS, PD in a high       1.30   2.03     0.95    1.57    1.72
 phase (ns)
-highest wordline, dropped write (mV)   0.8    0.1      4.9     0.2     0.1
-CLK falling to VDDP at 90% (ns)        2.45   2.98     2.28    3.17    3.51
-Always-on leakage, less header (nA)    0.86   0.07     60      19      22
+highest wordline, dropped write (mV)   1.1    0.1      3.0     0.2     0.1
+CLK falling to VDDP at 90% (ns)        2.45   2.98     2.28    3.16    3.51
+Always-on leakage, less header (nA)    1.03   0.09     66      19      24
 =====================================  =====  =======  ======  ======  ======
 
 PD therefore needs the same 0.5 ns setup to the rising edge as CE. An edge
 inside that window may be taken in that low phase or the next, and either
 way an access that has started runs to its end.
+
+The capture flip-flops are reset from power-down until the first read. The
+header is gated by PDS itself, so VDDP starts to return only once PDS has
+fallen, and a reset gated by PDS lets go while VDDP is still below 0.3 V.
+Without a reset the slave woke in whatever state the ramp left it. After a
+long power-down every bit read 1, because s carries the Q driver's 2 um gates
+and is the slower node, and after a power-down too short to empty VDDP the old
+word came back. The reset node in each lcm_io is charged from PDS through a
+diode and keeps its charge after the release. It holds sb low, so the slave's
+keeper sets s and Q reads 0, and it drives the Q clamp, which holds Q while s
+still lags the ramp. SE clears it early in the first read, so the capture at
+the falling edge is not opposed. The devices are listed below.
+
+=====  ======================  ==========  =========================================
+Name   Connection              W/L (um)    Purpose
+=====  ======================  ==========  =========================================
+xnr1   sb to VSS, gate PDS     0.3/0.13    sets the slave at entry, while VDDP is
+                                           still up
+xnrd   PDS to reset, diode     0.3/0.13    charges reset in power-down, to PDS less
+                                           one threshold
+xnr2   sb to VSS, gate reset   0.6/0.13    holds sb through the ramp and until the
+                                           first read
+xnrc   reset to VSS, gate SE   0.15/0.13   clears reset at the first read
+xcl    Q to VSS, gate reset    1/0.13      Q clamp, was 0.3 um on PDS
+=====  ======================  ==========  =========================================
+
+In the seq bench's power-downs reset reaches 0.6 to 0.8 V at ss_cold, 0.8 to
+1.0 V at tt and 1.0 to 1.1 V at ff_hot, and xnr2 is sized to the lowest. xnr1
+is needed because at ss_cold that level does not overcome xps4 while VDDP is
+still up. xnrc is kept at L = 0.13 um, because at L = 0.5 um it leaked 18 nA
+at ff_hot against 2 nA. The Q path gains only the clamp's larger drain on Q.
+sb gains two small drains, SE one gate and PDS two gates and the diode, and
+the seq bench's stand-in loads for the other 14 bits follow them.
+
+Before the reset was chosen, scratch copies of the seq bench were run at the
+five corners with Q and the slave saved over its four wakes, two io bits
+each. The table gives the highest Q in the first 5 ns after a release, in mV.
+
+===============================================  =====  =======  ======  ======  ======
+Candidate                                        tt     ss_cold  ff_hot  sf_hot  fs_hot
+===============================================  =====  =======  ======  ======  ======
+no reset                                         1169
+sb held by the diode node alone, clamp on PDS    173    727      169     194     149
+as above, clamp of 2 um on the diode node        36     402      7       26      4
+node held at 0 V from PDS, PMOS pull-up on s     83     93       71      81      65
+present reset                                    10     17       15      14      9
+===============================================  =====  =======  ======  ======  ======
+
+The second candidate failed at ss_cold after a power-down entered with Q at
+1, because the diode node alone could not set the slave while VDDP was up. A
+node held at 0 V drives a PMOS pull-up at full gate drive, but VDDP couples
+it up through that PMOS's gate, and the slave still lags the ramp.
+
+The row pd_q_after_wake holds the reset in the pd bench. Its figure q_wake_v
+is the highest Q of any bit from PDS falling to CAPCLK rising in the first
+read, in both wakes, and must stay at or below 0.1 V. Hand runs of commit
+54afa6f on one core, after make netlists layout, read as follows at tt and
+ff_hot.
+
+::
+
+    signoff sim signoff/lugcellmargin.toml pd --corner tt -j 1 --out build/sim/pd
+    signoff sim signoff/lugcellmargin.toml pd --corner ff_hot -j 1 --out build/sim/pd_ff_hot
+
+=============================  ======  ======
+Figure                         tt      ff_hot
+=============================  ======  ======
+q_wake_v (V)                   0.011   0.014
+held_bits                      256     256
+stopped_bits                   128     128
+wake_ns                        42.48   42.69
+leak_ua                        0.0047  0.677
+entry_stopped_ns               1.15    0.88
+entry_running_ns               1.22    0.92
+vsa_drift_mv                   0.000   -0.006
+preb_pd_v (V)                  1.20    1.32
+=============================  ======  ======
+
+A scratch run of the same deck with the former lcm_io read q_wake_v = 1.198 V
+at tt, all 16 bits high after the first wake and the old word after the
+second.
+
+The other three corners of the pd bench were not run with the reset. Against
+hand runs of commit c206dac at the five corners of the seq bench, CLK falling
+to Q moved by at most 1.3 ps (0.49287 to 0.49304 ns at ss_cold), SE falls 7
+to 14 ps later under its larger load and PDS 5 to 7 ps later. The access
+bench at tt (hand run of commit 54afa6f) reads q_ns = 0.279 ns at 25 C,
+0.275 ns at -40 C and 0.282 ns at 125 C, and the CI run of commit 10fc6c6
+read 0.279 ns at 25 C.
 
 4.5 Header
 ----------
@@ -632,7 +724,10 @@ taken by the pd bench (section 6).
 
 The leakage budget at ff_hot is compared with the parts measured below
 (CI run of commit 85d1676, extracted bitcells; the header and always-on
-parts from hand runs of the seq bench, schematic).
+parts from hand runs of the seq bench, schematic). The whole macro and the
+capture flip-flop reset come from a hand run of the pd bench at commit
+54afa6f, which read 0.677 uA against 0.641 uA before the reset (section 4.4).
+The reset's share is the diode current into xnrc, about 2 nA a bit.
 
 ==============================================  ==========  =====================================
 Part                                            Budget      ff_hot
@@ -640,7 +735,8 @@ Part                                            Budget      ff_hot
 array on the footer (leak bench)                0.60 uA     0.446 uA
 header switch                                   0.15 uA     0.137 uA (seq)
 clamps, PD flip-flop, PDS, PDSN, PREB drivers   0.10 uA     0.060 uA (seq)
-whole macro (pd bench, leak_ua)                 1.0 uA      0.641 uA
+capture flip-flop reset, 16 bits                            0.036 uA (pd)
+whole macro (pd bench, leak_ua)                 1.0 uA      0.677 uA
 ==============================================  ==========  =====================================
 
 5.4 Hold margin in retention
