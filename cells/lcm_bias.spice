@@ -45,7 +45,7 @@ xdvch  VDD   VCH  VDD  VDD sg13_lv_pmos w=5u    l=4u    as=1.7p   ad=1.7p   ps=1
 * 5 uA. The filter is kept short against the wake, when VBS follows VBN up
 * from 0 V.
 xrbs   VBN   VDD  VBS  VSS sg13_lv_nmos w=1u    l=1u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  $ about 8 kOhm at tt and 15 kOhm at ss_cold
-xcbs   VBS   VSS           cap_cmim     w=18u   l=18u                                           $ about 0.5 pF, 4 to 8 ns with xrbs
+xdvbs  VDD   VBS  VDD  VDD sg13_lv_pmos w=5u    l=4u    as=1.7p   ad=1.7p   ps=10.68u pd=10.68u $ 0.2 pF to VDD, 2 to 3 ns with xrbs
 xgnds  VBS   PDS  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ grounds 16 sinks' gates in power-down
 
 * ------------------------------------------------------------------------------
@@ -53,8 +53,7 @@ xgnds  VBS   PDS  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1
 * ------------------------------------------------------------------------------
 * Eight copies of the io's sense gate with SE high and the input tied to the
 * output sit at its trip point over process, supply and temperature. Eight
-* in parallel and the capacitor keep VTR within a few mV while 16 outputs
-* are reset onto it and their reset switches kick it at the release.
+* in parallel keep VTR within a few mV while 16 outputs are reset onto it.
 xtp1a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps2 of lcm_io
 xtp1b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
 xtn1a  VTR   VTR  tn1  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
@@ -87,7 +86,6 @@ xtp8a  VTR   VTR  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1
 xtp8b  VTR   VDD  VDD  VDD sg13_lv_pmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u  $ as xps1, off with SE high
 xtn8a  VTR   VTR  tn8  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns1
 xtn8b  tn8   VDD  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u  pd=1.88u  $ as xns2, on with SE high
-xcvtr  VTR   VSS           cap_cmim     w=20u   l=20u                                           $ about 0.6 pF against the release kick
 
 * The VBN, VCL, VCH, VBS and VTR lines run across the 16 slices; their wire is the
 * macro's (scripts/gen_macro.tcl), not this cell's.

@@ -412,6 +412,13 @@ append text [source_line pd pd $points]
 append text "rpd pd_src pd 1k\n"
 append text "\n* held pattern; the bitlines float to their level after a long power-down\n"
 append text [cell_ic_high 0]
+# The io's wake reset sits on PDS less a threshold in power-down, charged
+# through a diode alone, which the operating point does not find at ss_cold.
+set line ".ic"
+for {set b 0} {$b < 16} {incr b} {
+    append line " v(xdut.xio$b.reset)=\{0.5*vdd\}"
+    if {$b % 8 == 7} { append text "$line\n" ; set line ".ic" }
+}
 
 append text "\n.control\n"
 append text "set wr_singlescale\nset wr_vecnames\n"
