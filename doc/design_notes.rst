@@ -352,19 +352,20 @@ A 0.4 pF NMOS capacitor on VBN was tried and taken out again: at 0.32 to
 times its width left the excursion in the screen bench unchanged (section 9).
 
 VBS follows VBN through an NMOS resistor (1/1 um, gate on VDD, about 8 kOhm
-at tt and 15 kOhm at ss_cold) onto a 0.5 pF MIM capacitor, and is grounded in
-power-down with VBN. No DC current flows in the resistor, so the sinks keep
-the offset rule exactly. The filter's time constant, 4 to 8 ns, is short
+at tt and 15 kOhm at ss_cold) onto a 0.2 pF PMOS capacitor to VDD, and is
+grounded in power-down with VBN. No DC current flows in the resistor, so the sinks keep
+the offset rule exactly. The filter's time constant, 2 to 4 ns, is short
 against the wake: with 54 kOhm (18 ns) VBS lagged VBN after a wake, the sinks
 were still off at the first two reads and they returned all ones (pd bench at
 tt, held_bits 224). A mirror from a VBN unit into a diode of its own was
 tried first and moved the code-0 trip point by up to 2.6 mV (section 10).
 
 VTR comes from eight copies of the io's sense gate (SE high, input tied to
-output) on a 0.6 pF MIM capacitor, 7 uA a copy at tt (56 uA in all) from VDDP, off in
-power-down with the header. Eight copies and the capacitor hold VTR within a
-few mV while 16 reset switches open on it; four copies without a capacitor
-let it sag by 0.15 V at the release in a scratch run at tt.
+output), 7 uA a copy at tt (56 uA in all) from VDDP, off in power-down with
+the header. Four copies let VTR sag by 0.15 V at the release in a scratch
+run at tt; eight hold it within a few mV of where OUT is released. A 0.6 pF
+MIM capacitor on VTR changed no decision in the scratch runs and was taken
+out with the one on VBS (section 10).
 
 3.6 Benches
 -----------
@@ -1601,6 +1602,16 @@ the cells as they stand, except where the table says otherwise.
      - The fault is aimed at an own row on the nominal code-3 threshold,
        which the starved tail pulls from 43.9 to 37.1 mV at ss_cold (hand
        run); comparator_cmr is kept as it is
+   * - rw at ss_cold stopped at 224 ns and pd at fs_hot at 63 ns with
+       'timestep too small' at the bench's reference node mref, and pd at
+       ss_cold lost its operating point (CI run of commit 7ce2e49)
+     - Two MIM capacitors in lcm_bias (0.6 pF on VTR, 0.5 pF on VBS), whose
+       kit model puts 55 mOhm in series with each, came in with this change;
+       the io's wake reset node is charged through a diode alone in
+       power-down, which gmin stepping did not find at ss_cold
+     - VBS on a 0.2 pF PMOS capacitor and no capacitor on VTR; the pd deck
+       pins the reset nodes at its power-down operating point with .ic
+       (hand runs below)
    * - Code 1 with MPOL 0 decided at the wordline at tt in a scratch run of
        the reset comparator, so code 1 did not screen reads of 0
      - The 3 um PMOS balance switch opens last, and its charge left X - D
