@@ -202,10 +202,10 @@ proc header {name title} {
 # Newton iteration from its start: every run of the CI logs 'Starting dynamic
 # gmin stepping'. noopiter goes to gmin stepping at once, which gives the same
 # operating point 100 iterations sooner (6 of rw's 77 s at tt, hand run).
-proc common_params {{options {}}} {
+proc common_params {{options {}} {first_newton noopiter}} {
     set text "\n.include ../macro/lugcellmargin.spice\n"
     append text ".param vdd=1.2 vpre=0.8 ibias=10u clock_on=1 stopped=0 upper=0\n"
-    append text [string trimright ".options klu noopiter $options"]\n
+    append text [string trimright [regsub -all { +} ".options klu $first_newton $options" " "]]\n
     return $text
 }
 
@@ -405,7 +405,11 @@ set judge_2   [lindex $band_2 1]
 # stopped with 'timestep too small', design notes, design failures) and, as
 # rw, loosens only the step control to trtol = 40.
 set text [header pd.sp "* pd: held pattern through power-down and wake"]
-append text [common_params trtol=40]
+# pd tries plain Newton iteration first: with the io's wake reset, gmin
+# stepping straight away lost the power-down operating point at ss_cold,
+# while Newton's failed first pass leaves gmin stepping a start it completes
+# from (hand run of the deck's operating point).
+append text [common_params trtol=40 {}]
 append text [dut_text $cycles]
 append text "\n* PD high from the start\n"
 append text [source_line pd pd $points]
