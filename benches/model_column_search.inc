@@ -5,16 +5,14 @@
 * the sources vc1a to vc2c (skew groups, VDD = off), the parameters t3 and
 * t4 (each wordline's first edge, the later one is the read measured), and
 * the nodes slope, thr0, thr3p0 and thr3p1 at the bitline slope (V/s) and
-* the thresholds (mV). The decision is the master's last crossing of VDD/2
-* towards the read's side, as in the access search; a master that rests on
-* that side of VDD/2 from the comparator's balance but short of the read's
-* logic level is timed by its last crossing into that level (below 20 % of
-* VDD for a 0, above 80 % for a 1), and one already in the level at the
-* wordline's 50 % point is taken at that point (the crossing then found one
-* time step early is held there). The decision time runs from the wordline
-* at 50 % plus the time the nominal slope takes to build the threshold.
-* Every transient starts from reset, which also drops earlier alter
-* commands.
+* the thresholds (mV). The decision is the master's last crossing into the
+* logic level of the read (below 20 % of VDD for a 0, above 80 % for a 1),
+* since the master may rest between the two from the comparator's balance,
+* taken at the wordline's 50 % point when the master already lies in that
+* level (the crossing then found one time step early is held at that
+* point). The decision time runs from the wordline at
+* 50 % plus the time the nominal slope takes to build the threshold. Every transient starts from reset, which also drops earlier
+* alter commands.
 
 .control
 save v(xio.m) v(wl3) v(wl4) v(vdd) v(slope) v(thr0) v(thr3p0) v(thr3p1)
@@ -42,12 +40,8 @@ alterparam t4 = 0.4n
 reset
 tran 50p 13n 0 0.1n
 meas tran wl_at when v(wl3)=$vhalf rise=1 from=10n
-let side = ($vhalf - v(xio.m)) * (time gt wl_at) - 1e-3 * (time le wl_at)
+let side = ($vlow - v(xio.m)) * (time gt wl_at) - 1e-3 * (time le wl_at)
 meas tran cross when side=0 cross=last
-if cross lt wl_at + 1e-12
-  let side = ($vlow - v(xio.m)) * (time gt wl_at) - 1e-3 * (time le wl_at)
-  meas tran cross when side=0 cross=last
-end
 let t = max((cross - wl_at) * 1e9, 0) - $thr0 / $slopeval * 1e6
 set t_read0 = "$&t"
 
@@ -57,12 +51,8 @@ alterparam t4 = 10.4n
 reset
 tran 50p 13n 0 0.1n
 meas tran wl_at when v(wl4)=$vhalf rise=1 from=10n
-let side = (v(xio.m) - $vhalf) * (time gt wl_at) - 1e-3 * (time le wl_at)
+let side = (v(xio.m) - $vhigh) * (time gt wl_at) - 1e-3 * (time le wl_at)
 meas tran cross when side=0 cross=last
-if cross lt wl_at + 1e-12
-  let side = (v(xio.m) - $vhigh) * (time gt wl_at) - 1e-3 * (time le wl_at)
-  meas tran cross when side=0 cross=last
-end
 let t = max((cross - wl_at) * 1e9, 0) - $thr0 / $slopeval * 1e6
 set t_read1 = "$&t"
 let t = max($t_read0, $t_read1)
@@ -76,12 +66,8 @@ alter vc2b dc = $vddval
 alter vc2c dc = $vddval
 tran 50p 13n 0 0.1n
 meas tran wl_at when v(wl4)=$vhalf rise=1 from=10n
-let side = (v(xio.m) - $vhalf) * (time gt wl_at) - 1e-3 * (time le wl_at)
+let side = (v(xio.m) - $vhigh) * (time gt wl_at) - 1e-3 * (time le wl_at)
 meas tran cross when side=0 cross=last
-if cross lt wl_at + 1e-12
-  let side = (v(xio.m) - $vhigh) * (time gt wl_at) - 1e-3 * (time le wl_at)
-  meas tran cross when side=0 cross=last
-end
 let t = max((cross - wl_at) * 1e9, 0) - $thr3p1 / $slopeval * 1e6
 set t_test1 = "$&t"
 
@@ -94,12 +80,8 @@ alter vc1b dc = $vddval
 alter vc1c dc = $vddval
 tran 50p 13n 0 0.1n
 meas tran wl_at when v(wl3)=$vhalf rise=1 from=10n
-let side = ($vhalf - v(xio.m)) * (time gt wl_at) - 1e-3 * (time le wl_at)
+let side = ($vlow - v(xio.m)) * (time gt wl_at) - 1e-3 * (time le wl_at)
 meas tran cross when side=0 cross=last
-if cross lt wl_at + 1e-12
-  let side = ($vlow - v(xio.m)) * (time gt wl_at) - 1e-3 * (time le wl_at)
-  meas tran cross when side=0 cross=last
-end
 let t = max((cross - wl_at) * 1e9, 0) - $thr3p0 / $slopeval * 1e6
 set t_test0 = "$&t"
 let t = max($t_test0, $t_test1) - $t_comp

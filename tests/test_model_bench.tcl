@@ -75,7 +75,8 @@ check "the same failed measure in another deck fails" \
 # Decision and recovery times of the column deck
 # ------------------------------------------------------------------------------
 # Stand-ins with master edges at known times run the column deck's own
-# search. A crossing of VDD/2 comes 10 ps after the edge starts, thr0 is 2 ps of
+# search. The master enters the read's logic level (20 % or 80 % of VDD)
+# 16 ps after its 20 ps edge starts, thr0 is 2 ps of
 # ramp, code 3 takes 20 ps (MPOL 0) and 30 ps (MPOL 1). The slower read and
 # the slower test read are picked whichever order they come in.
 proc column {name} {
@@ -85,7 +86,7 @@ proc column {name} {
     return $log
 }
 
-foreach {name comp recover} {read0_slow 0.908 0.282 read1_slow 0.908 0.272 on_side 0.708 0.272} {
+foreach {name comp recover} {read0_slow 0.914 0.282 read1_slow 0.914 0.272 on_side 0.714 0.272} {
     set log [column $name]
     lassign [run figures $log t_comp_ns t_recover_ns t_read0_ns] status output
     check "$name: read" [expr {$status == 0}]
@@ -94,11 +95,6 @@ foreach {name comp recover} {read0_slow 0.908 0.282 read1_slow 0.908 0.272 on_si
 }
 check "on_side: a read decided at once counts from the wordline" \
     [near [value [lindex [run figures [column on_side] t_read0_ns] 1] t_read0_ns] -0.002 0.0005]
-# A master that rests at 0.45 V, between 20 % of VDD and VDD/2, before a
-# read of 0 never crosses VDD/2 and is timed into the logic level: 0.24 V
-# is 9.33 ps into its 20 ps edge.
-check "mid_rest: a read of 0 from below VDD/2 is timed into its level" \
-    [near [value [lindex [run figures [column mid_rest] t_read0_ns] 1] t_read0_ns] 0.6073 0.0005]
 check "a master that never crosses fails" [expr {[lindex [run figures [column never] t_comp_ns t_recover_ns] 0] != 0}]
 
 file delete -force $scratch

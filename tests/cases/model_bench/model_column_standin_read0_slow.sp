@@ -4,7 +4,7 @@ model_column stand-in: master edges at known times after the wordline
 * ==============================================================================
 * The master falls (read of word 3) or rises (word 4) in 20 ps, starting d0
 * or d1 after the measured wordline's 50 % point, e0 or e1 later in test
-* mode, so it crosses VDD/2 10 ps later. start0 is the master's level before
+* mode, so it enters the read's logic level 16 ps later. start0 is its level before
 * a read of 0, and reach1 scales its swing in a read of 1.
 .param t3=0.4n t4=10.4n d0=0.9n d1=0.6n e0=0.3n e1=0.5n start0=1.2 reach1=1
 vdd     vdd    0 1.2
