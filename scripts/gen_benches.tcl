@@ -405,24 +405,13 @@ set judge_2   [lindex $band_2 1]
 # stopped with 'timestep too small', design notes, design failures) and, as
 # rw, loosens only the step control to trtol = 40.
 set text [header pd.sp "* pd: held pattern through power-down and wake"]
-# pd tries plain Newton iteration first: with the io's wake reset, gmin
-# stepping straight away lost the power-down operating point at ss_cold,
-# while Newton's failed first pass leaves gmin stepping a start it completes
-# from (hand run of the deck's operating point).
-append text [common_params trtol=40 {}]
+append text [common_params trtol=40]
 append text [dut_text $cycles]
 append text "\n* PD high from the start\n"
 append text [source_line pd pd $points]
 append text "rpd pd_src pd 1k\n"
 append text "\n* held pattern; the bitlines float to their level after a long power-down\n"
 append text [cell_ic_high 0]
-# The io's wake reset sits on PDS less a threshold in power-down, charged
-# through a diode alone, which the operating point does not find at ss_cold.
-set line ".ic"
-for {set b 0} {$b < 16} {incr b} {
-    append line " v(xdut.xio$b.reset)=\{0.5*vdd\}"
-    if {$b % 8 == 7} { append text "$line\n" ; set line ".ic" }
-}
 
 append text "\n.control\n"
 append text "set wr_singlescale\nset wr_vecnames\n"
