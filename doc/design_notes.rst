@@ -1610,9 +1610,14 @@ the cells as they stand, except where the table says otherwise.
        the io's wake reset node is charged through a diode alone in
        power-down, which gmin stepping did not find at ss_cold
      - VBS on a 0.2 pF PMOS capacitor and no capacitor on VTR: pd at
-       fs_hot then ran through (hand run, wake_ns 43.1). The pd deck pins
-       the reset nodes with .ic and tries plain Newton iteration before gmin
-       stepping, which found the ss_cold operating point (section 12.2)
+       fs_hot then ran through (hand run, wake_ns 43.1). Not fixed at
+       ss_cold: rw still stopped at 204 ns without the capacitors, with the
+       io of the last landing and with gmin = 1e-10 (hand runs of the CI
+       deck); the pd operating point was found once in a short hand run with
+       plain Newton iteration first, but not in the full deck, and that
+       setting found a power-down state leaking 1.14 uA at ff_hot, so it was
+       taken back. rw_corners and the pd rows stand in signoff/pending for
+       ss_cold
    * - Code 1 with MPOL 0 decided at the wordline at tt in a scratch run of
        the reset comparator, so code 1 did not screen reads of 0
      - The 3 um PMOS balance switch opens last, and its charge left X - D
@@ -1899,11 +1904,11 @@ same transient (505 iterations in 12 ns) with 6.5 s less spent on the
 operating point, and on the screen, with nine operating points a run, the
 same figures to the last digit at all five corners (hand runs of the CI
 run's decks with the option added). These decks take it from commit
-887c06d. pd gave it up again once the io had its wake reset: going to gmin
-stepping at once lost the power-down operating point at ss_cold (singular
-node in the CE latch), while the failed direct iterations first leave gmin
-stepping a start it completes from (hand run of that deck's operating
-point). rw's Newton iterations barely depend on the absolute tolerances:
+887c06d. With the io's wake reset, pd's operating point at ss_cold fails
+in gmin stepping (singular node in the CE latch). Plain Newton iteration
+first found it in a short hand run of the deck but not in the full deck,
+and at ff_hot it found a power-down state that leaked 1.14 uA, so pd keeps
+noopiter and its ss_cold rows stand in signoff/pending. rw's Newton iterations barely depend on the absolute tolerances:
 in 63 ns at tt, abstol = 1e-10 took 1.7 % fewer and vntol = 1e-5 with it
 2.8 % fewer, so neither was adopted. A 0.1 ns longest step in the screen's
 decision runs saved another 9 % at ff_hot but moved the decision times by
