@@ -1611,9 +1611,9 @@ the cells as they stand, except where the table says otherwise.
        power-down, which gmin stepping did not find at ss_cold
      - VBS on a 0.2 pF PMOS capacitor and no capacitor on VTR: pd at
        fs_hot then ran through (hand run, wake_ns 43.1). Not fixed at
-       ss_cold: rw still stopped at 204 ns without the capacitors, with the
-       io of the last landing and with gmin = 1e-10 (hand runs of the CI
-       deck); the pd operating point was found once in a short hand run with
+       ss_cold: rw still stopped near 204 ns without the capacitors, with
+       the io of the last landing, with gmin = 1e-10 and with trtol = 20
+       (hand runs of the CI deck); the pd operating point was found once in a short hand run with
        plain Newton iteration first, but not in the full deck, and that
        setting found a power-down state leaking 1.14 uA at ff_hot, so it was
        taken back. rw_corners and the pd rows stand in signoff/pending for
