@@ -820,7 +820,7 @@ and read 1.05 uA at ff_hot; with free bitlines it reads 0.64 uA.
 6 Results
 =========
 
-The tables of sections 6.1 to 6.5 predate the comparator's output reset,
+The tables of sections 6.1 to 6.5 and 6.7 predate the comparator's output reset,
 the sink line VBS, the VTR replicas and the io's wake reset. The worst
 figure of every locked row of the CI run of this change is in the README's
 results table, and the screen's figures in section 9.2; the per-corner
