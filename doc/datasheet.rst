@@ -223,20 +223,20 @@ The table gives, for a 4 uA cell (a 150 kOhm defect in one access path),
 the time from the wordline at 50 % to the sense gate's decision and the
 bitline differential at that moment, in ns / mV, for each code and expected
 data (screen bench, extracted comparator and bitcell, schematic periphery,
-hand runs of commits bd34753 and 155c4ea, whose circuits are the same, at each corner). A code-0 read that is right
-from the wordline on is marked WL.
+CI run of commit 25c988b). A code-0 read that is right from the wordline on
+is marked WL.
 
 =================  =============  =============  =============  =============  =============
 Code, MPOL         tt             ss_cold        ff_hot         sf_hot         fs_hot
 =================  =============  =============  =============  =============  =============
-0, 0               WL             WL             WL             WL             WL
-1, 0               1.30 / 103     3.44 / 201     1.07 / 125     2.09 / 134     2.37 / 170
-2, 0               2.16 / 173     4.28 / 253     1.77 / 206     3.30 / 218     3.45 / 252
-3, 0               2.87 / 232     4.86 / 287     2.35 / 273     4.14 / 273     4.19 / 304
-0, 1               1.05 / 86      1.63 / 88      0.75 / 89      1.50 / 96      1.24 / 85
-1, 1               1.51 / 123     2.50 / 139     1.18 / 140     2.20 / 144     2.16 / 154
-2, 1               2.02 / 164     3.03 / 168     1.67 / 197     2.98 / 196     2.91 / 210
-3, 1               2.46 / 198     3.41 / 187     2.08 / 242     3.58 / 234     3.44 / 246
+0, 0               WL             WL             0.92 / 108     WL             1.45 / 100   
+1, 0               1.47 / 118     3.52 / 207     1.33 / 156     2.19 / 142     2.44 / 176   
+2, 0               2.17 / 175     4.35 / 259     1.84 / 216     3.32 / 219     3.47 / 254   
+3, 0               2.86 / 232     4.93 / 293     2.37 / 275     4.14 / 273     4.19 / 304   
+0, 1               0.86 / 70      1.64 / 89      0.49 / 58      1.32 / 84      0.82 / 55    
+1, 1               1.51 / 124     2.52 / 140     0.93 / 111     2.21 / 145     2.16 / 155   
+2, 1               2.03 / 165     3.03 / 168     1.67 / 197     2.99 / 197     2.92 / 210   
+3, 1               2.46 / 198     3.41 / 187     2.09 / 244     3.58 / 235     3.45 / 246
 =================  =============  =============  =============  =============  =============
 
 The DC thresholds of the same comparator, from the bench's servoed copies
@@ -245,18 +245,18 @@ in the same runs, are given below in mV beside the differentials above.
 =================  =======  =======  =======  =======  =======
 Code, MPOL         tt       ss_cold  ff_hot   sf_hot   fs_hot
 =================  =======  =======  =======  =======  =======
-1, 0               14.1     12.1     18.5     20.3     21.5
-2, 0               33.6     28.9     43.8     47.5     49.6
-3, 0               51.6     44.3     67.0     72.0     74.8
-1, 1               14.8     12.6     18.7     21.0     21.8
-2, 1               34.5     29.4     44.1     48.4     50.1
+1, 0               14.1     12.1     18.5     20.3     21.5   
+2, 0               33.6     28.9     43.8     47.5     49.6   
+3, 0               51.6     44.3     67.0     72.0     74.8   
+1, 1               14.8     12.6     18.7     21.0     21.8   
+2, 1               34.5     29.4     44.1     48.4     50.1   
 3, 1               52.6     45.0     67.6     73.1     75.5
 =================  =======  =======  =======  =======  =======
 
 The two polarities do not screen alike: at code 3 a read of 0 needs 31 to
-100 mV more differential than a read of 1, and codes of the two polarities
-interleave at ss_cold and fs_hot (there code 2 of MPOL 1 decides before
-code 1 of MPOL 0). A tester that
+106 mV more differential than a read of 1, and codes of the two polarities
+interleave at ss_cold and fs_hot (at ss_cold code 2 of MPOL 1 decides
+0.94 ns before code 1 of MPOL 0). A tester that
 needs the same strictness for both data values should therefore judge the
 r0 and r1 reads of one code apart. A cell with no read current reads wrong
 at codes 1 to 3 in both polarities at every corner.
@@ -277,11 +277,11 @@ Supply (V)         Temperature  Screen high phase
 
 The comparator's offset moves both polarities by the same amount in
 opposite directions. A column with a 12 mV offset (three sigma) keeps the
-code order within each polarity only at ss_cold and fs_hot; at tt, ff_hot
-and sf_hot an offset that favours the expected 0 lets codes 0 and 1 of
-MPOL 0 decide at the wordline. Across the polarities such a column shifts
-the differential at decision by 36 to 135 mV against an unskewed one, so
-the per-column spread of a macro is of the order of a code step and more.
+code order within each polarity at every corner but tt, where an offset
+that favours the expected 0 lets codes 0 and 1 of MPOL 0 decide at the
+wordline. Across the polarities such a column shifts the differential at
+decision by 33 to 119 mV against an unskewed one, so the per-column spread
+of a macro is of the order of a code step and more.
 
 6.3 Tester's procedure
 ----------------------

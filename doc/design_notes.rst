@@ -1268,27 +1268,36 @@ tests.
 9.2 Figures
 -----------
 
-The table gives the screen's figures at each corner from hand runs of
-`signoff sim signoff/lugcellmargin.toml screen --corner C` on commit bd34753
-(extracted comparator and bitcell, schematic periphery); the decision times
-and differentials of every code are in the datasheet, section 6.2.
+The table gives the screen's figures at each corner from the CI run of
+commit 25c988b (extracted comparator and bitcell, schematic periphery); the
+decision times and differentials of every code are in the datasheet,
+section 6.2.
 
 ================================  ======  =======  ======  ======  ======
 Figure                            tt      ss_cold  ff_hot  sf_hot  fs_hot
 ================================  ======  =======  ======  ======  ======
-polarity_mv (limit 10)            34.8    99.7     31.0    38.6    57.4
-order margin (ns, at least 0)     0.24    -0.87    0.31    0.28    -0.01
-+12 mV column, cross margin (ns)  -1.37   -0.17    -0.98   -1.74   0.30
--12 mV column, cross margin (ns)  -0.47   -1.48    -0.20   -0.33   -0.51
-offset spread (mV)                104     76       125     135     36
-thr_error_mv (out of reach)       181     243      206     201     229
-sag_mv (out of reach)             164     158      136     178     188
-vbn_mv (limit 10)                 12.4    10.4     13.5    13.1    12.7
-vbs_mv                            16.7    24.3     18.5    17.7    18.1
+polarity_mv (limit 10)            33.8    105.6    45.0    38.5    57.4
+order margin (ns, at least 0)     0.29    -0.94    0.01    0.26    -0.02
++12 mV column, cross margin (ns)  -1.36   -0.22    0.18    -0.09   0.51
+-12 mV column, cross margin (ns)  -0.46   -1.56    -0.68   -0.33   -0.52
+offset spread (mV)                119     77       52      39      33
+thr_error_mv (out of reach)       180     248      208     201     229
+sag_mv (out of reach)             165     161      134     179     189
+vbn_mv (limit 10)                 13.8    10.9     15.4    14.0    13.7
+vbs_mv                            27.8    39.0     31.9    25.5    24.6
+screen high phase (ns)            2.2     3.5      1.7     3.0     3.0
+weak passes at code 0, fails 3    yes     yes      yes     yes     yes
+nominal passes at code 3          yes     yes      yes     yes     yes
 dead cell reads wrong, codes 1-3  yes     yes      yes     yes     yes
++12 and -12 mV keep the order     no      yes      yes     yes     yes
 ================================  ======  =======  ======  ======  ======
 
-The timed reads of that run used a 2.8 ns high phase at every corner: the
+Hand runs of commit bd34753, with the bias cell's MIM capacitors (section
+10), read polarity_mv 31.0 to 99.7 and vbn_mv 10.4 to 13.5 mV; the 0.2 pF
+MOS capacitor that replaced the MIM one on VBS filters less, so VBS and
+VBN move more in the CI run.
+
+The timed reads of those hand runs used a 2.8 ns high phase at every corner: the
 weak cells failed code 3 only at sf_hot and fs_hot, and at ss_cold a
 nominal cell read its 0 wrong at code 3, because at ss_cold the balance
 leaves OUT near VDD for MPOL 0 and it comes down at the sink current. The
