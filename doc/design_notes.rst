@@ -1842,6 +1842,39 @@ row rw_corners checks, and every looser tolerance tried stopped at some
 corner (section 12.2). The budget stays unmet after these recorded
 attempts and stands in signoff/pending.
 
+The CI run of commit 25c988b, with the comparator's output reset, the new
+screen bench and the io's wake reset, counted 222 CPU-minutes (13253 s user
+and 78 s system) and 34.0 minutes of wall time on eight cores, `/usr/bin/time
+-v bash .ci/run` on a clean clone. rw at ss_cold stopped at 204 ns (section
+10), so a full run would add about 14 minutes. Its folder times, in seconds:
+
+===============  ========  ========  ========  ========  ========  =====
+Bench, s (runs)  tt        ss_cold   ff_hot    sf_hot    fs_hot    all
+===============  ========  ========  ========  ========  ========  =====
+access           235 (3)   192 (2)   183 (2)   160 (2)   159 (2)   929
+cell             33 (81)   34 (81)   33 (81)   36 (81)   35 (81)   171
+cmr              15        14        9         8         14        60
+comp             242 (41)  236 (41)  153 (41)  146 (41)  231 (41)  1008
+hold             137 (10)  165 (10)  124 (10)  117 (10)  141 (10)  685
+leak             52        52        52        53        46        255
+model            110       122       127       113       123       595
+pd               383       294       369       358       380       1783
+prechg           13        15        20        15        17        81
+rw               1148      466       1126      1065      1039      4844
+screen           432       452       389       352       410       2035
+seq              82        112       75        88        71        429
+supply           221       --        --        --        --        221
+bist_flow        112       --        --        --        --        112
+bist and reset   7         --        --        --        --        7
+all                                                                13215
+===============  ========  ========  ========  ========  ========  =====
+
+The screen took 2035 s against 956 s: twelve transients with five special
+columns in place of nine with two, and an operating point of about 16 s
+before each. Its minutes are 30, twice a slowest run of about 450 s with a
+third added for a slower machine; rw's are 60, twice its slowest run of
+1780 s on such a machine. The budget stays unmet (signoff/pending).
+
 12.2 Tolerance trials
 ---------------------
 
