@@ -51,55 +51,49 @@ transistors and is held to the access bench by the row model_agreement.
 ## 2 Results
 
 The table gives each locked row's worst figure over its corners from the CI
-run of commit 0ba02c5 on 26 December 2026 (`.ci/run` on a clean clone, which
+run of commit 25c988b on 26 December 2026 (`.ci/run` on a clean clone, which
 runs `signoff run` on both configurations), copied from that run's report.
 The bitcell, precharge, write driver and comparator are drawn and every bench
 simulates them from their extraction; the bias, decoder, control, io and
-footer are still schematics, so each transistor figure comes from extracted
-leaves with a schematic periphery, as the last column says. The model's row
-compares the model with those transistors, and the self-test rows hold the
-controller's RTL, its synthesised netlist and its routed layout. That run
-ended SIGNOFF PASS for the drawn slice (`signoff/lcm_colslice.toml`: DRC,
-LVS, extraction and the far cell's read, 1.41 ns at worst against 1.8 ns)
-and SIGNOFF OPEN for the macro: every locked row is met, the three planted
-faults are caught, and only four of the margin screen's own rows, which are
-not met after three recorded attempts each, stand in `signoff/pending`. The
-whole `.ci/run` took 33.2 minutes on eight cores and 233 CPU-minutes, above
-the 200 that a two-core machine allows (design notes, section 12). The CI
-run of commit d1e53d1, with a cheaper hold bench and rw and supply started
-from a lighter operating point, gave the same report with every figure
-equal (the hold SNM at ss_cold moved by 1 uV) and took 33.5 minutes and
-235 CPU-minutes. The CI run of commit c0633ea, with the self-test flow's
-routing tracks at the technology's pitches, gave the same report with the
-flow's four slacks as the table gives them and every other figure equal;
-held to two cores, as on a two-core CI machine, it took 121.7 minutes and
-238 CPU-minutes, so the CPU budget is not met and such a machine's
-120-minute stop would cut it short (signoff/pending). The figures at every
-corner and the project's own rows are in the design notes, section 6.
+footer are still schematics, as the last column says. That run ended SIGNOFF
+PASS for the drawn slice (`signoff/lcm_colslice.toml`: DRC, LVS, extraction
+and the far cell's read, 1.45 ns at worst against 1.8 ns) and SIGNOFF OPEN
+for the macro, with the three planted faults caught. The comparator now
+starts every read with its output on the sense gate's trip point, which
+mended the common-mode case at slow process, 1.08 V and 125 C (0.52 V
+against 0.74 V) and took the worst access time from 2.97 to 2.59 ns, but
+three locked rows are open in `signoff/pending`: rw at ss_cold and the
+retention rows at ss_cold are not measured, because the whole-macro decks no
+longer run there (ngspice stops with 'timestep too small', and the pd deck's
+power-down operating point is not found), and the model is 22 % above the
+transistors at ff_hot. The margin screen's own rows are listed there too
+(design notes, section 9). The whole `.ci/run` took 34.0 minutes on eight
+cores and 222 CPU-minutes, above the 200 that a two-core machine allows
+(design notes, section 12).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | rw_typical | at least 512 bits | 512 bits | tt | met, extracted leaves, schematic periphery |
-| rw_corners | at least 512 bits | 512 bits | tt | met, extracted leaves, schematic periphery |
-| access_time | at most 4 ns | 2.97093 ns | ss_cold temp=-40 | met, extracted leaves, schematic periphery |
+| rw_corners | at least 512 bits | 512 bits at tt, ff_hot, sf_hot, fs_hot; not measured at ss_cold | ss_cold | open, signoff/pending, extracted leaves, schematic periphery |
+| access_time | at most 4 ns | 2.59037 ns | ss_cold temp=-40 | met, extracted leaves, schematic periphery |
 | read_snm | at least 100 mV | 127.8346 mV | ff_hot temp=125, 3sigma of 40 samples | met, extracted bitcell |
 | write_margin | at least 200 mV | 227.4983 mV | ss_cold temp=-40, 3sigma of 40 samples | met, extracted bitcell |
-| comparator_offset | at most 8 mV | 4.292337 mV | fs_hot, sigma of 40 samples | met, extracted comparator, schematic bias |
-| test_threshold_pol0 | at least 40 and at most 80 mV | 76.24956 mV | fs_hot, mean of 40 samples | met, extracted comparator, schematic bias |
-| test_threshold_pol1 | at least 40 and at most 80 mV | 75.22632 mV | fs_hot, mean of 40 samples | met, extracted comparator, schematic bias |
-| comparator_cmr | at most 0.7 V | 0.67 V | ss_cold | met, extracted comparator, schematic bias |
-| powerdown_leakage | at most 1 uA | 0.641434 uA | ff_hot | met, extracted leaves, schematic periphery |
-| powerdown_retention | at least 256 bits | 256 bits | tt | met, extracted leaves, schematic periphery |
-| supply_current | at most 1.2 mA | 0.6525795 mA | tt | met, extracted leaves, schematic periphery |
-| model_agreement | at most 15 % | 8.920531 % | ff_hot | met, model against extracted leaves with a schematic periphery |
-| bist_bench | at most 0 failures | 0 failures | no corner | met, RTL around the model |
-| bist_reset | at most 0 outputs | 0 outputs | no corner | met, RTL and synthesised netlist |
-| bist_route | at most 0 violations | 0 violations | no corner | met, routed controller |
-| bist_setup_slow | at least 0 ns | 2.3686 ns | slow | met, routed controller, flow extraction |
-| bist_hold_slow | at least 0 ns | 0.4483 ns | slow | met, routed controller, flow extraction |
-| bist_setup_fast | at least 0 ns | 2.7519 ns | fast | met, routed controller, flow extraction |
-| bist_hold_fast | at least 0 ns | 0.1888 ns | fast | met, routed controller, flow extraction |
-| access_time_stretch | at most 2.5 ns | 1.51134 ns | tt | met (stretch), extracted leaves, schematic periphery |
+| comparator_offset | at most 8 mV | 4.386501 mV | fs_hot, sigma of 40 samples | met, extracted comparator, schematic bias |
+| test_threshold_pol0 | at least 40 and at most 80 mV | 76.51638 mV | fs_hot, mean of 40 samples | met, extracted comparator, schematic bias |
+| test_threshold_pol1 | at least 40 and at most 80 mV | 43.95942 mV | ss_cold, mean of 40 samples | met, extracted comparator, schematic bias |
+| comparator_cmr | at most 0.7 V | 0.52 V | ss_cold | met, extracted comparator, schematic bias |
+| powerdown_leakage | at most 1 uA | 0.677391 uA | ff_hot | met, extracted leaves, schematic periphery |
+| powerdown_retention | at least 256 bits | 256 bits at tt, ff_hot, sf_hot, fs_hot; not measured at ss_cold | ss_cold | open, signoff/pending, extracted leaves, schematic periphery |
+| supply_current | at most 1.2 mA | 0.7308815 mA | tt | met, extracted leaves, schematic periphery |
+| model_agreement | at most 15 % | 22.06455 % | ff_hot | open, signoff/pending, model against extracted leaves with a schematic periphery |
+| bist_bench | at most 0 failures | 0 failures | tt | met, RTL around the model |
+| bist_reset | at most 0 outputs | 0 outputs | tt | met, RTL and synthesised netlist |
+| bist_route | at most 0 violations | 0 violations | tt | met, routed controller |
+| bist_setup_slow | at least 0 ns | 2.3686 ns | tt | met, routed controller, flow extraction |
+| bist_hold_slow | at least 0 ns | 0.4483 ns | tt | met, routed controller, flow extraction |
+| bist_setup_fast | at least 0 ns | 2.7519 ns | tt | met, routed controller, flow extraction |
+| bist_hold_fast | at least 0 ns | 0.1888 ns | tt | met, routed controller, flow extraction |
+| access_time_stretch | at most 2.5 ns | 1.16741 ns | tt | met (stretch), extracted leaves, schematic periphery |
 | read_snm_stretch | at least 130 mV | 135.743 mV | fs_hot temp=125, 3sigma of 40 samples | met (stretch), extracted bitcell |
 
 ## 3 Use
