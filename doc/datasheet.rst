@@ -154,11 +154,12 @@ PD setup to the releasing CLK falling edge  2.5               ns
 
 The access time is the shortest high phase that reads a 0 and a 1 right at
 code 0 plus the delay from CLK falling to Q at that phase. Its worst figure
-is 2.97 ns at slow process, 1.08 V and -40 C, with a shortest high phase of
-2.50 ns (access bench, extracted leaves with the schematic periphery, CI run
-of commit 10fc6c6). t_high and t_access above are those figures rounded up.
-t_cq holds at the shortest high phase: Q comes at most 0.474 ns after CLK
-falling there (same run, ss_cold, -40 C). PD entering power-down needs the
+is 2.59 ns at slow process, 1.08 V and -40 C, with a shortest high phase of
+2.11 ns (access bench, extracted leaves with the schematic periphery, CI run
+of commit 25c988b; 2.97 ns before the comparator's output reset). t_high and
+t_access above are kept at their earlier values, which cover these figures.
+t_cq holds at the shortest high phase: Q comes at most 0.494 ns after CLK
+falling there (same run, ss_cold, 125 C), 6 ps inside the 0.5 ns limit. PD entering power-down needs the
 same 0.5 ns setup to CLK rising as CE; an edge inside that window is taken in
 that low phase or the next, and an access that has started runs to its end.
 t_wake covers the bias line, which stays inside the band it holds in
