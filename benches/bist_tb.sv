@@ -5,7 +5,8 @@
 
 module bist_tb;
 
-    localparam real HIGH_NS = 5.0;
+    parameter real HIGH_NS   = 5.0;
+    parameter real PERIOD_NS = 10.0;
 
     reg         clk   = 1'b0;
     reg         rst   = 1'b1;
@@ -25,7 +26,10 @@ module bist_tb;
     wire        vpre  = 1'b1;
     wire        ibias = 1'b1;
 
-    always #(HIGH_NS) clk = ~clk;
+    always begin
+        #(PERIOD_NS - HIGH_NS) clk = 1'b1;
+        #(HIGH_NS) clk = 1'b0;
+    end
 
     lcm_bist bist (
         .clk(clk), .rst(rst), .start(start), .done(done), .fail(fail),
@@ -34,7 +38,12 @@ module bist_tb;
         .mem_mc(mc), .mem_mpol(mpol), .mem_q(q)
     );
 
-    lugcellmargin dut (
+    // CORNER names a shipped parameter file; without it the model runs at its defaults
+    lugcellmargin #(
+`ifdef CORNER
+`include `CORNER
+`endif
+    ) dut (
         .CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .PD(1'b0), .TM(tm), .MC(mc),
         .MPOL(mpol), .Q(q), .VDD(vdd), .VSS(vss), .VPRE(vpre), .IBIAS(ibias)
     );

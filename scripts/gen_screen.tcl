@@ -5,6 +5,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts macro_loads.tcl]
+source [file join $root scripts screen_phase.tcl]
 
 # ------------------------------------------------------------------------------
 # Timing and the screen
@@ -20,13 +21,6 @@ source [file join $root scripts macro_loads.tcl]
 set clock_rise    0.5e-9
 set decision_base 4.5e-9
 set decision_step 0.7e-9
-# screen high phase: {lowest supply, lowest temperature, phase}, first match
-set screen_phases {
-    {1.26 -100 1.7e-9}
-    {1.14 -100 2.2e-9}
-    {0    50   3.0e-9}
-    {0    -100 3.5e-9}
-}
 set capture_wait  1.5e-9
 set edge          80e-12
 set held_high     100e-9

@@ -7,6 +7,8 @@
 #   tclsh scripts/model_bench.tcl access DIR       the model's access search
 #                                                  with DIR/model_params.svh
 #   tclsh scripts/model_bench.tcl figures LOG N..  figures N of a deck's log
+#   tclsh scripts/model_bench.tcl stale A B        parameters of file A stale
+#                                                  against those of file B
 
 set root [pwd]
 
@@ -205,6 +207,65 @@ proc characterise {} {
     puts "transistor_access_ns = $transistor_ns"
     puts "model_access_ns = $model_ns"
     puts "error_pct = $error"
+
+    # ------------------------------------------------------------------------------
+    # The parameter set that ships for this corner
+    # ------------------------------------------------------------------------------
+    set shipped_file [file join $root model corners $env(SIGNOFF_CORNER).svh]
+    if {![file readable $shipped_file]} { fail "no shipped parameter set $shipped_file" }
+    set shipped_dir [file join $dir shipped]
+    file mkdir $shipped_dir
+    file copy -force $shipped_file [file join $shipped_dir model_params.svh]
+    set shipped [model_access $shipped_dir]
+    set shipped_ns [dict get $shipped model_access_ns]
+    puts "shipped_access_ns = $shipped_ns"
+    puts "shipped_error_pct = [expr {abs($shipped_ns - $transistor_ns) / $transistor_ns * 100.0}]"
+    puts "stale_parameters = [stale [read_parameters $shipped_file] $parameters]"
+}
+
+# ------------------------------------------------------------------------------
+# Shipped against characterised parameters
+# ------------------------------------------------------------------------------
+# A parameter file holds ".NAME(value)" items, with // comments.
+proc read_parameters {path} {
+    if {[catch {open $path r} handle]} { fail "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach line [split $text \n] {
+        regsub {//.*$} $line {} line
+        foreach item [split $line ,] {
+            set item [string trim $item]
+            if {$item eq ""} { continue }
+            if {![regexp {^\.([A-Z][A-Z0-9_]*)\(\s*(\S+?)\s*\)$} $item -> name value]
+                || ![string is double -strict $value]} {
+                fail "$path: cannot read '$item'"
+            }
+            if {[dict exists $found $name]} { fail "$path: $name given twice" }
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# A shipped value is stale when it is further from this run's than 1 % of
+# it, with a floor of 1 ps, 0.1 mV, 0.1 uA or 0.1 fF. Each stale one is
+# named, and a parameter missing on either side fails.
+proc stale {shipped characterised} {
+    set count 0
+    foreach {name value} $characterised {
+        if {![dict exists $shipped $name]} { fail "the shipped set has no $name" }
+        set floor [expr {[string match *_NS $name] ? 0.001 : 0.1}]
+        set shipped_value [dict get $shipped $name]
+        if {abs($shipped_value - $value) > max(0.01 * abs($value), $floor)} {
+            puts "stale $name: shipped $shipped_value, characterised $value"
+            incr count
+        }
+    }
+    foreach name [dict keys $shipped] {
+        if {![dict exists $characterised $name]} { fail "the shipped set has $name, which is not characterised" }
+    }
+    return $count
 }
 
 # ------------------------------------------------------------------------------
@@ -217,6 +278,11 @@ switch -- [lindex $argv 0] {
     access {
         if {[llength $argv] != 2} { fail "usage: model_bench.tcl access DIR" }
         dict for {name value} [model_access [lindex $argv 1]] { puts "$name = $value" }
+    }
+    stale {
+        if {[llength $argv] != 3} { fail "usage: model_bench.tcl stale SHIPPED CHARACTERISED" }
+        set characterised [read_parameters [lindex $argv 2]]
+        puts "stale_parameters = [stale [read_parameters [lindex $argv 1]] $characterised]"
     }
     figures {
         if {[llength $argv] < 3} { fail "usage: model_bench.tcl figures LOG NAME..." }

@@ -13,13 +13,14 @@ file mkdir $scratch
 # ------------------------------------------------------------------------------
 # Parameter sets
 # ------------------------------------------------------------------------------
-set defaults [dict create \
-    T_WL_NS      0.269 I_CELL_UA    59.8  C_BL_FF         33.3 \
-    THR_C0_MV    0.30  THR_C1_P0_MV 13.9  THR_C1_P1_MV    14.6 \
-    THR_C2_P0_MV 33.3  THR_C2_P1_MV 34.1  THR_C3_P0_MV    51.2 \
-    THR_C3_P1_MV 52.1  T_COMP_NS    1.021 T_RECOVER_NS    0.843 \
-    T_CAPTURE_NS -0.111 T_CQ_NS     0.277 T_SETUP_NS      0.5 \
-    T_SETUP_TEST_NS 1.0 T_HOLD_NS   0.35  T_WAKE_NS       60.0]
+# The model's defaults are the shipped tt set and the datasheet's timing.
+set defaults [dict create T_SETUP_NS 0.5 T_SETUP_TEST_NS 1.0 T_HOLD_NS 0.35 T_WAKE_NS 60.0]
+set handle [open [file join $root model corners tt.svh]]
+foreach {-> name value} [regexp -all -inline {\.([A-Z0-9_]+)\(([^)]+)\)} [read $handle]] {
+    dict set defaults $name $value
+}
+close $handle
+check "the tt set has 14 parameters" [expr {[dict size $defaults] == 18}]
 
 # Slow cell and wide polarity split, so the slope term and the code-2
 # thresholds each move the shortest high phase by far more than 5 ps

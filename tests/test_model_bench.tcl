@@ -51,6 +51,24 @@ file copy -force [file join $cases garbled.svh] [file join $dir model_params.svh
 check "a garbled parameter file fails" [expr {[lindex [run access $dir] 0] != 0}]
 
 # ------------------------------------------------------------------------------
+# Shipped against characterised parameters
+# ------------------------------------------------------------------------------
+# Two of fast_cell.svh's parameters are stale in stale_two.svh, whichever
+# file is taken as shipped; two more differ inside the tolerance.
+foreach {shipped characterised} {fast_cell stale_two stale_two fast_cell} {
+    lassign [run stale [file join $cases $shipped.svh] [file join $cases $characterised.svh]] status output
+    check "$shipped against $characterised: [value $output stale_parameters] stale, want 2" \
+        [expr {$status == 0 && [value $output stale_parameters] eq "2"}]
+}
+lassign [run stale [file join $cases fast_cell.svh] [file join $cases fast_cell.svh]] status output
+check "a set against itself: none stale" [expr {$status == 0 && [value $output stale_parameters] eq "0"}]
+foreach {shipped characterised} {fast_cell stale_missing stale_missing fast_cell
+                                 garbled fast_cell fast_cell nothing} {
+    check "$shipped against $characterised fails" \
+        [expr {[lindex [run stale [file join $cases $shipped.svh] [file join $cases $characterised.svh]] 0] != 0}]
+}
+
+# ------------------------------------------------------------------------------
 # Deck figures
 # ------------------------------------------------------------------------------
 set names {t_wl_ns t_capture_ns t_cq_ns}

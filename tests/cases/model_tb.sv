@@ -31,10 +31,9 @@ module model_tb;
     // default fails the wake checks
     localparam real WAKE_NS        = 60.0;
 
-    // 2.4 ns lies between the weak cell's needs at code 0 and code 3
-    localparam real LOW_HALF_NS    = 3.0;
-    localparam real SLOW_HIGH_NS   = 5.0;
-    localparam real SCREEN_HIGH_NS = 2.4;
+    localparam real LOW_HALF_NS  = 3.0;
+    localparam real SLOW_HIGH_NS = 5.0;
+    localparam real WEAK_SCALE   = 0.05;
 
     localparam integer PIN_NONE = 0;
     localparam integer PIN_A    = 1;
@@ -208,6 +207,21 @@ module model_tb;
         end
     endtask
 
+    // The screen phase lies midway between what a nominal and the weak cell
+    // need at code 3, at the first instance's defaults
+    function automatic real code3_need(input real scale);
+        real threshold_mv;
+        begin
+            threshold_mv = (first.THR_C3_P0_MV > first.THR_C3_P1_MV) ? first.THR_C3_P0_MV
+                                                                    : first.THR_C3_P1_MV;
+            code3_need = first.T_WL_NS + first.T_COMP_NS + first.T_RECOVER_NS + first.T_CAPTURE_NS
+                         + 1.0e-3 * threshold_mv * first.C_BL_FF / (first.I_CELL_UA * scale);
+        end
+    endfunction
+
+    real screen_high_ns;
+    initial screen_high_ns = 0.5 * (code3_need(1.0) + code3_need(WEAK_SCALE));
+
     // --------------------------------------------------------------------------
     // Sequence
     // --------------------------------------------------------------------------
@@ -244,24 +258,24 @@ module model_tb;
         $display("first_shortest_ns = %0.4f", shortest_ns);
 
         // weak cell, word 5 bit 3 at a twentieth of the read current
-        first.set_cell_scale(5, 3, 0.05);
+        first.set_cell_scale(5, 3, WEAK_SCALE);
         write_word(5, 16'hffff);
         shortest_high(4'd5, 16'hffff, 4'd5, 16'hffff, 1'b1, 2'd3, 1'b1, shortest_ns);
         $display("weak_code3_shortest_ns = %0.4f", shortest_ns);
-        read_word(5, 1'b0, 2'd0, 1'b0, SCREEN_HIGH_NS, word);
+        read_word(5, 1'b0, 2'd0, 1'b0, screen_high_ns, word);
         $display("weak_code0_one = %b", word);
-        read_word(5, 1'b1, 2'd3, 1'b1, SCREEN_HIGH_NS, word);
+        read_word(5, 1'b1, 2'd3, 1'b1, screen_high_ns, word);
         $display("weak_code3_same_one = %b", word);
         write_word(5, 16'h0000);
-        read_word(5, 1'b0, 2'd0, 1'b0, SCREEN_HIGH_NS, word);
+        read_word(5, 1'b0, 2'd0, 1'b0, screen_high_ns, word);
         $display("weak_code0_zero = %b", word);
-        read_word(5, 1'b1, 2'd3, 1'b0, SCREEN_HIGH_NS, word);
+        read_word(5, 1'b1, 2'd3, 1'b0, screen_high_ns, word);
         $display("weak_code3_same_zero = %b", word);
         write_word(5, 16'h0008);
-        read_word(5, 1'b1, 2'd3, 1'b0, SCREEN_HIGH_NS, word);
+        read_word(5, 1'b1, 2'd3, 1'b0, screen_high_ns, word);
         $display("weak_code3_opposite_one = %b", word);
         write_word(5, 16'hfff7);
-        read_word(5, 1'b1, 2'd3, 1'b1, SCREEN_HIGH_NS, word);
+        read_word(5, 1'b1, 2'd3, 1'b1, screen_high_ns, word);
         $display("weak_code3_opposite_zero = %b", word);
 
         // stuck cells ignore writes

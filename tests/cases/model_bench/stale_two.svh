@@ -1,0 +1,6 @@
+// fast_cell.svh with T_COMP_NS 2 % long and T_CAPTURE_NS of the other sign
+// (stale), THR_C0_MV 0.05 mV and I_CELL_UA 0.5 % off (inside the tolerance)
+    .T_WL_NS(0.30), .I_CELL_UA(20.1), .C_BL_FF(40.0), .THR_C0_MV(10.05),
+    .THR_C1_P0_MV(20.0), .THR_C1_P1_MV(20.0), .THR_C2_P0_MV(40.0), .THR_C2_P1_MV(40.0),
+    .THR_C3_P0_MV(60.0), .THR_C3_P1_MV(60.0), .T_COMP_NS(0.51), .T_RECOVER_NS(0.80),
+    .T_CAPTURE_NS(-0.10), .T_CQ_NS(0.30)
