@@ -9,7 +9,8 @@ JOBS    ?= $(shell nproc)
 GENERATED := macro/lcm_colslice.spice macro/lugcellmargin.spice benches/screen.sp \
              benches/rw.sp benches/rw.expect benches/supply.sp \
              benches/pd.sp benches/pd_low.expect benches/pd_high.expect \
-             benches/access.sp benches/leak.sp benches/hold.sp benches/model_path.sp
+             benches/access.sp benches/leak.sp benches/hold.sp benches/model_path.sp \
+             $(wildcard model/corners/*.svh) model/lugcellmargin.sv doc/datasheet.rst
 
 .PHONY: all netlists check-generated unit sim test signoff pending clean
 
@@ -23,6 +24,7 @@ netlists:
 	tclsh scripts/gen_benches.tcl
 	tclsh scripts/gen_retention.tcl
 	tclsh scripts/gen_screen.tcl
+	tclsh scripts/model_params.tcl write
 
 # The committed copies must equal what the generators write.
 check-generated: netlists
@@ -89,7 +91,7 @@ kitrules: layout
 # ------------------------------------------------------------------------------
 # The access search on 10 mismatch seeds at ss_cold, and each block's shortest
 # bench at the crossings of the specification's ranges.
-.PHONY: access-seeds crossings plots
+.PHONY: access-seeds crossings plots model-params
 
 access-seeds: netlists layout
 	$(SIGNOFF) sim $(CONFIG) access --corner ss_cold --samples 10 -j $(JOBS) --out build/access_seeds
@@ -101,6 +103,19 @@ crossings: netlists layout
 	    --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/macro
 	$(SIGNOFF) sim crossings/slice_crossings.toml slice \
 	    --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/slice
+
+# The model's shipped parameter sets: the model bench at the five corners,
+# collected into model/parameters.tsv, from which netlists types out the
+# corner files, the model's defaults and the datasheet's table. signoff sim
+# exits 1 on a missed row, which still prints its figures, so its status is
+# ignored and collect fails on any figure that is missing.
+MODEL_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_hot
+
+model-params: netlists layout
+	rm -rf build/model_params
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(JOBS) --out build/model_params
+	tclsh scripts/model_params.tcl collect build/model_params/spec/model
+	tclsh scripts/model_params.tcl write
 
 # The datasheet's curves from the last sign-off run's folder
 RUN_SPEC ?= build/signoff/lugcellmargin/spec

@@ -367,54 +367,74 @@ simulator of the same language level. It is written as the read's
 equations. After CLK rises, the selected wordline reaches 50 % at T_WL_NS.
 Each bit's differential then grows at I_CELL_UA times the cell's current
 scale over C_BL_FF. The bit is decided when the differential has built the
-code's threshold for the latched MPOL and T_COMP_NS more has passed, plus
-T_RECOVER_NS in test mode for a cell that holds the expected data, whose
-comparator starts from the wrong rail. A bit decided T_CAPTURE_NS or more
-before CLK falls is captured right. Otherwise it reads NOT MPOL in test mode
-and X in a normal read. Q follows T_CQ_NS after CLK falls. Writes, power-down,
-the release and t_wake, setup and hold are modelled as sections 4 and 5 give
-them: a violation, an access before t_wake or a supply pin that is not
-1 and 0 gives X. The tasks set_cell_scale, set_stuck and clear_faults plant
-weak and stuck cells.
+code's threshold for the latched MPOL and T_COMP_NS more has passed. In test
+mode the skew pulls the comparator towards NOT MPOL from the release of the
+balance on, so a cell that holds NOT MPOL reads at once, and a cell that
+holds the expected data decides T_RECOVER_NS later still, the time the
+comparator takes to undo what its first stage has integrated of the skew.
+A bit decided T_CAPTURE_NS or more before CLK falls is captured right.
+Otherwise it reads NOT MPOL in test mode and X in a normal read. Q follows
+T_CQ_NS after CLK falls. Writes, power-down, the release and t_wake, setup
+and hold are modelled as sections 4 and 5 give them: a violation, an access
+before t_wake or a supply pin that is not 1 and 0 gives X. The tasks
+set_cell_scale, set_stuck and clear_faults plant weak and stuck cells.
+
+The model's defaults are the tt set. Each corner's set is in model/corners
+and is given as a parameter override, for example
+``lugcellmargin #(`include "ss_cold.svh") macro (...)``. The model runs at
+the corner's temperature (-40 C at ss_cold, 125 C at the hot corners).
 
 The parameters come from block simulations at each corner (bench model, the
 drawn leaves extracted, the rest schematic): the cell's read current from
 one bitcell, the bitline capacitance from a column driven by a 10 uA sink,
 the thresholds from the comparator's DC sweeps, the decision and recovery
-times from a column read after a read of the opposite data, and the
-wordline delay, capture time and clock to Q from the control, decoder and io.
-The same bench then finds the model's access time in Icarus by the access
-bench's definition and runs the access deck on the transistors. The table
-gives the figures of the CI run of commit 0ba02c5 (bench model at the five
-corners). The model's defaults are the tt column.
+times from a column read after a read of the opposite data, with the
+comparator's output held on the sense gate's trip point while the balance
+is on, and the wordline delay, capture time and clock to Q from
+the control, decoder and io. The same bench finds the model's access time
+in Icarus by the access bench's definition and runs the access deck on the
+transistors at the corner's temperature. Every sign-off run characterises
+the corners afresh and holds the sets that ship to that characterisation,
+within 1 % of each parameter.
 
-================  ======  =======  ======  ======  ======
-Parameter         tt      ss_cold  ff_hot  sf_hot  fs_hot
-================  ======  =======  ======  ======  ======
-T_WL_NS           0.269   0.444    0.190   0.329   0.354
-I_CELL_UA         59.8    33.5     77.8    36.2    45.7
-C_BL_FF           33.3    37.1     37.8    38.4    39.1
-THR_C1 (mV)       13.9    12.0     18.4    20.1    21.3
-THR_C2 (mV)       33.3    28.6     43.4    47.0    49.1
-THR_C3 (mV)       51.2    43.9     66.4    71.3    74.1
-T_COMP_NS         1.021   2.256    1.094   1.149   1.345
-T_RECOVER_NS      0.843   0        0.497   0.730   0.780
-T_CAPTURE_NS      -0.111  -0.171   -0.090  -0.130  -0.171
-T_CQ_NS           0.277   0.470    0.194   0.332   0.377
-model access, ns  1.557   3.100    1.488   1.782   2.007
-transistors, ns   1.511   2.971    1.366   1.755   1.980
-error             3.0 %   4.3 %    8.9 %   1.5 %   1.3 %
-================  ======  =======  ======  ======  ======
+.. typed out by scripts/model_params.tcl from model/parameters.tsv
 
-The thresholds are those for MPOL 0 and are within 1.1 mV of those for
-MPOL 1. They are the nominal comparator's, without mismatch. The model runs
-at the corner's temperature (-40 C at ss_cold, 125 C at the hot corners),
-where the transistor figure is the access bench's at the same temperature.
-At ss_cold a test-mode read decides 0.66 ns sooner than a code-0 read of a
-0, which starts with the comparator's output on the wrong side, so the model
-takes no recovery there. The plot below shows the access time at each
-corner, from the access bench at -40 and 125 C and from the model at the
-corner's temperature (scripts/datasheet_plots.py from the same run).
+The table gives the parameters that ship, from the model bench's run at the
+five corners at commit 7724be4 (make model-params, extracted leaves,
+schematic periphery), with the model's access time and the transistors'
+from the same run.
+
+================  =======  =======  =======  =======  =======
+Parameter         tt       ss_cold  ff_hot   sf_hot   fs_hot
+================  =======  =======  =======  =======  =======
+T_WL_NS           0.270    0.445    0.191    0.331    0.356
+I_CELL_UA         59.8     33.5     77.8     36.2     45.7
+C_BL_FF           33.4     37.1     37.8     38.4     39.1
+THR_C0_MV         0.30     0.23     0.01     0.24     0.06
+THR_C1_P0_MV      13.9     12.0     18.4     20.1     21.3
+THR_C1_P1_MV      14.6     12.5     18.5     20.8     21.6
+THR_C2_P0_MV      33.3     28.6     43.4     47.0     49.1
+THR_C2_P1_MV      34.1     29.2     43.7     47.9     49.6
+THR_C3_P0_MV      51.2     43.9     66.4     71.3     74.1
+THR_C3_P1_MV      52.1     44.6     67.0     72.4     74.8
+T_COMP_NS         0.613    1.734    0.627    0.728    0.693
+T_RECOVER_NS      0.717    0.000    0.512    0.749    0.859
+T_CAPTURE_NS      -0.113   -0.172   -0.093   -0.132   -0.173
+T_CQ_NS           0.280    0.472    0.199    0.335    0.380
+model access, ns  1.150    2.579    1.024    1.362    1.357
+transistors, ns   1.167    2.590    0.839    1.481    1.446
+error, %          1.5      0.5      22.1     8.0      6.2
+================  =======  =======  =======  =======  =======
+
+.. end of the typed-out table
+
+At ff_hot the model's access time is further above the transistors' than
+the 15 % that model_agreement allows, and that row is not met. At ss_cold
+the column deck's test-mode read decides 0.10 ns sooner, once its threshold
+is built, than the code-0 read (same run), so the model takes no recovery
+there. The plot below shows the access time at each corner, from the access bench at
+-40 and 125 C and from the model at the corner's temperature
+(scripts/datasheet_plots.py).
 
 .. image:: access_corners.png
    :width: 420px

@@ -2012,23 +2012,24 @@ which follows CLK falling by 0.09 to 0.17 ns.
 13.3 Agreement
 --------------
 
-The model's access time against the transistors' at each corner, from the
-CI run of commit 0ba02c5, is in the datasheet's section 9: 1.3 to 8.9 %
-against the 15 % of model_agreement, worst at ff_hot where the model reads
-1.488 ns against 1.366 ns. The own row model_access_budget holds the model's
-access time at ss_cold to the access budget's total of 3.25 ns (3.100 ns).
-The model runs 0.03 to 0.13 ns slow at every corner. Its decision time is
-that of the column deck, which drives the wordline from a kit inverter and
-lacks the decoder's slower edge; the rest of the gap was not traced.
+The model's access time against the transistors' at each corner is in the
+datasheet's section 9, from the run that the shipped sets come from (make
+model-params at commit 7724be4): 0.5 to 8.0 % at tt, ss_cold, sf_hot and
+fs_hot, and 22.1 % at ff_hot (1.024 against 0.839 ns), where
+model_agreement and model_shipped_agreement stay open in signoff/pending.
+The model reads 0.01 to 0.12 ns fast at the first four corners and 0.19 ns
+slow at ff_hot. The cause at ff_hot was not traced. The own row
+model_access_budget holds the model's access time at ss_cold to the access
+budget's total of 3.25 ns (2.579 ns in the same run).
 
-Three attempts led there. A comparator deck driven by an ideal ramp at the
-nominal slope, with the decision taken at OUT crossing VDD/2, gave
-T_COMP_NS = 0.44 ns at tt and a model access time of 1.076 ns against
-1.511 ns (29 %). Taking the decision at the io's master through the real io
-gave 0.65 ns and 21 %. The transistors' read of a 0 follows a read of a 1,
-and the comparator's output starts from that read's side: it takes
-0.98 ns from the wordline to the master in the access deck. The column deck
-therefore reads the opposite data first, which gave 1.02 ns and 3.1 %.
+Before the comparator's output reset, three attempts led to the column
+deck. A comparator deck driven by an ideal ramp at the nominal slope, with
+the decision taken at OUT crossing VDD/2, gave T_COMP_NS = 0.44 ns at tt and
+a model access time of 1.076 ns against 1.511 ns (29 %). Taking the decision
+at the io's master through the real io gave 0.65 ns and 21 %. The
+transistors' read of a 0 followed a read of a 1 and the comparator's output
+started from that read's side, so the column deck reads the opposite data
+first, which gave 1.02 ns and 3.1 %.
 
 13.4 Planted fault
 ------------------
@@ -2054,6 +2055,23 @@ place of two, to 16 s (clock to Q 0.2770 against 0.2771 ns). In the CI run
 of commit 0ba02c5 the whole bench took 93 to 127 s a corner, 64 to 93 s of
 it in the access deck.
 
+13.6 Shipped parameter sets
+---------------------------
+
+model/parameters.tsv holds the parameters of the five corners from one run
+of the model bench (make model-params), and scripts/model_params.tcl types
+out of it the corner files in model/corners, the model's defaults (the tt
+column) and the datasheet's table. make netlists runs it, so CI fails when
+any of them disagrees with the table. In every sign-off run the model bench
+characterises its corner afresh and counts the shipped parameters that
+stray from that by more than 1 % (and 1 ps, 0.1 mV, 0.1 uA or 0.1 fF) in
+stale_parameters, row model_shipped_current. It also runs the access search
+on the shipped set, row model_shipped_agreement. A change to any block that
+the model is characterised from therefore needs make model-params before
+it lands. The access search on the sets in model/corners, run by hand
+with tclsh scripts/model_bench.tcl access, gives the access times of the
+run of commit 7724be4 to the picosecond at every corner.
+
 14 Self-test controller
 =======================
 
@@ -2074,7 +2092,9 @@ bist        the controller around the model at its tt defaults, once for each
             case in tests/cases/bist (clean, a weak cell failing from code 3,
             one from code 2, a stuck cell, and a mix in three words); a weak
             cell sits at the geometric mean of the current scales at which
-            it would pass the code below and the code itself
+            it would pass the code below and the code itself; then the
+            clean case at each corner's shipped set and the datasheet's
+            screen high phase for its supply and temperature, 10 ns period
 bist_reset  the flow's synthesis, then Icarus on the RTL and on the netlist
             with the kit's cell models: every output checked for X or Z each
             cycle for 220 cycles after reset

@@ -485,3 +485,27 @@ Its findings are answered below.
      - No transient runs twice; the screen's runs are the ones the model
        will be characterised from.
      - CPU per bench in the design notes, section 12.
+
+8 Findings on the landed model
+==============================
+
+A finding raised against the landed model after the reviews above is
+answered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - N1
+     - high
+     - Shipped parameters predated the output reset: model 33 % slow at
+       tt, and a clean array failed the self-test at ff_hot's screen phase.
+     - Every corner's set generated from one characterisation run, and
+       held to CI's own.
+     - rows model_shipped_agreement, model_shipped_current,
+       bist_screen_clean.

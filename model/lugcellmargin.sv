@@ -3,23 +3,24 @@
 // ==============================================================================
 `timescale 1ns/1ps
 
-// The defaults are the model bench's figures at tt (extracted leaves,
-// schematic periphery); the bench passes each corner's own.
+// The characterised defaults are the tt column of model/parameters.tsv, typed
+// in by scripts/model_params.tcl, which also writes each corner's set into
+// model/corners.
 module lugcellmargin #(
-    parameter real T_WL_NS         = 0.269,
-    parameter real I_CELL_UA       = 59.8,
-    parameter real C_BL_FF         = 33.3,
-    parameter real THR_C0_MV       = 0.30,
-    parameter real THR_C1_P0_MV    = 13.9,
-    parameter real THR_C1_P1_MV    = 14.6,
-    parameter real THR_C2_P0_MV    = 33.3,
-    parameter real THR_C2_P1_MV    = 34.1,
-    parameter real THR_C3_P0_MV    = 51.2,
-    parameter real THR_C3_P1_MV    = 52.1,
-    parameter real T_COMP_NS       = 1.021,
-    parameter real T_RECOVER_NS    = 0.843,
-    parameter real T_CAPTURE_NS    = -0.111,
-    parameter real T_CQ_NS         = 0.277,
+    parameter real T_WL_NS         = 0.269973,
+    parameter real I_CELL_UA       = 59.8061,
+    parameter real C_BL_FF         = 33.3808,
+    parameter real THR_C0_MV       = 0.2975,
+    parameter real THR_C1_P0_MV    = 13.939,
+    parameter real THR_C1_P1_MV    = 14.6302,
+    parameter real THR_C2_P0_MV    = 33.3305,
+    parameter real THR_C2_P1_MV    = 34.1496,
+    parameter real THR_C3_P0_MV    = 51.1792,
+    parameter real THR_C3_P1_MV    = 52.133,
+    parameter real T_COMP_NS       = 0.612654,
+    parameter real T_RECOVER_NS    = 0.717316,
+    parameter real T_CAPTURE_NS    = -0.11296,
+    parameter real T_CQ_NS         = 0.27955,
     parameter real T_SETUP_NS      = 0.5,
     parameter real T_SETUP_TEST_NS = 1.0,
     parameter real T_HOLD_NS       = 0.35,
@@ -476,7 +477,9 @@ module lugcellmargin #(
                 ready_ns = decide_ns(threshold_mv(test_mode, mc_l, mpol_l),
                                      scale_of(a_l, column));
 
-                // In test mode the output starts at NOT MPOL and must cross back
+                // In test mode the skew pulls the comparator towards NOT MPOL from
+                // the balance on. Such data reads at once, and the expected data
+                // decides T_RECOVER_NS later than an unskewed read would.
                 if (test_mode)
                     ready_ns = (stored === mpol_l) ? ready_ns + T_RECOVER_NS : 0.0;
 

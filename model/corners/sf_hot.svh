@@ -1,20 +1,18 @@
 // ==============================================================================
 // sf_hot.svh  model parameters at sf_hot
 // ==============================================================================
-// Typed from the datasheet's section 9 table (the model's defaults at tt); the
-// datasheet gives no code-0 threshold off tt and one set of thresholds for both
-// polarities, so THR_C0_MV is the default and MPOL 1 takes MPOL 0's values.
-    .T_WL_NS(0.329),
-    .I_CELL_UA(36.2),
-    .C_BL_FF(38.4),
-    .THR_C0_MV(0.30),
-    .THR_C1_P0_MV(20.1),
-    .THR_C1_P1_MV(20.1),
-    .THR_C2_P0_MV(47.0),
-    .THR_C2_P1_MV(47.0),
-    .THR_C3_P0_MV(71.3),
-    .THR_C3_P1_MV(71.3),
-    .T_COMP_NS(1.149),
-    .T_RECOVER_NS(0.730),
-    .T_CAPTURE_NS(-0.130),
-    .T_CQ_NS(0.332)
+// Typed out by scripts/model_params.tcl from model/parameters.tsv.
+    .T_WL_NS(0.330716),
+    .I_CELL_UA(36.2374),
+    .C_BL_FF(38.4095),
+    .THR_C0_MV(0.2407),
+    .THR_C1_P0_MV(20.137),
+    .THR_C1_P1_MV(20.7726),
+    .THR_C2_P0_MV(47.0009),
+    .THR_C2_P1_MV(47.8782),
+    .THR_C3_P0_MV(71.2874),
+    .THR_C3_P1_MV(72.4152),
+    .T_COMP_NS(0.727685),
+    .T_RECOVER_NS(0.749345),
+    .T_CAPTURE_NS(-0.1317),
+    .T_CQ_NS(0.33515)

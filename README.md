@@ -110,6 +110,7 @@ module in `$PYTHON_EXE`) and signoff:
 | `make test`          | regenerates the netlists and benches, runs the measurement tests, prints `signoff/pending`, draws the slice, measures the two kit rules and runs `signoff run` on every configuration in `signoff/` |
 | `make plots`         | the datasheet's plots from the last sign-off run's folder (needs matplotlib) |
 | `make access-seeds`  | one-off: the access bench on 10 mismatch seeds at ss_cold |
+| `make model-params`  | the model bench at the five corners, collected into `model/parameters.tsv`, from which the corner sets, the model's defaults and the datasheet's table are typed out |
 | `make crossings`     | one-off: each block's shortest bench at the crossings of the specification's ranges |
 
 `.ci/run` installs what it uses and calls `make test`. The self-test benches
@@ -136,7 +137,7 @@ everything that failed stands in `signoff/pending`.
 | macro/      | the column slice and the macro, typed out by `scripts/gen_macro.tcl` |
 | benches/    | ngspice testbenches, Icarus testbenches and their measurement scripts; rw, pd, supply, access and model_path are typed out by `scripts/gen_benches.tcl`, leak and hold by `scripts/gen_retention.tcl`, screen by `scripts/gen_screen.tcl` |
 | scripts/    | generators, the Magic drawing scripts, the kit-rule script, the kit-figure extractor, the command benches (model, bist, bist_reset, bist_flow) and the datasheet's plot script |
-| model/      | the timed, real-number SystemVerilog model of the macro |
+| model/      | the timed, real-number SystemVerilog model of the macro, its parameter table and each corner's set in model/corners, typed out by `scripts/model_params.tcl` |
 | rtl/        | the March C- self-test controller |
 | flow/       | the controller's configuration and constraints for the kit's OpenROAD flow |
 | tests/      | tests of the project's own measurements and of the model; inputs in tests/cases/, planted faults in tests/faults/ |
