@@ -153,14 +153,14 @@ PD setup to the releasing CLK falling edge  2.5               ns
 ==========================================  =======  =======  ======
 
 The access time is the shortest high phase that reads a 0 and a 1 right at
-code 0 plus the delay from CLK falling to Q at that phase. Its worst figure
-is 2.59 ns at slow process, 1.08 V and -40 C, with a shortest high phase of
-2.11 ns (access bench, extracted leaves with the schematic periphery, CI run
-of commit 25c988b; 2.97 ns before the comparator's output reset). t_high and
-t_access above are kept at their earlier values, which cover these figures.
-t_cq holds at the shortest high phase: Q comes at most 0.494 ns after CLK
-falling there (same run, ss_cold, 125 C), 6 ps inside the 0.5 ns limit. PD entering power-down needs the
-same 0.5 ns setup to CLK rising as CE; an edge inside that window is taken in
+code 0 plus the delay from CLK falling to Q at that phase. It is 1.17 ns
+at tt and 25 C, and its worst figure is 2.59 ns at slow process, 1.08 V and
+-40 C, with a shortest high phase of 2.11 ns (access bench, extracted leaves
+with the schematic periphery, CI run of commit 25c988b). t_high and t_access
+above are kept at their earlier values, which cover these figures. t_cq
+holds at the shortest high phase: Q comes at most 0.494 ns after CLK falling
+there (same run, ss_cold, 125 C), 6 ps inside the 0.5 ns limit. PD entering
+power-down needs the same 0.5 ns setup to CLK rising as CE; an edge inside that window is taken in
 that low phase or the next, and an access that has started runs to its end.
 t_wake covers the bias line, which stays inside the band it holds in
 operation from at most 44.0 ns after the releasing edge (pd bench, ss_cold,
@@ -186,8 +186,10 @@ TM    MPOL  Units switched off             The read returns the expected data if
 1     0     on the BLB side, code MC       BLB - BL exceeds the code's threshold
 ====  ====  =============================  ====================================
 
-The thresholds below are the mean of 40 mismatch seeds at each corner, for
-each polarity (bench comp, extracted comparator, CI run of commit 10fc6c6).
+Each threshold below is the bitline differential at which the comparator
+turns with one bitline held at VPRE and the other lowered, as in a read,
+taken as the mean of 40 mismatch seeds at each corner for each polarity
+(bench comp, extracted comparator, CI run of commit 10fc6c6).
 The specification sets 0, 20, 40 and 60 mV, and code 3 is held to
 60 +/- 20 mV at every corner.
 
@@ -312,7 +314,9 @@ margin code. The on-chip controller of section 10 follows the same steps.
 The figures below come from the CI run of commit 10fc6c6 (extracted bitcell,
 precharge, write driver and comparator, schematic periphery), and the supply
 current and the wake from that of commit da225e3, whose pd and supply benches
-run at looser step control. Min and Max
+run at looser step control. The access time, the shortest high phase and
+clock to Q at that phase are given in section 5, from the CI run of commit
+25c988b. Min and Max
 are the extremes over the five corners, and over -40 and 125 C where the
 bench runs both, with the corner where they occur. The margins are the mean
 less three sigma of 40 seeds (10 for the hold SNM), the offset is the sigma
@@ -325,9 +329,6 @@ corners, so the slowest wake is the earlier figure.
 ======================================  ===================  ========  ====================  ====
 Characteristic                          Min (where)          Typ (tt)  Max (where)           Unit
 ======================================  ===================  ========  ====================  ====
-access time, code 0                                          1.51      2.97 (ss_cold -40)    ns
-shortest high phase, code 0                                  1.23      2.50 (ss_cold -40)    ns
-clock to Q at the shortest high phase                        0.279     0.474 (ss_cold -40)   ns
 read SNM, mean - 3 sigma                127.8 (ff_hot 125)                                   mV
 write margin, mean - 3 sigma            227.5 (ss_cold -40)                                  mV
 cell read current, nominal              33.5 (ss_cold)       59.8                            uA
