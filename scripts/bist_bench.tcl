@@ -34,7 +34,7 @@ source [file join $root scripts screen_phase.tcl]
 # ------------------------------------------------------------------------------
 proc build {image options} {
     global root
-    set log [file rootname $image].log
+    set log [file rootname $image]_compile.log
     if {[catch {exec iverilog -g2012 -s bist_tb {*}$options -o $image \
             [file join $root benches bist_tb.sv] [file join $root rtl lcm_bist.sv] \
             [file join $root model lugcellmargin.sv] > $log 2>@1} message]} {
