@@ -435,7 +435,8 @@ the column deck's test-mode read decides 0.10 ns sooner, once its threshold
 is built, than the code-0 read (same run), so the model takes no recovery
 there. The plot below shows the access time at each corner, from the access bench at
 -40 and 125 C and from the model at the corner's temperature
-(scripts/datasheet_plots.py).
+(scripts/datasheet_plots.py from the CI run of commit d7a54eb, whose model
+bench ran the sets in the table).
 
 .. image:: access_corners.png
    :width: 420px

@@ -1875,6 +1875,36 @@ before each. Its minutes are 30, twice a slowest run of about 450 s with a
 third added for a slower machine; rw's are 60, twice its slowest run of
 1780 s on such a machine. The budget stays unmet (signoff/pending).
 
+The CI run of commit d7a54eb, which adds the shipped model's access search
+to the model bench and five Icarus runs to bist, counted 372 CPU-minutes
+(22186 s user and 125 s system) and 56.1 minutes of wall time on eight
+cores, `/usr/bin/time -v bash .ci/run` on a clean clone with nothing else
+running. rw at ss_cold stopped at 204 ns again. The benches that this
+change left alone took 1.6 to 1.9 times their folder times of the run of
+commit 25c988b (cell 320 s against 171 s for the same 405 runs), so that
+machine was slower, not the benches. Its folder times, in seconds:
+
+===============  ========  ========  ========  ========  ========  =====
+Bench, s (runs)  tt        ss_cold   ff_hot    sf_hot    fs_hot    all
+===============  ========  ========  ========  ========  ========  =====
+access           405 (3)   279 (2)   280 (2)   280 (2)   324 (2)   1569
+cell             67 (81)   66 (81)   67 (81)   58 (81)   61 (81)   320
+cmr              20        24        20        16        18        99
+comp             386 (41)  367 (41)  219 (41)  235 (41)  367 (41)  1574
+hold             267 (10)  265 (10)  191 (10)  188 (10)  237 (10)  1147
+leak             98        110       100       91        95        494
+model            180       225       218       190       249       1063
+pd               655       461       632       625       631       3005
+prechg           23        32        34        29        25        143
+rw               1888      745       1845      1721      1679      7878
+screen           664       732       591       558       655       3199
+seq              153       202       158       152       145       811
+supply           351       --        --        --        --        351
+bist_flow        189       --        --        --        --        189
+bist and reset   10        --        --        --        --        10
+all                                                                21850
+===============  ========  ========  ========  ========  ========  =====
+
 12.2 Tolerance trials
 ---------------------
 
