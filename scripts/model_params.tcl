@@ -158,7 +158,7 @@ set datasheet_rows {
 }
 
 proc datasheet_table {table} {
-    global corners datasheet_rows root
+    global corners datasheet_rows
     set rule "================  [join [lrepeat [llength $corners] =======] {  }]"
     set lines [list \
         "The table gives the parameters that ship, from the model bench's run at the" \

@@ -16,11 +16,13 @@ file mkdir $scratch
 # The model's defaults are the shipped tt set and the datasheet's timing.
 set defaults [dict create T_SETUP_NS 0.5 T_SETUP_TEST_NS 1.0 T_HOLD_NS 0.35 T_WAKE_NS 60.0]
 set handle [open [file join $root model corners tt.svh]]
-foreach {-> name value} [regexp -all -inline {\.([A-Z0-9_]+)\(([^)]+)\)} [read $handle]] {
+set items [regexp -all -inline {\.([A-Z0-9_]+)\(([^)]+)\)} [read $handle]]
+close $handle
+foreach {-> name value} $items {
     dict set defaults $name $value
 }
-close $handle
-check "the tt set has 14 parameters" [expr {[dict size $defaults] == 18}]
+check "the tt set gives 14 parameters, none of the timing" \
+    [expr {[llength $items] == 3 * 14 && [dict size $defaults] == 18}]
 
 # Slow cell and wide polarity split, so the slope term and the code-2
 # thresholds each move the shortest high phase by far more than 5 ps
